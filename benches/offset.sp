@@ -1,0 +1,215 @@
+puffwake offset: stage 2 + comparator offset at the comparator input
+* Figures (mV):
+*   vos_st2_mv  stage 2's share: BB - VREF at the operating point (stage 2
+*               has DC gain 1 through Cg, and stage 1's offset is blocked
+*               by C_c, so this is stage 2's offset exactly).
+*   vos_cmp_mv  the comparator's share: V(INP) - V(INN) at its trip point.
+*   vos_mv      the sum: the DC source VX in series with VREF at the
+*               comparator's INP (INP = VREF + VX) at which OUT flips, found
+*               by bisection from the settled point. Equivalently: a part
+*               with vos_mv acts as an ideal chain with +vos_mv in series
+*               with INN (on the BB side), which is how the burst bench
+*               applies {vos_mv}.
+*   kick_mv     the largest kickback step at INP over a decision: the
+*               largest |V(INP) - its value just before CLK rises| from
+*               the edge to the reset (VREF decoupled by CREF there).
+*   kick_inn_mv the same at INN (BB, driven by stage 2).
+*   icmp_ua     the comparator's average supply current over two decisions
+*               at 8 MHz (no output toggling: a lower bound).
+* Each bisection step is a fresh transient of two CLK cycles from the
+* operating point (VX is a DC source: the point stays settled, and stage 2
+* never sees a ramp, design review DR4); OUT is read after the second
+* decision. The deck prints no figure when the operating point is off
+* (DR6) or when the trip lies outside the search range.
+*
+* The chain as in pw_rx: pw_bias gives VREF and the tail currents, pw_det
+* (RF inputs idle) sets DET, the stage-1 input, and loads IBD; pw_bbamp
+* (stage 1 -> C_c, Rb -> stage 2) drives BB into INN; VREF, decoupled by
+* CREF at the comparator, goes to INP through the bisected source VX. Each
+* bias current passes a 0 V source so the operating point can be checked.
+* vt2 (default 0) is a DC source in series with pw_bbamp's VREF pin, i.e.
+* with stage 2's input through Rb: +10 mV there must read +10 mV more in
+* vos_st2_mv and vos_mv (design review DR4's check).
+
+.param cref = 5p
+.param vt2 = 0
+
+VDD  vdd  0 {vdd}
+* the amplifier's and the comparator's own supplies, so their currents can
+* be read
+VDDA vdda 0 {vdd}
+VDDC vddc 0 {vdd}
+VSS  vss  0 0
+
+XB   vdd vss ibd_b ib1_b ib2_b ibc vct vref pw_bias
+XD   rfp rfn vct det ibd vdd vss pw_det
+VMD  ibd ibd_b 0
+VM1  ib1 ib1_b 0
+VM2  ib2 ib2_b 0
+XA   det bb vref_a ib1 ib2 vdda vss pw_bbamp
+VT2  vref_a vref {vt2}
+
+* VREF's decoupling at the comparator (it lives in pw_rx; modelled here)
+CREF vref vss {cref}
+* the bisected source, in series with VREF at INP
+VX   inp  vref dc 0
+XC   inp  bb   clk out vddc vss pw_cmp
+* the correlator's input and its wire
+COUT out  vss 5f
+* CLK from the bench: 8 MHz, 50 %, 1 ns edges, low at t = 0 (reset), rising
+* at 62.5 ns and 187.5 ns (the times in the control block assume it)
+VCLK clk  0 pulse(0 {vdd} 62.5n 1n 1n 61.5n 125n)
+
+* start the SR latch from a defined state (op and transients)
+.nodeset v(xc.ql)=0 v(xc.qb)={vdd}
+.ic v(xc.ql)=0 v(xc.qb)={vdd}
+.option method=gear reltol=1e-4
+
+.control
+set noaskquit
+* vectors made here, in the const plot, outlive every analysis below
+let bad = 0
+let vst2 = 0
+let vrefop = 0
+let icq = 0
+let kp = 0
+let kn = 0
+let icmp = 0
+let vset = 0
+* search range +-64 mV, 10 steps: 0.125 mV resolution
+let span = 0.064
+let lo = -span
+let hi = span
+let vddv = 0
+let ib1 = 0
+let ib2 = 0
+let ibd = 0
+let iamp = 0
+let vp2 = 0
+let vfb2 = 0
+let mid = 0
+let k = 0
+let o = 0
+let vx = 0
+let vos = 0
+let vos_st2 = 0
+let vos_cmp = 0
+
+* ---- operating point (CLK low: the comparator in reset) ----
+op
+let vst2 = v(bb) - v(vref)
+let vrefop = v(vref)
+let vddv = v(vdd)
+let icq = -i(vddc)
+let ib1 = i(vm1)
+let ib2 = i(vm2)
+let ibd = i(vmd)
+let iamp = -i(vdda)
+let vp2 = v(xa.p2) - v(vref_a)
+let vfb2 = v(bb) - v(xa.inn2)
+echo "op: vref $&vrefop, bb - vref $&vst2, p2 - vref $&vp2, bb - inn2 $&vfb2"
+echo "op: ib1 $&ib1, ib2 $&ib2, ibd $&ibd, i(pw_bbamp) $&iamp, i(pw_cmp) $&icq"
+* VREF within 30 % of 0.45 V
+if abs(vrefop - 0.45) > 0.135
+  echo "OPCHECK FAIL: VREF = $&vrefop"
+  let bad = 1
+end
+* bias currents within 30 % of nominal: IB1, IB2 1 uA, IBD 0.5 uA
+if abs(ib1 - 1e-6) > 0.3e-6
+  echo "OPCHECK FAIL: IB1 = $&ib1"
+  let bad = 1
+end
+if abs(ib2 - 1e-6) > 0.3e-6
+  echo "OPCHECK FAIL: IB2 = $&ib2"
+  let bad = 1
+end
+if abs(ibd - 0.5e-6) > 0.15e-6
+  echo "OPCHECK FAIL: IBD = $&ibd"
+  let bad = 1
+end
+* the two stages' supply: 2 x 10 uA nominal (pw_ota), within 30 %
+if abs(iamp - 20e-6) > 6e-6
+  echo "OPCHECK FAIL: pw_bbamp supply = $&iamp"
+  let bad = 1
+end
+* stage 2 at a true DC point: no current in Rb (P2 = VREF) nor in Rf
+* (BB = INN2); a transient standing in for a failed point leaves P2 off
+if abs(vp2) > 0.002
+  echo "OPCHECK FAIL: P2 - VREF = $&vp2"
+  let bad = 1
+end
+if abs(vfb2) > 0.001
+  echo "OPCHECK FAIL: BB - INN2 = $&vfb2"
+  let bad = 1
+end
+* stage 2's offset: a sane value
+if abs(vst2) > 0.03
+  echo "OPCHECK FAIL: BB - VREF = $&vst2"
+  let bad = 1
+end
+* the comparator draws no static current in reset (< 50 nA)
+if abs(icq) > 50e-9
+  echo "OPCHECK FAIL: comparator quiescent current $&icq"
+  let bad = 1
+end
+destroy all
+
+* ---- one run at VX = 0: kickback, supply current, settling ----
+alter vx dc = 0
+tran 0.2n 250n
+meas tran vp0 find v(inp) at=61n
+meas tran vn0 find v(bb) at=61n
+meas tran vpmax max v(inp) from=62n to=124n
+meas tran vpmin min v(inp) from=62n to=124n
+meas tran vnmax max v(bb) from=62n to=124n
+meas tran vnmin min v(bb) from=62n to=124n
+meas tran vp1 find v(inp) at=186n
+meas tran vn1 find v(bb) at=186n
+meas tran icav avg i(vddc) from=61n to=186n
+let kp = 1e3*max(abs(vpmax - vp0), abs(vpmin - vp0))
+let kn = 1e3*max(abs(vnmax - vn0), abs(vnmin - vn0))
+let icmp = -icav*1e6
+* BB - VREF before the second decision: back at the operating point
+let vset = (vn1 - vp1) - vst2
+if abs(vset) > 0.002
+  echo "OPCHECK FAIL: BB - VREF moved by $&vset after a decision"
+  let bad = 1
+end
+destroy all
+
+* ---- bisection of VX: 10 steps over +-span ----
+while k < 10
+  let mid = (lo + hi)/2
+  alter vx dc = mid
+  tran 0.2n 240n
+  let o = v(out)[length(v(out))-1]
+  if o > 0.5*vddv
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy all
+  let k = k + 1
+end
+let vx = (lo + hi)/2
+* a trip at either end of the range is no trip: print nothing
+if abs(vx) > 0.99*span
+  echo "BISECTION FAIL: no trip within the search range (vx = $&vx)"
+  let bad = 1
+end
+
+if bad eq 0
+  let vos = 1e3*vx
+  let vos_st2 = 1e3*vst2
+  let vos_cmp = vos - vos_st2
+  echo "vos_mv = $&vos"
+  echo "vos_st2_mv = $&vos_st2"
+  echo "vos_cmp_mv = $&vos_cmp"
+  echo "kick_mv = $&kp"
+  echo "kick_inn_mv = $&kn"
+  echo "icmp_ua = $&icmp"
+else
+  echo "offset: operating point or search off, no figure printed"
+end
+.endc
+.end

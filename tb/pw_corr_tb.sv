@@ -1,0 +1,210 @@
+// Bench of pw_corr: frames on a continuous-time comparator stream, sampled by
+// the correlator on CLK falling. Prints one line a case group and, last,
+// "failures = N" (frames wrong or missed, and wakes that should not be).
+//
+// Stream model: d changes at chip boundaries placed at a phase PH (ns) against
+// CLK; the on -> off edges may come late by FALL_NS (DET's slow recovery,
+// design review DR3). Idle before a frame is all 0, all 1 or random samples
+// (seeded); after a frame the carrier stays off, so d reads 0 for one bit
+// time (the shelves hold BB below VREF) before the idle pattern resumes.
+`timescale 1ns / 1ps
+
+module pw_corr_tb;
+    localparam real TCLK  = 125.0;             // 8 MHz
+    localparam real TCHIP = 500.0;
+    localparam logic [15:0] ADDR = 16'h1234;
+
+    logic clk = 1'b0, rst_n = 1'b0, d = 1'b0;
+    logic wake, bit_o, bit_valid, sync;
+    always #(TCLK / 2) clk = ~clk;             // rising at 0, 125, ...; falling at 62.5, ...
+
+    pw_corr dut (.clk, .rst_n, .d, .addr(ADDR), .wake, .bit_o, .bit_valid, .sync);
+
+    int unsigned seed = 32'd20261223;
+    int failures = 0;
+    int wakes = 0;
+    logic [31:0] bits_seen;                    // the primary path's bits, newest in bit 0
+    int nbits = 0;
+
+    always @(posedge wake) wakes++;
+    always @(negedge clk) if (bit_valid) begin
+        bits_seen <= {bits_seen[30:0], bit_o};
+        nbits     <= nbits + 1;
+    end
+
+    real fall_ns = 0.0;
+
+    // one chip of value v, lasting TCHIP from now; a late fall is modelled by
+    // holding the previous 1 for fall_ns into an off chip
+    logic last = 1'b0;
+    task automatic chip(input logic v);
+        if (last && !v && fall_ns > 0.0) begin
+            #(fall_ns) d = 1'b0;
+            #(TCHIP - fall_ns);
+        end else begin
+            d = v;
+            #(TCHIP);
+        end
+        last = v;
+    endtask
+
+    task automatic idle(input int kind, input int samples);   // 0: all 0, 1: all 1, 2: random
+        for (int i = 0; i < samples; i++) begin
+            logic v;
+            v = (kind == 2) ? logic'($urandom(seed) & 1) : logic'(kind);
+            seed = seed + 1;
+            if (last && !v && fall_ns > 0.0) begin
+                #(fall_ns) d = 1'b0;
+                #(TCLK - fall_ns);
+            end else begin
+                d = v;
+                #(TCLK);
+            end
+            last = v;
+        end
+    endtask
+
+    task automatic frame(input logic [15:0] a, input int viol_at);   // viol_at < 0: none
+        chip(1); chip(0); chip(1); chip(0);                          // preamble
+        for (int b = 15; b >= 0; b--) begin
+            if (b == viol_at) begin chip(1); chip(1); end             // Manchester violation
+            else if (a[b]) begin chip(0); chip(1); end
+            else begin chip(1); chip(0); end
+        end
+        chip(0); chip(0);                                            // carrier off: one bit time at 0
+    endtask
+
+    // run one frame; expect_wake says whether it must wake; check_bits whether
+    // the primary path's first 16 bits must be the address
+    task automatic run(input string name, input int idle_kind, input int idle_len, input real ph,
+                       input logic [15:0] a, input int viol_at, input logic expect_wake,
+                       input logic check_bits, inout int fails);
+        int w0;
+        #(ph);
+        w0 = wakes;
+        nbits = 0;
+        bits_seen = '0;
+        idle(idle_kind, idle_len);
+        fork : f
+            begin
+                frame(a, viol_at);
+                idle(idle_kind, 24);                                 // 3 us for the decision
+            end
+        join
+        if ((wakes != w0) != expect_wake) begin
+            fails++;
+            $display("FAIL %s: idle %0d, phase %0.1f ns, fall %0.1f ns, frame %h, violation at %0d: wake %0d, expected %0d",
+                     name, idle_kind, ph, fall_ns, a, viol_at, wakes - w0, expect_wake);
+        end else if (check_bits && (nbits < 16 || bits_seen[nbits - 1 -: 16] != a)) begin
+            fails++;
+            $display("FAIL %s: idle %0d, phase %0.1f ns: %0d bits, first 16 %h, expected %h",
+                     name, idle_kind, ph, nbits, (nbits >= 16) ? bits_seen[nbits - 1 -: 16] : 16'h0, a);
+        end
+        // realign the stream to the clock for the next case
+        @(posedge clk);
+    endtask
+
+    task automatic group_done(input string name, input int n, input int fails);
+        $display("case %-44s frames %5d  failures %0d", name, n, fails);
+        failures += fails;
+    endtask
+
+    real phases[4] = '{0.0, 31.0, 62.0, 94.0};
+
+    initial begin
+        int f, n;
+        #(TCLK * 2.5) rst_n = 1'b1;
+        @(posedge clk);
+
+        // 1. own address after idle all 0, all 1, random, at 4 sample phases (DR1)
+        for (int kind = 0; kind < 3; kind++) begin
+            f = 0; n = 0;
+            for (int p = 0; p < 4; p++) begin
+                for (int r = 0; r < 8; r++) begin
+                    run("own address", kind, 40 + r, phases[p], ADDR, -1, 1'b1, kind != 2, f);
+                    n++;
+                end
+            end
+            group_done($sformatf("own address after idle %s", kind == 0 ? "all 0" : kind == 1 ? "all 1" : "random"), n, f);
+        end
+
+        // 2. frames with a Manchester violation: no wake
+        f = 0; n = 0;
+        for (int kind = 0; kind < 3; kind++)
+            for (int p = 0; p < 4; p++)
+                for (int v = 0; v < 16; v += 3) begin
+                    run("violation", kind, 40, phases[p], ADDR, v, 1'b0, 1'b0, f);
+                    n++;
+                end
+        group_done("frame with a Manchester violation", n, f);
+
+        // 3. late on -> off edges (DET's slow recovery): 60 and 100 ns
+        f = 0; n = 0;
+        foreach (phases[p]) for (int kind = 0; kind < 3; kind++) begin
+            fall_ns = 60.0;  run("late fall 60 ns", kind, 40, phases[p], ADDR, -1, 1'b1, kind != 2, f); n++;
+            fall_ns = 100.0; run("late fall 100 ns", kind, 40, phases[p], ADDR, -1, 1'b1, kind != 2, f); n++;
+            fall_ns = 0.0;
+        end
+        group_done("own address, on -> off edges 60/100 ns late", n, f);
+
+        // 4. second review, case 2: a neighbour's address, our address shifted by one bit
+        //    (0x2468 = 0x1234 << 1), after idle whose last samples are 1111 0000
+        f = 0; n = 0;
+        foreach (phases[p]) begin
+            idle(2, 20);
+            idle(1, 4); idle(0, 4);
+            run("shifted address after 11110000", 0, 0, phases[p], 16'h2468, -1, 1'b0, 1'b0, f);
+            n++;
+        end
+        for (int r = 0; r < 400; r++) begin
+            run("shifted address after random idle", 2, 30 + (r % 7), phases[r % 4], 16'h2468, -1, 1'b0, 1'b0, f);
+            n++;
+        end
+        group_done("neighbour 0x2468 (0x1234 shifted one bit)", n, f);
+
+        // 5. second review, case 3: idle ending 1111 0000 1, then our frame
+        f = 0; n = 0;
+        foreach (phases[p]) begin
+            idle(2, 20);
+            idle(1, 4); idle(0, 4); idle(1, 1);
+            run("idle ends 111100001", 0, 0, phases[p], ADDR, -1, 1'b1, 1'b0, f);
+            n++;
+        end
+        group_done("idle ending 111100001, own address", n, f);
+
+        // 6. thousands of own frames after random idle
+        f = 0; n = 0;
+        for (int r = 0; r < 2000; r++) begin
+            run("own address after random idle", 2, 17 + (r % 23), phases[r % 4] + real'(r % 5), ADDR, -1, 1'b1, 1'b0, f);
+            n++;
+        end
+        group_done("own address after random idle (2000)", n, f);
+
+        // 7. other addresses after random idle: no wake
+        f = 0; n = 0;
+        for (int r = 0; r < 500; r++) begin
+            logic [15:0] a;
+            a = 16'($urandom(seed)); seed++;
+            if (a == ADDR) a = ~a;
+            run("other address", 2, 30 + (r % 11), phases[r % 4], a, -1, 1'b0, 1'b0, f);
+            n++;
+        end
+        group_done("random other addresses after random idle (500)", n, f);
+
+        // 8. random idle alone: 80,000 samples (10 ms) must not wake
+        begin
+            int w0;
+            f = 0;
+            w0 = wakes;
+            idle(2, 80000);
+            if (wakes != w0) begin
+                f++;
+                $display("FAIL idle: %0d wakes in 10 ms of random idle", wakes - w0);
+            end
+            group_done("10 ms of random idle, no wake", 1, f);
+        end
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+endmodule

@@ -1,0 +1,90 @@
+# puffwake — design notes
+
+Each design failure met while building the IP, with its cause and fix. A
+figure names the run that made it ("BENCH, tt" is `signoff sim
+signoff/puffwake.toml BENCH --corner tt`).
+
+## Detector (pw_det)
+
+- **Low gain in the first cut.** W 6 um, L 0.3 um gave 2.26 mV at -40 dBm
+  (det, tt). The detector's gain goes with the device's I''/I over gm/ID,
+  which falls short of the weak-inversion value outside deep weak inversion.
+  Fix: gm/ID 28, W 30 um at L 0.2 um: 3.18 mV at -40 dBm (det, tt).
+- **Input C above the table's estimate.** At W 40 um the input read 24 fF
+  against ~7 fF from the gm/ID table's Cgg/W: the table leaves out overlap
+  and fringe capacitance, about 1.15 fF/um per device at L 0.2 um (3.4x the
+  table). Fix: W 30 um, 18.6 fF (det, tt). Blocks sized from `cgg_w` must
+  add this.
+- **VCT could not hold DET in 0.25..0.45 V.** A fixed or PTAT VCT fails
+  because the pair's VSG moves from 0.405 V (ss_cold) to 0.195 V (ff_hot) and
+  VCT cannot go below 0 V; a replica that set DET = AP starved its sink. Fix:
+  VCT = 0.27 x (AP - VSG of a replica): DET 0.404 / 0.349 / 0.292 V at
+  ss_cold / tt / ff_hot (det bench at each corner).
+- **Resistor lengths written as half the squares** (w used twice) in the
+  first pw_det. Fixed before any figure was taken.
+
+## Bias (pw_bias)
+
+- **Bias currents leave the 30 % window at the corners.** The beta
+  multiplier gives -35 % at ss_cold and +57 % at ff_hot (startup bench at
+  each corner); the ideal constant-gm law predicts 0.77x to 1.32x. Wider core
+  devices did not help. Not fixed in this issue: a VGS/R (CTAT) share added
+  to the PTAT current is the likely fix (pending `startup`).
+- **The start-up circuit is not shown to be needed.** With every node at 0 V
+  the core starts by leakage through its loop gain of 4, even with the
+  start-up device removed (a scratch deck holding the zero state, then
+  releasing it). The device stays as the guaranteed path.
+
+## OTA and baseband amplifier (pw_ota, pw_bbamp)
+
+- **Stage 2 PM 48 deg with 2.8 dB of peaking** (pm, tt). The 900 k rppd Rf
+  carries ~170 fF to the substrate and acts as an RC line. Fix: 34 fF across
+  Rf: PM2 82 deg (pm, tt).
+- **A diode-pair pseudo-resistor could not hold stage 2's input.** The OTA's
+  input gate leaks ~5 pA at tt and ~55 pA at ff_hot; through ~1e11 ohm that is
+  a large offset. Fix: an NMOS+PMOS pseudo-resistor biased by 20 nA replica
+  diodes from VREF, 15..38 Mohm: the leakage moves stage 2's input by at most
+  0.9 mV.
+- **Rb C_c below 50 us** with the first Rb (L 6 um: 17 Mohm at tt, 9 Mohm at
+  ff_hot). Fix: L 12 um and C_c 4 pF: 61..152 us over the corners.
+- **NMOS diode clamps leaked** 70..140 nA at 0.3 V (tt), ~0.5 uA at ff,
+  against 0.33 uA in stage 2's Rf. Fix: PMOS diodes with their body at VDD
+  (0.4 nA at tt, 9 nA at ff at 0.3 V).
+- **Rg Cg at 2.44 us instead of 2.5 us.** cmim is 1.50 fF/um2 plus about
+  0.04 fF/um of edge, not a flat 1.516 fF/um2. Fix: Cg resized; the 2..3 us
+  window leaves about +-1 % at tt (tau 2.02 us at ff_hot, 2.97 us at
+  ss_cold; pm at each corner). Stage 1's Cg is 100 pF, not ~80 pF, to keep
+  Rg <= 25 k within the window.
+- **GBW 23 MHz with a 0.233 pF Miller capacitor.** Fix: 0.183 pF, 29 MHz.
+
+## Comparator (pw_cmp)
+
+- **Kickback on BB made an 18 mV systematic offset.** The StrongARM's gates
+  sat straight on stage 2's output, which has little capacitance and loop
+  gain below 1 at the kick's speed: 21.5 mV kick at INN against 1.2 mV at
+  INP (offset, tt). Fix: the same RC (40 k, 1 pF) on each input inside
+  pw_cmp, so the kick is common mode at the decision: 1.72 mV at INN,
+  0.83 mV at INP (offset, tt). A 20 ns RC still gave 3.0 mV.
+- **Bench note:** in ngspice's .control, `destroy all` deletes vectors made
+  after an analysis; the offset deck makes every kept value before its first
+  `op`.
+
+## Correlator (pw_corr)
+
+- The second review's cases 2 and 3 (a neighbour's address shifted by one
+  bit; idle chatter taking both candidate paths) were met by design, before
+  any run: the wake needs a violation right after the 16-bit match, and three
+  paths with matches one or two samples apart merged. The `corr` bench shows
+  both with planted versions of the RTL (one path; a wake on the 16th bit),
+  which fail 17 and 75 frames of the bench.
+
+## Benches
+
+- **d_cosim runs its Verilog once.** The burst bench first ran `op` and then
+  `tran`; the second analysis found "This VVP simulation has already run and
+  can not be reused" and ran with no correlator. Fix: one analysis, the
+  transient, whose first point is the operating point that the deck checks;
+  the wrapper drives a constant 1 that the deck reads, so a correlator that
+  did not run gives no figure.
+- **signoff looks for `{pin_dbm}` in the deck.** A parameter used only
+  inside an expression counted as unused. Fix: `.param pdbm = {pin_dbm}`.
