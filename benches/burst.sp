@@ -117,29 +117,30 @@ if ok = 0
   quit 1
 end
 
-let n = length(time) - 1
-let alive = v(a_alive)[n]
-if alive < 0.5
+* (control vectors take names that no node has: a node's name would win)
+let nlast = length(time) - 1
+let cosim_ok = v(a_alive)[nlast]
+if cosim_ok < 0.5
   echo "the co-simulated correlator did not run: no figure"
   quit 1
 end
-let b0 = v(a_b0)[n]
-let b1 = v(a_b1)[n]
-let nb = round(v(a_nb0)[n] + 2 * v(a_nb1)[n])
+let bit0v = v(a_b0)[nlast]
+let bit1v = v(a_b1)[nlast]
+let nbit = floor(v(a_nb0)[nlast] + 2 * v(a_nb1)[nlast] + 0.5)
 let bits = 0
-if nb >= 1
-  if b0 > 0.5
+if nbit >= 1
+  if bit0v > 0.5
     let bits = bits + 1
   end
 end
-if nb >= 2
-  if b1 < 0.5
+if nbit >= 2
+  if bit1v < 0.5
     let bits = bits + 1
   end
 end
-let r0 = round(v(a_r00)[n] + 2*v(a_r01)[n] + 4*v(a_r02)[n] + 8*v(a_r03)[n])
-let r1 = round(v(a_r10)[n] + 2*v(a_r11)[n] + 4*v(a_r12)[n] + 8*v(a_r13)[n])
-echo "decoded: $&nb bits, first $&b0, second $&b1"
+let r0 = floor(v(a_r00)[nlast] + 2*v(a_r01)[nlast] + 4*v(a_r02)[nlast] + 8*v(a_r03)[nlast] + 0.5)
+let r1 = floor(v(a_r10)[nlast] + 2*v(a_r11)[nlast] + 4*v(a_r12)[nlast] + 8*v(a_r13)[nlast] + 0.5)
+echo "decoded: $&nbit bits, first $&bit0v, second $&bit1v"
 
 * decision levels at CLK rising edges 250..495 ns into each chip
 let chips = vector(8)
@@ -156,28 +157,28 @@ let tcl = 125e-9
 let dl = clkdel
 let won = 1
 let woff = 1
-let c = 0
-while c < 8
-  let t0 = tb + c * 500e-9
+let ci = 0
+while ci < 8
+  let t0 = tb + ci * 500e-9
   let j = ceil((t0 + 250e-9 - dl) / tcl)
   let ts = dl + j * tcl
   while ts <= t0 + 495e-9
     meas tran vin find v(inn) at=$&ts
     meas tran vrf find v(vref) at=$&ts
-    let m = vrf - vin
-    if chips[c] = 0
-      let m = vin - vrf
-      if m < woff
-        let woff = m
+    let mrg = vrf - vin
+    if chips[ci] = 0
+      let mrg = vin - vrf
+      if mrg < woff
+        let woff = mrg
       end
     else
-      if m < won
-        let won = m
+      if mrg < won
+        let won = mrg
       end
     end
     let ts = ts + tcl
   end
-  let c = c + 1
+  let ci = ci + 1
 end
 let won = won * 1000
 let woff = woff * 1000
@@ -188,7 +189,7 @@ meas tran bbon find v(bb) at=1.95u
 let astep = (bbidle - bbon) * 1000
 
 echo "bits_ok = $&bits"
-echo "nbits = $&nb"
+echo "nbits = $&nbit"
 echo "worst_on_mv = $&won"
 echo "worst_off_mv = $&woff"
 echo "bb_step_mv = $&astep"

@@ -6,7 +6,13 @@ det: pw_det alone at 2.45 GHz (input impedance, detection steps, recovery)
 * level rests on pw_bias's VCT tracking the PMOS VSG over corners (with an
 * ideal fixed VCT, DET would leave 0.25..0.45 V at ff_hot). Two copies of the detector: XAC for the .ac input impedance
 * (a differential test current between its gates, nothing else on them) and
-* XDUT for the transients (gates driven by ideal sources).
+* XDUT for the transients (gates driven by ideal sources). Each copy has a
+* pw_bias of its own (XBIAS for XDUT, XBIASA for XAC), as in pw_rx, where
+* one pw_bias feeds one detector: VCT comes through pw_bias's ~1e8 ohm
+* filter RF, which carries the pair's gate leakage (~7.5 pA a detector at
+* tt), so two detectors on one VCT would lift it, and det_q_mv, by twice a
+* detector's share (~2.9 mV above the first cut's plain RC instead of ~1.6;
+* det_q_mv 350.59 with both on one VCT against 349.35 mV, tt).
 *
 * Drive: the available power P_in reaches the gates through an ideal
 * lossless conjugate match less 2.2 dB of coil loss, so the power delivered
@@ -53,13 +59,20 @@ CNX det 0 {cnext}
 
 * --- the detector for the input impedance ---------------------------------------
 VDDA vdda 0 {vdd}
+* its own bias, for its VCT (vcta) only, loaded as XBIAS
+VDBA vdba 0 {vdd}
+XBIASA vdba 0 aibd aib1 aib2 aibc vcta avref pw_bias
+XLAD aibd aibd vdba vdba sg13_lv_pmos w=1u l=2u ng=1
+XLA1 aib1 aib1 vdba vdba sg13_lv_pmos w=2u l=2u ng=1
+XLA2 aib2 aib2 vdba vdba sg13_lv_pmos w=2u l=2u ng=1
+XLAC aibc aibc vdba vdba sg13_lv_pmos w=1u l=2u ng=1
 IBDA ibda 0 {ibd_a}
-XAC rfpa rfna vct deta ibda vdda 0 pw_det
+XAC rfpa rfna vcta deta ibda vdda 0 pw_det
 CNXA deta 0 {cnext}
 * 1 A (ac) into RFP, out of RFN: Z = V(rfpa) - V(rfna)
 IZ rfna rfpa DC 0 AC 1
 
-.save v(det) v(deta) v(rfpa) v(rfna) v(vct) i(vddd) i(vdda)
+.save v(det) v(deta) v(rfpa) v(rfna) v(vct) v(vcta) i(vddd) i(vdda)
 
 .control
 set noaskquit
@@ -69,7 +82,10 @@ let det_q = v(det)
 let itail = abs(i(vddd)) - @ibds[dc]
 let itaila = abs(i(vdda)) - @ibda[dc]
 let vct_q = v(vct)
+let deta_q = v(deta)
+let vcta_q = v(vcta)
 echo "check: det_q $&det_q V, vct $&vct_q V, tail $&itail A (XDUT), $&itaila A (XAC)"
+echo "check: XAC's det $&deta_q V, vct $&vcta_q V (its own pw_bias)"
 if abs(itail/3e-6 - 1) > 0.3
   let ok = 0
 end
@@ -80,6 +96,10 @@ if det_q < 0.25
   let ok = 0
 end
 if det_q > 0.45
+  let ok = 0
+end
+* XAC, the .ac copy, on its own bias: the same point within 1 mV
+if abs(deta_q - det_q) > 1e-3
   let ok = 0
 end
 if ok = 0

@@ -35,11 +35,14 @@ puffwake noise: sensitivity for 12 dB SNR in 1 MHz, from .noise
 *   sens_dbm = 10 log10(P_sens / 1 mW); vn_det_uv = vn_bb / G (input-referred
 *   at DET). sens_full_dbm: the same with vn_bb_full.
 * Shares: onoise of the parts that keep their names in every view (the
-* source, the transformer's coil R, pw_bias, pw_cmp) and, with shares = 1,
-* of the core's own devices (detector pair, R_p, OTA 1, stage 1's Rg and
-* Rf, stage 2): each as a percentage of the output noise power in the 1 MHz
-* band. The core's device names exist only in the schematic view (the
-* extracted core's devices are renumbered), so the signoff row runs with
+* source, the transformer's coil R, pw_bias with all its devices, pw_cmp)
+* and, with shares = 1, of the core's own devices (detector pair, the
+* detector's tail mirror MPD-MPT with its gate filter RTG-CTG, R_p, OTA 1,
+* stage 1's Rg and Rf, stage 2): each as a percentage of the output noise
+* power in the 1 MHz band; share_core_other_pct is what the core's listed
+* devices leave over (its devices not named here). The core's device names
+* exist only in the schematic view (the extracted core's devices are
+* renumbered), so the signoff row runs with
 * shares = 0; run `--at shares=1` on the schematic for the breakdown.
 *
 * Not in .noise: noise near 2.45 GHz (the source, the coil R, R_p) that the
@@ -188,15 +191,24 @@ foreach d r.xx.r1 r.xx.r2a r.xx.r2b
   let tmp = integ(onoise_$d^2)
   let p_xf = p_xf + tmp[length(tmp)-1]
 end
-foreach d n.xdut.xbias.xmn1.nsg13_lv_nmos n.xdut.xbias.xmn2.nsg13_lv_nmos n.xdut.xbias.xmod.nsg13_lv_nmos n.xdut.xbias.xmo1.nsg13_lv_nmos n.xdut.xbias.xmo2.nsg13_lv_nmos n.xdut.xbias.xmoc.nsg13_lv_nmos n.xdut.xbias.xmor.nsg13_lv_nmos n.xdut.xbias.xmsd.nsg13_lv_nmos n.xdut.xbias.xmsk.nsg13_lv_nmos
+* pw_bias: every device of it (core, start-up, CTAT share, sum and sinks,
+* VREF stack, VCT replica, divider and filter; the MIMs' 55 mohm series R)
+* core and start-up
+foreach d n.xdut.xbias.xmn1.nsg13_lv_nmos n.xdut.xbias.xmn2.nsg13_lv_nmos n.xdut.xbias.xmsd.nsg13_lv_nmos n.xdut.xbias.xmsk.nsg13_lv_nmos n.xdut.xbias.xmp3.nsg13_lv_pmos n.xdut.xbias.xmp4.nsg13_lv_pmos n.xdut.xbias.xmsu.nsg13_lv_pmos n.xdut.xbias.xrb.nr1
   let tmp = integ(onoise_$d^2)
   let p_bias = p_bias + tmp[length(tmp)-1]
 end
-foreach d n.xdut.xbias.xmp3.nsg13_lv_pmos n.xdut.xbias.xmp4.nsg13_lv_pmos n.xdut.xbias.xmp6.nsg13_lv_pmos n.xdut.xbias.xmpr.nsg13_lv_pmos n.xdut.xbias.xmsu.nsg13_lv_pmos
+* CTAT share, the sum and the sinks
+foreach d n.xdut.xbias.xmpx.nsg13_lv_pmos n.xdut.xbias.xmc1.nsg13_lv_nmos n.xdut.xbias.xmc2.nsg13_lv_nmos n.xdut.xbias.xrc.nr1 n.xdut.xbias.xmpc.nsg13_lv_pmos n.xdut.xbias.xmpp.nsg13_lv_pmos n.xdut.xbias.xmps.nsg13_lv_pmos n.xdut.xbias.xmno.nsg13_lv_nmos n.xdut.xbias.xmod.nsg13_lv_nmos n.xdut.xbias.xmo1.nsg13_lv_nmos n.xdut.xbias.xmo2.nsg13_lv_nmos n.xdut.xbias.xmoc.nsg13_lv_nmos
   let tmp = integ(onoise_$d^2)
   let p_bias = p_bias + tmp[length(tmp)-1]
 end
-foreach d n.xdut.xbias.xrb.nr1 n.xdut.xbias.xr1.nr1 n.xdut.xbias.xr2a.nr1 n.xdut.xbias.xr2.nr1 n.xdut.xbias.xrt.nr1 n.xdut.xbias.xrbt.nr1
+* VREF stack, VCT replica and divider, VCT filter and its replica
+foreach d n.xdut.xbias.xmp6.nsg13_lv_pmos n.xdut.xbias.xr1.nr1 n.xdut.xbias.xr2a.nr1 n.xdut.xbias.xr2.nr1 r.xdut.xbias.xcref.r1 n.xdut.xbias.xmpr.nsg13_lv_pmos n.xdut.xbias.xmor.nsg13_lv_nmos n.xdut.xbias.xrt.nr1 n.xdut.xbias.xrbt.nr1
+  let tmp = integ(onoise_$d^2)
+  let p_bias = p_bias + tmp[length(tmp)-1]
+end
+foreach d n.xdut.xbias.xmpq.nsg13_lv_pmos n.xdut.xbias.xmnq.nsg13_lv_nmos n.xdut.xbias.xmf1.nsg13_lv_nmos n.xdut.xbias.xmf2.nsg13_lv_nmos n.xdut.xbias.xmf3.nsg13_lv_nmos n.xdut.xbias.xmf4.nsg13_lv_nmos r.xdut.xbias.xcct.r1
   let tmp = integ(onoise_$d^2)
   let p_bias = p_bias + tmp[length(tmp)-1]
 end
@@ -214,7 +226,7 @@ if shares_c > 0.5
     let tmp = integ(onoise_$d^2)
     let p_pair = p_pair + tmp[length(tmp)-1]
   end
-  foreach d n.xdut.xcore.xdet.xmpt.nsg13_lv_pmos n.xdut.xcore.xdet.xmpd.nsg13_lv_pmos
+  foreach d n.xdut.xcore.xdet.xmpt.nsg13_lv_pmos n.xdut.xcore.xdet.xmpd.nsg13_lv_pmos n.xdut.xcore.xdet.xrtg.nsg13_lv_pmos r.xdut.xcore.xdet.xctg.r1
     let tmp = integ(onoise_$d^2)
     let p_tail = p_tail + tmp[length(tmp)-1]
   end
@@ -360,6 +372,8 @@ if bad = 0
     echo "share_rg1_pct = $&sh_rg1"
     echo "share_rf1_pct = $&sh_rf1"
     echo "share_stage2_pct = $&sh_st2"
+    let sh_other = sh_core - sh_pair - sh_tail - sh_rp - sh_ota1 - sh_rg1 - sh_rf1 - sh_st2
+    echo "share_core_other_pct = $&sh_other"
   end
 else
   echo "a check failed: no figures (DR6)"

@@ -13,8 +13,11 @@ puffwake power: idle supply power of the analog IP pw_rx, from a transient
 * Prints (only when the operating point checks out, DR6):
 *   analog_uw    average power drawn from VDD (uW), the row power_analog
 *   i_total_ua   the same as a current (uA)
-*   i_bias_ua    pw_bias's own supply current (its core, VREF stack and
-*                start-up PMOS), from the operating point
+*   i_bias_ua    pw_bias's own supply current (all that enters its VDD
+*                pin: core, start-up, CTAT generator and sum, VREF stack,
+*                VCT filter's replica), from the operating point: the sum
+*                of its PMOS tied to VDD, checked against a copy of pw_bias
+*                on a supply of its own (below)
 *   i_core_ua    pw_core (detector + both stages, fed by the bias's sinks):
 *                the static current less the bias's own, from the point
 *   i_cmp_ua     pw_cmp: the transient's average less the static current
@@ -38,6 +41,16 @@ puffwake power: idle supply power of the analog IP pw_rx, from a transient
 * (no current in Rb); the comparator's static current < 50 nA. The sinks'
 * currents are read on pw_bias's own devices (pw_bias is a leaf cell that is
 * never drawn, so the names hold when the core is extracted).
+* pw_bias's own supply current: pw_rx feeds all its blocks from one VDD, so
+* the bias's share is the sum of its devices tied to VDD (every PMOS whose
+* source is VDD). That list is checked, so that it stays right when pw_bias
+* changes: XBR, a copy of pw_bias alone on its own supply VDDB (its sinks
+* on diode loads fed by VLB, IBC open as in pw_rx), draws the same current
+* through VDDB (its sinks' currents come from VLB, VREF and VCT carry no
+* DC); the list must match it within 0.02 % (a PMOS left out of the list,
+* even the VCT filter's ~2 nA replica MPQ, is 0.07 % at tt; the list and
+* the copy differ by 0.003 %: leakage that [ids] leaves out). XBR is not
+* part of analog_uw (VDDB is not VDD).
 
 .param k = 0.8
 .param fclk = 8e6
@@ -58,12 +71,20 @@ VCLK clk  0 pulse(0 {vdd} {0.5/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
 * the correlator's input and its wire
 COUT dout 0 5f
 
+* a copy of pw_bias on its own supply, to check the list of its VDD devices
+VDDB vddb 0 {vdd}
+VLB  vlb  0 {vdd}
+XBR  vddb 0 rbd rb1 rb2 rbc rct rref pw_bias
+XLRD rbd rbd vlb vlb sg13_lv_pmos w=1u l=2u ng=1
+XLR1 rb1 rb1 vlb vlb sg13_lv_pmos w=2u l=2u ng=1
+XLR2 rb2 rb2 vlb vlb sg13_lv_pmos w=2u l=2u ng=1
+
 * start the comparator's SR latch from a defined state
 .nodeset v(xdut.xcmp.ql)=0 v(xdut.xcmp.qb)={vdd}
 .ic v(xdut.xcmp.ql)=0 v(xdut.xcmp.qb)={vdd}
 .option method=gear reltol=1e-4
 
-.save i(vdd) i(vclk) v(vdd) v(xdut.bb) v(xdut.vref) v(dout) v(clk)
+.save i(vdd) i(vclk) i(vddb) v(vdd) v(xdut.bb) v(xdut.vref) v(dout) v(clk)
 .save v(xdut.xcore.det) v(xdut.xcore.xbb.out1) v(xdut.xcore.xbb.p2)
 
 .control
@@ -71,6 +92,7 @@ set noaskquit
 let bad = 0
 let i_op = 0
 let i_bias = 0
+let i_bias_copy = 0
 let vbb0 = 0
 let vddv = 0
 
@@ -81,9 +103,22 @@ let i_op = -i(vdd)
 let ibd = @n.xdut.xbias.xmod.nsg13_lv_nmos[ids]
 let ib1 = @n.xdut.xbias.xmo1.nsg13_lv_nmos[ids]
 let ib2 = @n.xdut.xbias.xmo2.nsg13_lv_nmos[ids]
-* pw_bias's own supply current: every PMOS of it that hangs on VDD
+* pw_bias's own supply current: every PMOS of it whose source is VDD
+* (core MP3 MP4, start-up MSU, CTAT share MPX MPC, sum MPP MPS, VREF stack
+* MP6, VCT filter's replica MPQ)
 let i_bias = abs(@n.xdut.xbias.xmp3.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmp4.nsg13_lv_pmos[ids])
-let i_bias = i_bias + abs(@n.xdut.xbias.xmp6.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmsu.nsg13_lv_pmos[ids])
+let i_bias = i_bias + abs(@n.xdut.xbias.xmsu.nsg13_lv_pmos[ids])
+let i_bias = i_bias + abs(@n.xdut.xbias.xmpx.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmpc.nsg13_lv_pmos[ids])
+let i_bias = i_bias + abs(@n.xdut.xbias.xmpp.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmps.nsg13_lv_pmos[ids])
+let i_bias = i_bias + abs(@n.xdut.xbias.xmp6.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmpq.nsg13_lv_pmos[ids])
+* the copy on its own supply: the list must account for all of it
+let i_bias_copy = -i(vddb)
+let dbias = i_bias / i_bias_copy - 1
+echo "op: bias own $&i_bias A (its VDD devices), copy on its own supply $&i_bias_copy A, ratio - 1 $&dbias"
+if abs(dbias) > 2e-4
+  echo "OPCHECK FAIL: pw_bias's VDD devices account for $&i_bias of $&i_bias_copy A"
+  let bad = 1
+end
 let icq = abs(@n.xdut.xcmp.xmt.nsg13_lv_pmos[ids])
 let dbb = v(xdut.bb) - v(xdut.vref)
 let dout1 = v(xdut.xcore.xbb.out1) - v(xdut.xcore.det)

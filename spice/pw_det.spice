@@ -48,7 +48,24 @@ XMP2 VSS RFN DET DET sg13_lv_pmos w=30u l=0.2u ng=6 ad=5.1p pd=2.04u as=6.3p ps=
 * long L for output resistance (gm/gds ~ 230), VSG ~ 0.5 V leaves
 * VDD - VSG - DET >= 0.2 V of VSD at 1.08 V.
 XMPD IBD IBD VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-XMPT DET IBD VDD VDD sg13_lv_pmos w=6u l=2u ng=6
+XMPT DET TG  VDD VDD sg13_lv_pmos w=6u l=2u ng=6
+* RC on the tail's gate: the noise of the whole reference (pw_bias's core
+* and its IBD sink, and MPD) reached DET as 6 x its current noise into
+* 1/gm of the pair: 72 % of the output noise in 1 MHz (noise bench at tt,
+* split by device in a scratch run). RTG and CTG (2 pF MIM to VDD, 36.5u
+* square) put a pole at 1.4 / 8.6 / 13.5 kHz (ss_cold / tt / ff_hot), below
+* the chain's band (x100 from ~64 kHz); MPT's gate draws no DC current.
+* RTG: a long PMOS held on (gate at VSS, VSG = VDD - VSG(MPD) ~ 0.54..0.92
+* V), in strong inversion: 56 M / 9.2 M / 5.9 M ohm (scratch .ac). Its
+* own gate tunnels (~50 pA at tt): TG sits 0.2 mV (tt) to 1.3 mV (ff_hot)
+* from IBD, the tail +1.3 % at most; L 100u doubled R and moved TG 5 mV
+* at ff_hot, and a thick-oxide PMOS (no tunnelling) sat in weak inversion
+* at ss_cold (2e10 ohm), where MPT's own 4 pA then moved TG by 0.13 V.
+* RTG's noise (kT/C shaped by the pole) reaches DET as gm_T / gm_pair ~0.4
+* of it: 1.8 % of the output noise at tt. From 0 V, TG (lifted with VDD by
+* CTG) settles within 1 mV in 0.54 / 0.11 / 0.07 ms.
+XRTG IBD VSS TG VDD sg13_lv_pmos w=0.15u l=50u ng=1
+XCTG TG  VDD cap_cmim w=36.5u l=36.5u
 
 * --- filter capacitor at DET ----------------------------------------------------
 * 0.2 pF MIM (11.5u x 11.5u, ~1.5 fF/um2): with the pair, tail and the next

@@ -25,11 +25,31 @@ signoff/puffwake.toml BENCH --corner tt`).
 
 ## Bias (pw_bias)
 
-- **Bias currents leave the 30 % window at the corners.** The beta
-  multiplier gives -35 % at ss_cold and +57 % at ff_hot (startup bench at
-  each corner); the ideal constant-gm law predicts 0.77x to 1.32x. Wider core
-  devices did not help. Not fixed in this issue: a VGS/R (CTAT) share added
-  to the PTAT current is the likely fix (pending `startup`).
+- **Bias currents left the 30 % window at the corners.** The first beta
+  multiplier gave -35 % at ss_cold and +57 % at ff_hot (startup bench at
+  each corner); the ideal constant-gm law predicts 0.77x to 1.32x, and wider
+  core devices did not help. The kit's L 2 um NMOS also copies 1.2 to 1.5
+  times high at the consumers' drain voltage. Fix: the sinks copy the sum of
+  the PTAT core current and a CTAT VGS/R current (XMC1, XMC2, XRC), weighted
+  towards the CTAT share: 0.97..1.09 uA on IB1 over the three corners,
+  start_ok = 1 at tt, ss_cold and ff_hot (startup at each corner).
+- **73 % of the output noise in 1 MHz was the bias's** (noise, tt:
+  sens_dbm -48.93 dBm). The premise that it came through VCT was wrong: a
+  device-by-device split showed most of it reaching DET through IBD and the
+  detector's tail mirror. Fix: an RC on the tail's gate in pw_det (a PMOS held
+  on, 9 Mohm at tt, and 2 pF to VDD), and a pseudo-resistor ahead of VCT's
+  2 pF (1.7e8 ohm at tt, pole 480 Hz): sens_dbm -52.34 dBm, the bias 0.3 %
+  of the noise (noise, tt). VCT now settles within 1 mV in 0.27..0.97 ms
+  from 0 V (scratch 5 ms start-up run at each corner).
+- **Pseudo-resistor ratio did not hold** with L 5..30 um devices against an
+  L 1 um replica (3 to 14 times the W/L ratio). Fix: one 0.5u x 2u finger for
+  the replica and the resistor, the ratio set by the finger count.
+- **The replica's current lifted VCT** (+1.3 mV at tt, +2.2 mV at ff_hot at
+  8.5 nA). Fix: 2.1 nA, no ratio trim (a trim moved DET -4 mV at ff_hot).
+- **The tail filter's gate tunnels.** At l 100 um the PMOS resistor's gate
+  leak moved TG by 5 mV at ff_hot; a thick-oxide device sat in weak inversion
+  at ss_cold, where the tail's 4 pA gate leak moved TG by 126 mV. Fix: thin
+  oxide, l 50 um.
 - **The start-up circuit is not shown to be needed.** With every node at 0 V
   the core starts by leakage through its loop gain of 4, even with the
   start-up device removed (a scratch deck holding the zero state, then
