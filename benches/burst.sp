@@ -85,9 +85,9 @@ AOUT [wake bito bitv sync b0 b1 nb0 nb1 r00 r01 r02 r03 r10 r11 r12 r13 alive]
 .control
 set noaskquit
 shell iverilog -g2012 -o pw_corr_cosim.vvp $ROOT/rtl/pw_corr.sv $ROOT/tb/pw_corr_cosim.sv
-* nominal supply current at tt: core 23.9 + bias 2.4 uA (det, pm and
-* startup benches); the comparator draws none at DC
-let inom = 26.3e-6
+* nominal supply current at tt: core 45.3 + bias 3.2 uA (s11 bench, tt);
+* the comparator draws none at DC
+let inom = 48.5e-6
 * d_cosim's simulation runs once, so there is one analysis: the transient,
 * whose first point is the operating point that the check reads.
 tran 25p 6.3u 0 25p

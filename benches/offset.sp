@@ -128,7 +128,7 @@ if abs(ibd - 0.5e-6) > 0.15e-6
   let bad = 1
 end
 * the two stages' supply: 2 x 10 uA nominal (pw_ota), within 30 %
-if abs(iamp - 20e-6) > 6e-6
+if abs(iamp - 40e-6) > 12e-6
   echo "OPCHECK FAIL: pw_bbamp supply = $&iamp"
   let bad = 1
 end

@@ -89,22 +89,22 @@ let wd1 = max(wd1, abs(v(xl2i.b1) - v(det)))
 let wd2 = max(abs(v(xl1v.b2) - v(vref)), abs(v(xl1i.b2) - v(vref)))
 let wd2 = max(wd2, abs(v(xl2v.b2) - v(vref)))
 let wd2 = max(wd2, abs(v(xl2i.b2) - v(vref)))
-echo "op: tail1 $&itail1 tail2 $&itail2 (4u), out1 $&iout1 out2 $&iout2 (5u), pw_bbamp $&idut A (20.1u)"
+echo "op: tail1 $&itail1 tail2 $&itail2 (8u), out1 $&iout1 out2 $&iout2 (10u), pw_bbamp $&idut A (40.1u)"
 echo "op: OUT1-IN $&d1 BB-VREF $&d2, loop copies worst $&wd1 $&wd2 V"
 let ok = 1
-if abs(itail1/4u - 1) > 0.3
+if abs(itail1/8u - 1) > 0.3
   let ok = 0
 end
-if abs(itail2/4u - 1) > 0.3
+if abs(itail2/8u - 1) > 0.3
   let ok = 0
 end
-if abs(iout1/5u - 1) > 0.3
+if abs(iout1/10u - 1) > 0.3
   let ok = 0
 end
-if abs(iout2/5u - 1) > 0.3
+if abs(iout2/10u - 1) > 0.3
   let ok = 0
 end
-if abs(idut/20.1u - 1) > 0.3
+if abs(idut/40.1u - 1) > 0.3
   let ok = 0
 end
 if abs(d1) > 2m

@@ -21,9 +21,9 @@ XBIAS vdd 0 ibd ib1 ib2 ibc vct vref pw_bias
 
 .control
 set noaskquit
-* nominal supply current of pw_core + pw_bias at tt (det 3.5 + bbamp 20.4 +
-* bias 2.4 uA, from the det, pm and startup benches)
-let inom = 26.3e-6
+* nominal supply current of pw_core + pw_bias at tt (det 3.5 + bbamp 41.8 +
+* bias 3.2 uA; s11 bench, tt)
+let inom = 48.5e-6
 op
 let ok = 1
 let idd = -i(vdd)

@@ -2,50 +2,53 @@
 * stages of puffwake (pw_bbamp). Input common mode 0.25..0.45 V (DET in
 * stage 1, VREF in stage 2), down to VDD = 1.08 V at -20 C, ss.
 * Bias: pw_bias sinks 1 uA out of the diode-connected PMOS MB at IB; the
-* tail (4 uA) and the second stage (5 uA) mirror it: 10 uA in all (<= 12).
+* tail (8 uA) and the second stage (10 uA) mirror it: 19 uA in all. The
+* first cut drew 10 uA (tail 4, output 5): its stages came out of the -10
+* dBm clip ~240 ns late and the burst's off chips fell to 2 samples; twice
+* the current at the same Miller capacitor doubles the GBW and the internal
+* slew, and the stages recover in ~130 ns (design notes, baseband bench).
 * Loop: INP -> M2 drives node X (non-inverting), X -> M6 (inverting) -> OUT;
 * INN sits on the diode side (M1 -> M3), so OUT follows INP.
 * Compensation: Miller CC with nulling resistor RZ from X to OUT.
-*   GBW = gm1 / (2 pi CC) = 44 uS / (2 pi 0.18 pF) ~ 37 MHz ideal; measured
-*   (hand deck, open loop into 250 k || 0.1 pF, input CM 0.25 / 0.45 V):
-*   29 / 28 MHz tt, 32 / 30 ss_cold, 27 / 26 ff_hot; A0 51 dB; 10.3 uA tt.
-*   In its shelf loops (pm bench, beta ~0.1) the crossover is 3.2 MHz with
-*   PM 78 deg. As a unity-gain buffer (clamps fully on) its PM is only
-*   42..48 deg (tt), 32..38 (ff_hot).
+*   GBW = gm1 / (2 pi CC) = 88 uS / (2 pi 0.18 pF) ~ 75 MHz ideal; the
+*   10 uA first cut measured 29 MHz at tt (hand deck, open loop into
+*   250 k || 0.1 pF). In its shelf loops (pm bench) the crossover is now
+*   6.3 MHz (stage 1) and 4.1 MHz (stage 2) with PM 67.7 / 78.0 deg at tt,
+*   68.5 / 89.0 ss_cold, 66.8 / 68.1 ff_hot.
 * Sizes from the gm/ID tables (data/gmid/sg13_lv_tt.csv, |VDS| = 0.6 V).
 .subckt pw_ota INP INN OUT IB VDD VSS
 
 * reference: gm/ID 18, L 1u (tt): ID/W 0.267 A/m -> W 3.75u for 1 uA;
 * L = 1u for mirror accuracy (gm/gds 245) and matching.
 XMB   IB   IB   VDD  VDD  sg13_lv_pmos w=3.75u l=1u ng=1
-* tail: 4 x MB (4 units of 3.75u) -> 4 uA
-XM5   TAIL IB   VDD  VDD  sg13_lv_pmos w=15u   l=1u ng=4
-* second-stage load: 5 x MB -> 5 uA
-XM7   OUT  IB   VDD  VDD  sg13_lv_pmos w=18.75u l=1u ng=5
+* tail: 8 x MB (8 units of 3.75u) -> 8 uA
+XM5   TAIL IB   VDD  VDD  sg13_lv_pmos w=30u   l=1u ng=8
+* second-stage load: 10 x MB -> 10 uA
+XM7   OUT  IB   VDD  VDD  sg13_lv_pmos w=37.5u l=1u ng=10
 
-* input pair, 2 uA each: gm/ID 22, L 1u (tt): ID/W 0.132 A/m -> W 15u;
+* input pair, 4 uA each: gm/ID 22, L 1u (tt): ID/W 0.132 A/m -> W 30u;
 * weak inversion keeps VSG ~0.37 V (0.45 V at ss, -20 C) so the tail keeps
-* its headroom at an input of 0.45 V and VDD 1.08 V; WL = 15 um2 each for
+* its headroom at an input of 0.45 V and VDD 1.08 V; WL = 30 um2 each for
 * offset. Body at the common source (own n-well): no body effect on VSG.
 * Each gate leaks ~5 pA (tt) to ~55 pA (ff, 85 C) in the kit's model: the
 * node that drives INP must not be a bare pseudo-resistor (pw_bbamp_cpl).
-XM1   D1   INN  TAIL TAIL sg13_lv_pmos w=15u l=1u ng=2
-XM2   X    INP  TAIL TAIL sg13_lv_pmos w=15u l=1u ng=2
+XM1   D1   INN  TAIL TAIL sg13_lv_pmos w=30u l=1u ng=4
+XM2   X    INP  TAIL TAIL sg13_lv_pmos w=30u l=1u ng=4
 
-* NMOS mirror load, 2 uA each: gm/ID 15, L 2u (tt): ID/W 0.98 A/m -> W 2u;
+* NMOS mirror load, 4 uA each: gm/ID 15, L 2u (tt): ID/W 0.98 A/m -> W 4u;
 * long L for gain (gm/gds 42) and matching; X sits at VGS ~0.29 V.
-XM3   D1   D1   VSS  VSS  sg13_lv_nmos w=2u l=2u ng=1
-XM4   X    D1   VSS  VSS  sg13_lv_nmos w=2u l=2u ng=1
+XM3   D1   D1   VSS  VSS  sg13_lv_nmos w=4u l=2u ng=2
+XM4   X    D1   VSS  VSS  sg13_lv_nmos w=4u l=2u ng=2
 
-* second stage, 5 uA: same L and current density as M3/M4 (W 2.5 x 2u) so
-* X balances at VGS(M3): no systematic offset. gm6 ~75 uS puts the output
-* pole far above the closed loop's 3 MHz crossover.
-XM6   OUT  X    VSS  VSS  sg13_lv_nmos w=5u l=2u ng=2
+* second stage, 10 uA: same L and current density as M3/M4 (W 2.5 x 4u) so
+* X balances at VGS(M3): no systematic offset. gm6 ~150 uS puts the output
+* pole far above the closed loop's 6 MHz crossover.
+XM6   OUT  X    VSS  VSS  sg13_lv_nmos w=10u l=2u ng=4
 
-* Miller capacitor: 11u x 11u cmim (1.52 fF/um2) = 0.183 pF -> GBW 30 MHz
-* (0.233 pF gave 23 MHz into 250 k || 0.1 pF)
+* Miller capacitor: 11u x 11u cmim (1.52 fF/um2) = 0.183 pF, kept from the
+* first cut, so the doubled gm1 doubles the GBW
 XCC   OUT  CZ   cap_cmim w=11u l=11u
-* nulling resistor ~20 k (> 1/gm6 = 13 k): moves the RHP zero to the LHP,
+* nulling resistor ~20 k (> 1/gm6 = 6.7 k): moves the RHP zero to the LHP,
 * near the output pole. rppd 0.5u x 39u (508 ohm/um).
 XRZ   CZ   X    VSS  rppd w=0.5u l=39u b=0
 .ends pw_ota

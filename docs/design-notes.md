@@ -76,6 +76,25 @@ signoff/puffwake.toml BENCH --corner tt`).
   ss_cold; pm at each corner). Stage 1's Cg is 100 pF, not ~80 pF, to keep
   Rg <= 25 k within the window.
 - **GBW 23 MHz with a 0.233 pF Miller capacitor.** Fix: 0.183 pF, 29 MHz.
+- **The -10 dBm burst lost its off chips** (burst, tt, pin_dbm = -10:
+  bits_ok 0, min_off_run 2, worst_off_mv -87). At -10 dBm DET falls 343 mV,
+  to 6 mV above ground: stage 1 clips at 0 V (its clamps cannot hold the loop,
+  since INN would have to go below ground), C_c throws stage 2's input 0.32 V
+  down and stage 2 clips too. Going into the clip is fast (a large overdrive
+  crosses VREF at once); coming out is not: BB crossed VREF 200..244 ns after
+  the carrier stopped against 5..51 ns after it started, so each off chip
+  read ~300 ns long. A baseband bench (ideal DET chips into pw_bbamp,
+  pw_bias and pw_cmp; 11 s a run) measured the attempts:
+  1. output stages at three times the current (15 uA): 204..260 ns, no gain
+     (the output slew is not the limit);
+  2. low-knee clamps across stage 1's Rf (PMOS diodes with their body at the
+     source): 198..236 ns;
+  3. twice the current throughout the OTA at the same Miller capacitor
+     (tail 8 uA, output 10 uA, twice the GBW): 123..141 ns, off chips of
+     3 samples (DOUT). Kept: PM 67.7 / 78.0 deg at tt, 66.8 / 68.1 at ff_hot
+     (pm at each corner); analog power 58.8 uW (power, tt); sens_dbm -53.2
+     (noise, tt). The same current with twice the Miller capacitor (same
+     GBW) gave 168..212 ns: the stages' bandwidth sets the recovery.
 
 ## Comparator (pw_cmp)
 
