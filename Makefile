@@ -5,7 +5,7 @@
 SHELL    := /bin/bash
 PYTHON   ?= python3
 CONFIG   := signoff/puffwake.toml
-BURSTLOG := build/signoff/puffwake.sim.burst/spec/burst/tt_pin_dbm_-40.0/run.log
+RUNDIR   := build/run
 # the transformer: the detector's Z_L at 2.45 GHz from the det bench at tt
 ZL       := 725.51-3329.8j
 
@@ -14,11 +14,11 @@ ZL       := 725.51-3329.8j
 setup:
 	@for t in ngspice iverilog vvp signoff; do \
 	  command -v $$t >/dev/null || { echo "setup: $$t is not on PATH (the project needs it)"; exit 1; }; done
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 run: setup
-	signoff sim $(CONFIG) burst --corner tt --at pin_dbm=-40
-	@grep -E "^(decoded|check):" $(BURSTLOG)
+	signoff sim $(CONFIG) burst --corner tt --at pin_dbm=-40 --at vos_mv=0 --out $(RUNDIR)
+	@grep -hE "^(check|decoded):" $(RUNDIR)/spec/burst/tt_*/run.log
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

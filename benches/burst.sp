@@ -66,6 +66,11 @@ XCVR vref 0 cap_cmim w=58u l=58u
 .param vos = {vos_mv}
 VOS inn bb 'vos*1m'
 XCMP vref inn clk dout vdd 0 pw_cmp
+* start the comparator's SR latch from a defined state: without it the
+* operating point at ff_hot left QL = QB = 0.66 V, a crowbar of ~60 uA
+* that the supply check caught
+.nodeset v(xcmp.ql)=0 v(xcmp.qb)={vdd}
+.ic v(xcmp.ql)=0 v(xcmp.qb)={vdd}
 
 * --- clock and the co-simulated correlator
 VCLK clk 0 PULSE(0 {vdd} 'clkd*1n' 100p 100p 62.4n 125n)

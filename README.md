@@ -9,10 +9,11 @@ x10 shelf stages bring the detected envelope to a StrongARM comparator
 clocked at 8 MHz; a SystemVerilog correlator frames on the preamble, decodes
 Manchester and wakes the chip on its address.
 
-This is the first cut: every block works on SG13G2 transistors at the
-typical corner, end to end. Corners, mismatch closure, the drawn core, the
-real-number model and the correlator's flow are still open (see
-"Open items" below).
+This is the first cut: every block works on SG13G2 transistors, end to end,
+at the typical corner, and the -40 dBm burst also decodes at ss_cold and
+ff_hot. The drawn core, the real-number model, the correlator's flow and
+the datasheet are not built yet, and the corners are not closed (see "Open
+items" below).
 
 ## Block diagram
 
@@ -27,11 +28,35 @@ real-number model and the correlator's flow are still open (see
 
 The carrier makes DET, and so BB, fall; the comparator takes VREF on INP
 and BB on INN, so DOUT is 1 while the carrier is on. Ports and levels:
-"puffwake — block interfaces" (docs/interfaces.md).
+the project's "puffwake — block interfaces".
 
 ## Results (first cut, typical corner)
 
-RESULTS-TABLE
+All figures are from the whole sign-off run of this issue (`signoff run
+signoff/puffwake.toml`, schematic netlists: no layout is drawn yet), bench
+and corner named, except the ff_hot bursts, which were run again with
+`signoff sim signoff/puffwake.toml burst --corner ff_hot` after the fix of
+the comparator latch's start (that run voided them: design notes). `make
+run` prints the first row's decoded bits again.
+
+| figure | value | limit or budget | run |
+|---|---|---|---|
+| decoded bits of the burst at -40 dBm | 2 bits: first 1, second 0 (`bits_ok` 2) | both right | burst, tt, pin_dbm -40 |
+| decoded bits at -40 dBm, ss_cold / ff_hot | `bits_ok` 2 / 2 | both right | burst, ss_cold / ff_hot, pin_dbm -40 (ff_hot: `signoff sim`, after the latch fix) |
+| decoded bits at -10 dBm, ff_hot | `bits_ok` 2 (not a row of the specification) | - | burst, ff_hot, pin_dbm -10 (`signoff sim`) |
+| decoded bits at -10 dBm | `bits_ok` 2 | both right | burst, tt, pin_dbm -10 |
+| decoded bits at -40 dBm with -20 / +20 mV at INN | `bits_ok` 2 / 2 | both right (DR1) | burst, tt, vos_mv -20 / 20 |
+| BB step A at -40 dBm (at the end of the first on chip, shelf droop in it) | 242 / 330 / 174 mV | >= 200 mV budget (unmet at ff_hot: pending) | burst, tt / ss_cold / ff_hot, `bb_step_mv` |
+| decision margins at -40 dBm (worst on / off chip) | 128 / 78 mV (tt), 187 / 88 (ss_cold), 85 / 68 (ff_hot) | > 0 (DR2) | burst, `worst_on_mv` / `worst_off_mv` |
+| shortest off run of DOUT at -10 dBm | 3 samples | >= 3 (DR3) | burst, tt, pin_dbm -10 |
+| A estimate from the detector (100 x dV_DET at -40 dBm) | 320 / 418 / 243 mV | >= 200 mV | det, tt / ss_cold / ff_hot |
+| DET recovery after a -10 dBm carrier | 29 / 36 / 23 ns | <= 60 ns (DR3) | det, tt / ss_cold / ff_hot |
+| \|S11\| at 2.45 GHz, k 0.75 / 0.80 / 0.85 | -23.0 / -51.5 / -23.5 dB; worst over corners -19.7 dB | <= -8 dB | s11, tt; ff_hot k 0.75 |
+| phase margin, stage 1 / stage 2 | 67.7 / 78.0 deg (tt); worst 66.8 / 68.1 (ff_hot) | >= 60 deg | pm, every corner |
+| offset at the comparator input, mean +- 3 sigma | -11.2 to +8.8 mV | within +-20 mV | offset, tt, 50 mismatch samples |
+| analog power | 58.8 uW | total <= 100 uW with the logic | power, tt (idle, CLK running) |
+| sensitivity estimate, 12 dB SNR in 1 MHz | -53.2 dBm | <= -50 dBm (stretch, on the extracted core) | noise, tt (schematic) |
+| correlator bench | 0 failures in 3,100 frames and 10 ms of random idle | 0 | corr |
 
 ## Set-up and run
 

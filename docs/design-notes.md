@@ -125,5 +125,17 @@ signoff/puffwake.toml BENCH --corner tt`).
   transient, whose first point is the operating point that the deck checks;
   the wrapper drives a constant 1 that the deck reads, so a correlator that
   did not run gives no figure.
+- **A metastable SR latch at ff_hot.** The first whole sign-off run voided
+  the ff_hot burst: its operating point left the comparator's NOR latch at
+  QL = QB = 0.66 V, a crowbar of ~60 uA that the deck's supply check (109 uA
+  against 48.5 uA nominal) caught, so no figure was printed. Fix: .nodeset
+  and .ic on the latch's nodes, as the kit notes advise.
+- **Control vectors named like nodes.** In the burst deck `let alive = ...`
+  and `let b0 = ...` read back the nodes `alive` and `b0` of the d_cosim
+  outputs, and a vector `n` used as an index read as a unit suffix. Fix:
+  names that no node has (`cosim_ok`, `bit0v`, `nlast`).
+- **d_cosim hands vectors over most significant first.** The wrapper's
+  `[2:0]` input put the deck's first node (CLK) on bit 2; the correlator ran
+  on the reset line as its clock. Fix: ascending ranges (`[0:2]`, `[0:16]`).
 - **signoff looks for `{pin_dbm}` in the deck.** A parameter used only
   inside an expression counted as unused. Fix: `.param pdbm = {pin_dbm}`.
