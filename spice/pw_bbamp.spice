@@ -40,6 +40,8 @@ XRF9 F8   INN  VSS rppd w=1u l=95.9u b=0
 * lifts the knee to ~0.45 V); < 0.1 nA at 0.2 V (tt) against 0.9 uA in Rf,
 * so they stay out of the signal at -40 dBm and hold the loop when a large
 * carrier drives OUT1 away from INN.
+* VSG 0.2 V at L 0.5u (tt table, VSB 0): gm/ID 31, ID/W 1.5 mA/m -> 0.44 nA in 0.3u;
+* the body at VDD takes it lower: sized for leakage, not gm/ID.
 XD1  INN  INN  OUT  VDD sg13_lv_pmos w=0.3u l=0.5u
 XD2  OUT  OUT  INN  VDD sg13_lv_pmos w=0.3u l=0.5u
 .ends pw_bbamp_fb1
@@ -69,6 +71,8 @@ XRF9 F8   INN  VSS rppd w=0.5u l=196.6u b=0
 XCF  OUT  INN  cap_cmim w=4.7u l=4.7u
 * clamps: as stage 1 but 0.15u x 1u: BB swings +-0.3 V at -40 dBm, where
 * they leak 0.4 nA (tt), 9 nA (ff, 85 C) against 0.33 uA in Rf; knee ~0.5 V.
+* VSG 0.3 V at L 1u (tt table, VSB 0): gm/ID 29, ID/W 21 mA/m -> 3.2 nA in 0.15u;
+* the body at VDD takes it lower: sized for leakage, not gm/ID.
 XD1  INN  INN  OUT  VDD sg13_lv_pmos w=0.15u l=1u
 XD2  OUT  OUT  INN  VDD sg13_lv_pmos w=0.15u l=1u
 .ends pw_bbamp_fb2
@@ -93,17 +97,25 @@ XD2  OUT  OUT  INN  VDD sg13_lv_pmos w=0.15u l=1u
 XCC  OUT1 P2   cap_cmim w=51.4u l=51.4u
 * I_rep sources: 1/50 of the OTA's reference diode (3.75u/1u at 1 uA,
 * gate at IB): W/L 0.075 -> 20 nA
+* gm/ID 18 at L 2u (tt table): ID/W 0.135 A/m -> 20 nA in 0.15u, at VSG 0.40 V
+* (MB's 0.405 V at L 1u): the W/L ratio gives the current.
 XMP1 NG   IB   VDD  VDD sg13_lv_pmos w=0.15u l=2u
 XMP2 ND   IB   VDD  VDD sg13_lv_pmos w=0.15u l=2u
 * NMOS replica: source at VREF, 20 nA, W/L 4 (deep weak inversion)
+* gm/ID 32 at L 1u (tt table): ID/W 5.0 mA/m -> 20 nA in 4u (the table has VSB 0,
+* MNQ's source sits at VREF).
 XMNQ NG   NG   VREF VSS sg13_lv_nmos w=4u l=1u
 * 20 nA sink for the PMOS replica: diode MND, mirror MNS (1:1)
+* gm/ID 31 at L 2u (tt table): ID/W 0.019 A/m -> 19 nA in 1u (MND and MNS).
 XMND ND   ND   VSS  VSS sg13_lv_nmos w=1u l=2u
 XMNS PG   ND   VSS  VSS sg13_lv_nmos w=1u l=2u
 * PMOS replica: source and n-well at VREF, 20 nA, W/L 4
+* gm/ID 31 at L 1u (tt table): ID/W 5.4 mA/m -> 22 nA in 4u.
 XMPQ PG   PG   VREF VREF sg13_lv_pmos w=4u l=1u
 * the pseudo-resistor pair: W/L 0.025 = 1/160 of the replicas (l = 6u gave
 * 17 Mohm at tt, 9 Mohm at ff_hot: too low for Rb C_c >= 50 us with 4 pF)
+* I_F ~3 x 20 nA / 160 ~0.4 nA in 0.3u (1.3 mA/m): gm/ID 32 (NMOS), 31.5 (PMOS) at L 4u,
+* the tt table's nearest to 12u; sized for resistance, not gm/ID.
 XMNR P2   NG   VREF VSS sg13_lv_nmos w=0.3u l=12u
 XMPR P2   PG   VREF VREF sg13_lv_pmos w=0.3u l=12u
 .ends pw_bbamp_cpl

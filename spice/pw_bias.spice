@@ -44,8 +44,10 @@
 .subckt pw_bias VDD VSS IBD IB1 IB2 IBC VCT VREF
 
 * --- core ---------------------------------------------------------------------
-* MN1: gm/ID 25, L 2u (tt table): ID/W 0.156 A/m -> W 3.2u for 0.5 uA; W 3u.
+* MN1: gm/ID 25, L 2u (tt table): ID/W 0.156 A/m -> W 3.2u for the first
+* cut's 0.5 uA; W 3u, which now carries the core's 0.37 uA (gm/ID ~26).
 * MN2: 4 units (K = 4, ln K = 1.39), deeper in weak inversion (gm/ID ~30).
+*   gm/ID 30 at L 2u (tt table, VSB 0): ID/W 0.029 A/m -> 0.35 uA in 12u.
 * L 2u for matching (the K ratio's error is dVT / (n UT) in I) and gds.
 XMN1 VGN VGN VSS VSS sg13_lv_nmos w=3u l=2u ng=1
 XMN2 VGP VGN NS  VSS sg13_lv_nmos w=12u l=2u ng=4
@@ -66,8 +68,14 @@ XMP4 VGP VGP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 * In simulation the core also leaves the zero state by itself (at near-zero
 * current MN2, 4x MN1, has loop gain 4 in weak inversion; leakage starts
 * it): MSK is the guaranteed path, kept for slow, cold, low-leakage parts.
+* MSU: VSG 1.2 V at L 4u, the tt table's nearest to 30u: gm/ID 1.8, ID/W 6.4 A/m; at
+* L 30u the ~50 nA trickle: sized for a weak pull-up, not gm/ID.
 XMSU SU  VSS VDD VDD sg13_lv_pmos w=0.15u l=30u ng=1
+* MSD: MN1's point, gm/ID 25 at L 2u (tt table): ID/W 0.156 A/m -> 0.47 uA in 3u;
+* sized to outpull MSU, not gm/ID.
 XMSD SU  VGN VSS VSS sg13_lv_nmos w=3u l=2u ng=1
+* MSK: at L 0.5u (tt table) VGS 1.2 V gives gm/ID 1.5, 237 A/m -> 118 uA in 0.5u;
+* VGS 0 gives 0.47 mA/m -> 0.23 nA: a switch, not sized by gm/ID.
 XMSK VGP SU  VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 * --- CTAT share: VGS / RC ---------------------------------------------------------
@@ -81,11 +89,16 @@ XMSK VGP SU  VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 * MC2 -> CA is negative; CX is MPX's high-impedance node. It cannot rest at
 * zero: with CA = 0, MC1 is off, MPX lifts CX and MC2 conducts.
 * RC 560 k: rppd w 0.5u, 2154 sq -> l 1077u.
+* MPX: gm/ID 12 at L 2u (tt table): ID/W 0.41 A/m -> 0.21 uA in 0.5u.
+* MC1: gm/ID 30 at L 2u (tt table): ID/W 0.025 A/m -> 0.2 uA in 8u.
 XMPX CX  VGP VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
 XMC1 CX  CA  VSS VSS sg13_lv_nmos w=8u l=2u ng=1
+* MC2: gm/ID 28 at L 1u (tt table): ID/W 0.126 A/m -> 0.25 uA in 2u (the table has
+* VSB 0, MC2's source sits at CA).
 XMC2 CP  CX  CA  VSS sg13_lv_nmos w=2u l=1u ng=1
 XRC  CA  VSS VSS rppd w=0.5u l=1077u b=0
 * MC2's current leaves through the PMOS diode MPC (MP4's density, 0.5u).
+* MPC: gm/ID 11.4 at L 2u (tt table): ID/W 0.49 A/m -> 0.25 uA in 0.5u.
 XMPC CP  CP  VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
 
 * --- sum and current sinks -----------------------------------------------------------
@@ -100,18 +113,23 @@ XMPC CP  CP  VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
 * 1.090 uA (ss_cold / tt / ff_hot): -2.8 %..+9.4 % of nominal.
 * weak inversion: the mirror error is gm/ID x dVT ~ 25 x ~1 mV (W L 6 um2)
 * ~ 3 % a unit, well inside the 30 % window.
+* MPP: gm/ID 12.8 at L 2u (tt table): ID/W 0.36 A/m -> 0.12 uA in 0.33u (MP4's density).
 XMPP VGO VGP VDD VDD sg13_lv_pmos w=0.33u l=2u ng=1
+* MPS: gm/ID 11.4 at L 2u (tt table): ID/W 0.49 A/m -> 0.23 uA in 0.46u (MPC's density).
 XMPS VGO CP  VDD VDD sg13_lv_pmos w=0.46u l=2u ng=1
+* MNO: gm/ID 26 at L 2u (tt table): ID/W 0.121 A/m -> 0.36 uA in 3u (MPP + MPS).
 XMNO VGO VGO VSS VSS sg13_lv_nmos w=3u l=2u ng=1
+* sinks: gm/ID 24 at L 2u (tt table, |VDS| 0.6 V): ID/W 0.176 A/m -> 0.53 uA in 3u
+* (MOD, MOC), 1.05 uA in 6u (MO1, MO2).
 XMOD IBD VGO VSS VSS sg13_lv_nmos w=3u l=2u ng=1
 XMO1 IB1 VGO VSS VSS sg13_lv_nmos w=6u l=2u ng=2
 XMO2 IB2 VGO VSS VSS sg13_lv_nmos w=6u l=2u ng=2
 XMOC IBC VGO VSS VSS sg13_lv_nmos w=3u l=2u ng=1
 
 * --- VREF / AP stack ---------------------------------------------------------------
-* 4 x MP4 into VREF: ~1.6 uA at tt (MP4 carries MN2's current, a little
-* below MN1's 0.52 uA). Stack VREF -R1- AP -R2- VSS; the replica draws its
+* 4 x MP4 into VREF: ~1.6 uA at tt (MP4 carries the core's ~0.4 uA). Stack VREF -R1- AP -R2- VSS; the replica draws its
 * ~0.7 uA from AP, so R2 carries ~0.93 uA.
+* MP6: gm/ID 12 at L 2u (tt table): ID/W 0.41 A/m -> 1.6 uA in 4u.
 XMP6 VREF VGP VDD VDD sg13_lv_pmos w=4u l=2u ng=4
 * R2 = 0.44 V / 0.93 uA ~ 375 k+ (w 0.5u, 1442 sq -> l 721u + the 98 k
 * of the first cut's R1 kept in series, l 188u): AP 0.438 V at tt, which puts
@@ -127,8 +145,10 @@ XCREF VREF VSS cap_cmim w=36.5u l=36.5u
 * The pair runs at 1.5 uA in W 30u, L 0.2u (0.05 A/m, gm/ID 28); MPR
 * carries the 0.5 uA sink plus the divider's ~0.3 uA in W 16u, L 0.2u:
 * about the same density, body at its source.
+* MPR: gm/ID 28 at L 0.2u (tt table): ID/W 0.049 A/m -> 0.78 uA in 16u.
 XMPR VCTI VCTI AP AP sg13_lv_pmos w=16u l=0.2u ng=4
 * sink: an MN1 copy, weak inversion: saturated from VDS ~ 4 UT (~90 mV).
+* gm/ID 24 at L 2u (tt table): ID/W 0.176 A/m -> 0.53 uA in 3u.
 XMOR VCTI VGN VSS VSS sg13_lv_nmos w=3u l=2u ng=1
 * divider r = RBT / (RT + RBT) = 0.27 to VCTF: RT 584 k (2246 sq, l 1123u),
 * RBT 216 k (831 sq, l 415u), w 0.5u.
@@ -164,6 +184,10 @@ XRBT VCTF VSS VSS rppd w=0.5u l=415u b=0
 * within 1 mV of their final values after 0.78 ms (ss_cold), 0.95 ms (tt),
 * 0.26 ms (ff_hot) (scratch 5 ms transient of the startup bench's circuit);
 * the 25 us startup bench reads VCT and DET before they have settled.
+* MPQ: 2.1 nA in 0.15u (0.014 A/m): gm/ID 26.5 at L 4u, the tt table's nearest to 60u;
+* sized by W/L for a nA current, not gm/ID. MNQ and MF1..MF4 (VSB 0 in the table):
+* gm/ID 32 at L 2u (tt table): ID/W 1.5 mA/m -> 2.2 nA in 1.5u, 0.7 nA a 0.5u finger;
+* MF1..MF4 sized for resistance (replica match), not gm/ID.
 XMPQ NGR VGP VDD VDD sg13_lv_pmos w=0.15u l=60u ng=1
 XMNQ NGR NGR VCTF VSS sg13_lv_nmos w=1.5u l=2u ng=3
 XMF1 VCTF NGR F1  VSS sg13_lv_nmos w=0.5u l=2u ng=1

@@ -47,6 +47,8 @@ XCIN  GN   VSS  cap_cmim w=25.8u l=25.8u
 
 * --- clock inverter: CLKB drives the tail and the four resets, ~3 fF of
 * gates; minimum devices, so its crowbar on the bench's 1 ns edges is short.
+* VGS 1.2 V at L 0.13u (tt table): NMOS gm/ID 1.9, 428 A/m -> 128 uA in 0.3u; PMOS
+* gm/ID 1.9, 165 A/m -> 99 uA in 0.6u: minimum logic devices, not gm/ID.
 XMCN  CLKB CLK  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMCP  CLKB CLK  VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
@@ -56,6 +58,8 @@ XMCP  CLKB CLK  VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p p
 * tail keeps the pair near gm/ID 9 (more gain ahead of the latch pairs, so
 * their mismatch counts less) and costs no average power: the charge per
 * cycle is set by the node capacitances.
+* gm/ID 1.8 at that point (tt table): a switch sized for the pair's current,
+* not gm/ID.
 XMT   TAIL CLKB VDD  VDD  sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * --- input pair: sized by Pelgrom for offset. WL = 2 um2 each gives
@@ -74,6 +78,7 @@ XM2   Q    GN   TAIL VDD  sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.38p ps=4.68u
 * (gm/ID) x |Vtp| ~ 4; their mismatch (pair 1.41 x 2.2 mV / sqrt(0.5)
 * = 4.4 mV) refers to the input as ~1.1 mV. Table (tt, L 0.5u): near-min
 * C for that area at W 1u.
+* With the pair's ~3.4 uA: gm/ID 8.8 at L 0.5u (tt table), ID/W 3.4 A/m in 1u.
 XM3   X    Y    P    VDD  sg13_lv_pmos w=1u l=0.5u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
 XM4   Y    X    Q    VDD  sg13_lv_pmos w=1u l=0.5u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
 
@@ -82,12 +87,14 @@ XM4   Y    X    Q    VDD  sg13_lv_pmos w=1u l=0.5u ng=1 as=0.19p ad=0.34p ps=1.3
 * both integration phases (~8) as ~1 mV. L 0.5u for area at little C;
 * table (tt, L 0.5u, VGS 0.6): 39 A/m -> 39 uA at W 1u once regenerating,
 * far more than the tail: regeneration is fast (tau ~ C_X / gm ~ 0.1 ns).
+* gm/ID 5.6 at that point (tt table): sized for mismatch and speed, not gm/ID.
 XM5   X    Y    VSS  VSS  sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM6   Y    X    VSS  VSS  sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * --- resets: minimum NMOS, on while CLK is low; they pull ~15 fF to 0 V
 * in well under the 62 ns half period (table, tt, L 0.13u, VGS 1.2:
 * 428 A/m -> 130 uA at W 0.3u).
+* gm/ID 1.9 at that point: switches, minimum size, not gm/ID.
 XMR1  P    CLKB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMR2  Q    CLKB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMR3  X    CLKB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -97,6 +104,8 @@ XMR4  Y    CLKB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 * Y = 1 sets QL = 1 (QB = 0); X = 1 resets it. Minimum devices; each of
 * X, Y drives one NOR input, so the StrongARM sees equal loads.
 * QL = NOR(X, QB)
+* VGS 1.2 V at L 0.13u (tt table, gm/ID 1.9): NMOS 428 A/m -> 128 uA in 0.3u, PMOS
+* 165 A/m -> 99 uA in 0.6u: minimum logic devices, not gm/ID.
 XNA1  QL   X    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1
 XNA2  QL   QB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1
 XPA1  NA   X    VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -109,6 +118,8 @@ XPB2  QB   QL   NB   VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * --- output inverter from QB (OUT = QL): keeps the load (the correlator's
 * input) off the latch.
+* the clock inverter's points: 128 uA in 0.3u, 99 uA in 0.6u at VGS 1.2 V, L 0.13u
+* (tt table, gm/ID 1.9): minimum logic devices, not gm/ID.
 XMON  OUT  QB   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMOP  OUT  QB   VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1
 .ends pw_cmp

@@ -64,6 +64,8 @@ XMPT DET TG  VDD VDD sg13_lv_pmos w=6u l=2u ng=6
 * RTG's noise (kT/C shaped by the pole) reaches DET as gm_T / gm_pair ~0.4
 * of it: 1.8 % of the output noise at tt. From 0 V, TG (lifted with VDD by
 * CTG) settles within 1 mV in 0.54 / 0.11 / 0.07 ms.
+* VSG ~0.71 V at tt (VDD - MPD's 0.49 V): gm/ID 5.3, ID/W 1.34 A/m at L 4u, the tt
+* table's nearest to 50u (saturated); here at VSD ~0: sized for resistance, not gm/ID.
 XRTG IBD VSS TG VDD sg13_lv_pmos w=0.15u l=50u ng=1
 XCTG TG  VDD cap_cmim w=36.5u l=36.5u
 

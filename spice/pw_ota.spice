@@ -22,8 +22,10 @@
 * L = 1u for mirror accuracy (gm/gds 245) and matching.
 XMB   IB   IB   VDD  VDD  sg13_lv_pmos w=3.75u l=1u ng=1
 * tail: 8 x MB (8 units of 3.75u) -> 8 uA
+* MB's point, gm/ID 18 at L 1u (tt table): ID/W 0.267 A/m -> 8 uA in 30u
 XM5   TAIL IB   VDD  VDD  sg13_lv_pmos w=30u   l=1u ng=8
 * second-stage load: 10 x MB -> 10 uA
+* MB's point, gm/ID 18 at L 1u (tt table): ID/W 0.267 A/m -> 10 uA in 37.5u
 XM7   OUT  IB   VDD  VDD  sg13_lv_pmos w=37.5u l=1u ng=10
 
 * input pair, 4 uA each: gm/ID 22, L 1u (tt): ID/W 0.132 A/m -> W 30u;
@@ -43,6 +45,7 @@ XM4   X    D1   VSS  VSS  sg13_lv_nmos w=4u l=2u ng=2
 * second stage, 10 uA: same L and current density as M3/M4 (W 2.5 x 4u) so
 * X balances at VGS(M3): no systematic offset. gm6 ~150 uS puts the output
 * pole far above the closed loop's 6 MHz crossover.
+* M3's point, gm/ID 15 at L 2u (tt table): ID/W 0.98 A/m -> 9.8 uA in 10u.
 XM6   OUT  X    VSS  VSS  sg13_lv_nmos w=10u l=2u ng=4
 
 * Miller capacitor: 11u x 11u cmim (1.52 fF/um2) = 0.183 pF, kept from the
