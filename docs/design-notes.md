@@ -139,3 +139,13 @@ signoff/puffwake.toml BENCH --corner tt`).
   on the reset line as its clock. Fix: ascending ranges (`[0:2]`, `[0:16]`).
 - **signoff looks for `{pin_dbm}` in the deck.** A parameter used only
   inside an expression counted as unused. Fix: `.param pdbm = {pin_dbm}`.
+
+## Run time
+
+- The burst at -40 dBm, tt, one thread (`make run`): 14 min 18 s wall,
+  13 min 16 s of CPU, with eight other simulations on the machine's 8 cores
+  (the architecture's limit: 15 min). Its transient takes about 475,000
+  points (25 ps at most, 6.3 us); letting ngspice choose the step instead
+  (no maximum step) did not run faster, so the deck keeps 25 ps.
+- The whole sign-off (`signoff run signoff/puffwake.toml`): 18 min 19 s wall
+  on 8 cores (first whole run of this issue, before the ff_hot latch fix).

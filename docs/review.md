@@ -18,7 +18,7 @@ the pending list, with the issue that brings it).
 |---|---|---|---|
 | DR1 | framing on the first edge fails | `corr` bench (row `corr_bench`): frames after idle all 0, all 1 and random, at sample phases 0, 31, 62, 94 ns, 32 frames each; `burst` at tt, -40 dBm, with -20 and +20 mV in series with the comparator's INN (row `burst_m40_vos`) | partly: `corr` bench 0 failures (row `corr_bench`); burst at -20 and +20 mV: both bits right (row `burst_m40_vos`); the model's 200 frames after random idle gaps and 10 ms of idle noise wait for the model (pending `model`) |
 | DR2 | -40 dBm decision margin near zero at the corners | `burst` prints `worst_on_mv`, `worst_off_mv` at the decision samples; `det` prints `a_est_mv` (row `det_a_m40`, >= 200 mV every corner) | partly: worst decision levels 128 mV (on) and 78 mV (off) at tt, 187 / 88 mV at ss_cold (burst); the worst corner with CLK phases 0/31/62/94 ns and +-20 mV, and the model's 1000 frames, are not run yet (pending `review-runs`, `model`) |
-| DR3 | DET's capacitor erases the off chips at -10 dBm | `det` prints `det_fall_ns` (row `det_fall`, <= 60 ns every corner); `burst` at -10 dBm prints `min_off_run` (row `burst_m10_off_run`, >= 3 samples); clamps across each Rf in pw_bbamp | shown at tt: DET recovers in 29 ns (36 ns ss_cold, 23 ns ff_hot; det at each corner); the -10 dBm burst decodes both bits with a shortest off run of 3 samples (burst, tt, pin_dbm -10), after the OTA's current was doubled (design notes) |
+| DR3 | DET's capacitor erases the off chips at -10 dBm | `det` prints `det_fall_ns` (row `det_fall`, <= 60 ns every corner); `burst` at -10 dBm prints `min_off_run` (row `burst_m10_off_run`, >= 3 samples); clamps across each Rf in pw_bbamp | partly: DET recovers in 29 ns (36 ns ss_cold, 23 ns ff_hot; det at each corner, with a 50 fF stand-in for stage 1's input that predates the OTA's doubled input pair: the C at DET with the real input is on the pending list, `review-runs`); the -10 dBm burst decodes both bits with a shortest off run of 3 samples (burst, tt, pin_dbm -10), after the OTA's current was doubled (design notes) |
 | DR4 | a slow ramp measures the shelf; an ideal VREF hides kickback | `offset` bench: stage 2's share from the operating point, the comparator's trip by bisecting a source in series with the real VREF (5 pF at the comparator), one run a sample (15 s); row `offset_dr4`: +10 mV in series with stage 2's input reads 10 +- 0.5 mV | partly: row `offset_dr4` reads 10.09 mV (offset, tt); one sample takes about 15 s; the ideal-against-real VREF comparison (within 2 mV) is not run yet (pending `review-runs`) |
 | DR5 | the offset row passes or fails with the seed | row `offset` (50 samples, locked); the 200-sample run outside CI | partly: the locked row passes, mean +- 3 sigma -11.2 to +8.8 mV over 50 samples (offset, tt, in the whole sign-off run); the 200-sample run outside CI is not made yet (pending `review-runs`) |
 | DR6 | a failed operating point passes silently | every deck checks its own operating point and prints no figure when it is off (det, s11, pm, offset, burst, power, noise, startup); `startup` from 0 V and from a 1 us ramp (row `startup`, every corner) | shown: start_ok = 1 at tt, ss_cold and ff_hot (startup at each corner); the burst deck's supply check caught a metastable SR latch at ff_hot (design notes) |
