@@ -30,19 +30,19 @@ The carrier makes DET, and so BB, fall; the comparator takes VREF on INP
 and BB on INN, so DOUT is 1 while the carrier is on. Ports and levels:
 the project's "puffwake — block interfaces".
 
-## Results (first cut, typical corner)
+## Results (first cut)
 
-All figures are from the whole sign-off run of this issue (`signoff run
-signoff/puffwake.toml`, schematic netlists: no layout is drawn yet), bench
-and corner named, except the ff_hot bursts, which were run again with
-`signoff sim signoff/puffwake.toml burst --corner ff_hot` after the fix of
-the comparator latch's start (that run voided them: design notes). `make
-run` prints the first row's decoded bits again.
+All figures are from the whole sign-off run (`signoff run
+signoff/puffwake.toml`, inside `bash .ci/run` on a clean clone; schematic
+netlists: no layout is drawn yet), bench and corner named, except the
+-10 dBm burst at ff_hot, which is no row and was run by `signoff sim
+signoff/puffwake.toml burst --corner ff_hot`. `make run` prints the first
+row's decoded bits again.
 
 | figure | value | limit or budget | run |
 |---|---|---|---|
 | decoded bits of the burst at -40 dBm | 2 bits: first 1, second 0 (`bits_ok` 2) | both right | burst, tt, pin_dbm -40 |
-| decoded bits at -40 dBm, ss_cold / ff_hot | `bits_ok` 2 / 2 | both right | burst, ss_cold / ff_hot, pin_dbm -40 (ff_hot: `signoff sim`, after the latch fix) |
+| decoded bits at -40 dBm, ss_cold / ff_hot | `bits_ok` 2 / 2 | both right | burst, ss_cold / ff_hot, pin_dbm -40 |
 | decoded bits at -10 dBm, ff_hot | `bits_ok` 2 (not a row of the specification) | - | burst, ff_hot, pin_dbm -10 (`signoff sim`) |
 | decoded bits at -10 dBm | `bits_ok` 2 | both right | burst, tt, pin_dbm -10 |
 | decoded bits at -40 dBm with -20 / +20 mV at INN | `bits_ok` 2 / 2 | both right (DR1) | burst, tt, vos_mv -20 / 20 |

@@ -148,4 +148,6 @@ signoff/puffwake.toml BENCH --corner tt`).
   points (25 ps at most, 6.3 us); letting ngspice choose the step instead
   (no maximum step) did not run faster, so the deck keeps 25 ps.
 - The whole sign-off (`signoff run signoff/puffwake.toml`): 18 min 19 s wall
-  on 8 cores (first whole run of this issue, before the ff_hot latch fix).
+  on 8 cores (first whole run of this issue, before the ff_hot latch fix);
+  the whole CI (`bash .ci/run` on a clean clone, pytest and the sign-off):
+  18 min 26 s wall on 8 cores (the architecture's limit: 60 min).
