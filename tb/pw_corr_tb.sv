@@ -34,33 +34,28 @@ module pw_corr_tb;
 
     real fall_ns = 0.0;
 
-    // one chip of value v, lasting TCHIP from now; a late fall is modelled by
-    // holding the previous 1 for fall_ns into an off chip
+    // the level v for dur ns from now; a late fall is modelled by holding
+    // the previous 1 for fall_ns into a 0
     logic last = 1'b0;
-    task automatic chip(input logic v);
+    task automatic hold(input logic v, input real dur);
         if (last && !v && fall_ns > 0.0) begin
             #(fall_ns) d = 1'b0;
-            #(TCHIP - fall_ns);
+            #(dur - fall_ns);
         end else begin
             d = v;
-            #(TCHIP);
+            #(dur);
         end
         last = v;
     endtask
 
+    task automatic chip(input logic v);
+        hold(v, TCHIP);
+    endtask
+
     task automatic idle(input int kind, input int samples);   // 0: all 0, 1: all 1, 2: random
         for (int i = 0; i < samples; i++) begin
-            logic v;
-            v = (kind == 2) ? logic'($urandom(seed) & 1) : logic'(kind);
+            hold((kind == 2) ? logic'($urandom(seed) & 1) : logic'(kind), TCLK);
             seed = seed + 1;
-            if (last && !v && fall_ns > 0.0) begin
-                #(fall_ns) d = 1'b0;
-                #(TCLK - fall_ns);
-            end else begin
-                d = v;
-                #(TCLK);
-            end
-            last = v;
         end
     endtask
 
