@@ -47,7 +47,6 @@ module pw_corr #(
     localparam logic [15:0] TEMPLATE = 16'b1111_0000_1111_0000;  // oldest sample first
 
     logic [15:0] win;                          // last 16 samples, newest in bit 0
-    logic        prev;                         // the sample before this one
     logic [15:0] win_n;
     logic [4:0]  errs;
     logic        match;
@@ -78,7 +77,7 @@ module pw_corr #(
 
     for (genvar i = 0; i < NP; i++) begin : g_path
         pw_corr_path u_path (
-            .clk, .rst_n, .smp(d), .prev, .start(start[i]), .addr,
+            .clk, .rst_n, .smp(d), .prev(win[0]), .start(start[i]), .addr,
             .live(live[i]), .young(young[i]), .bit_v(bv[i]), .bit_d(bd[i]), .wake_p(wk[i])
         );
     end
@@ -92,7 +91,6 @@ module pw_corr #(
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             win       <= '0;
-            prev      <= 1'b0;
             prim      <= '0;
             prim_ok   <= 1'b0;
             bit_o     <= 1'b0;
@@ -101,7 +99,6 @@ module pw_corr #(
             wake      <= 1'b0;
         end else begin
             win  <= win_n;
-            prev <= d;
             // bits of the primary path
             bit_valid <= prim_ok && bv[prim];
             if (prim_ok && bv[prim]) bit_o <= bd[prim];
