@@ -24,6 +24,7 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup
+	@mkdir -p build
 	@echo "signoff/pending (open items):"; sed 's/^/  /' signoff/pending
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; exit $${PIPESTATUS[0]}
 
