@@ -19,8 +19,9 @@ burst: the whole receiver on transistors recovers a 4 us OOK burst
 *                  (both positive when the comparator reads right; decision
 *                  samples: CLK rising edges 250..495 ns into a chip, by the
 *                  transmitted timing; design review DR2)
-*   bb_step_mv     the on-off step A of BB over the preamble (its first on
-*                  chip's settled level against idle)
+*   bb_step_mv     the on-off step A of BB before the shelves' droop: BB's
+*                  step from idle at 150 and 450 ns into the first on chip,
+*                  extended back along the droop to the chip's start (DR12)
 *   min_off_run, min_on_run   the shortest run of 0 (1) samples of DOUT
 *                  between samples of the other level (DR3: >= 3 at -10 dBm)
 * The operating point is checked first (DR6): supply current within 30 %
@@ -35,8 +36,9 @@ burst: the whole receiver on transistors recovers a 4 us OOK burst
 * open-circuit peak of the 50 ohm source for the available power
 .param pdbm = {pin_dbm}
 .param vpk = '2*sqrt(2*50*pwr(10, (pdbm - 30)/10))'
-* burst start, chip length, envelope edge
-.param tb = 1.5u
+* burst start (6 CLK periods: the phase of the first cut), chip length,
+* envelope edge
+.param tb = 0.75u
 .param tc = 500n
 .param te = 10n
 
@@ -44,7 +46,8 @@ burst: the whole receiver on transistors recovers a 4 us OOK burst
 * the clock's delay, for the decision samples in .control
 .param clkd = {clk_ns}
 .csparam clkdel = 'clkd*1n'
-.option method=gear reltol=1e-4
+* reltol 1e-3: margins within 4 mV of 1e-4 at -40 dBm, at half the time
+.option method=gear reltol=1e-3
 
 VDD vdd 0 {vdd}
 
@@ -61,6 +64,9 @@ XT rfin rfp rfn vct pw_xfmr k={k}
 
 * --- receiver, wired as pw_rx
 XCORE rfp rfn vct bb vref ibd ib1 ib2 vdd 0 pw_core
+* the detector's n-well to the substrate, which the extraction leaves out
+* (ddnwpsub, 10.6u x 7.9u well: 22 fF at 0.8 V, 29 fF at 0 V)
+CWELL xcore.det 0 29f
 XBIAS vdd 0 ibd ib1 ib2 ibc vct vref pw_bias
 XCVR vref 0 cap_cmim w=58u l=58u
 .param vos = {vos_mv}
@@ -74,7 +80,7 @@ XCMP vref inn clk dout vdd 0 pw_cmp
 
 * --- clock and the co-simulated correlator
 VCLK clk 0 PULSE(0 {vdd} 'clkd*1n' 100p 100p 62.4n 125n)
-VRST rst 0 PWL(0 0 500n 0 501n {vdd})
+VRST rst 0 PWL(0 0 300n 0 301n {vdd})
 .model adcb adc_bridge(in_low = {vdd/2} in_high = {vdd/2})
 .model dacb dac_bridge(out_low = 0 out_high = 1)
 .model corr d_cosim simulation = "ivlng" sim_args = ["pw_corr_cosim.vvp"]
@@ -83,7 +89,7 @@ ACORR [dclk ddout drst] [wake bito bitv sync b0 b1 nb0 nb1 r00 r01 r02 r03 r10 r
 AOUT [wake bito bitv sync b0 b1 nb0 nb1 r00 r01 r02 r03 r10 r11 r12 r13 alive]
 + [a_wake a_bito a_bitv a_sync a_b0 a_b1 a_nb0 a_nb1 a_r00 a_r01 a_r02 a_r03 a_r10 a_r11 a_r12 a_r13 a_alive] dacb
 
-.save v(bb) v(vref) v(inn) v(xcore.det) v(xcore.xbb.out1) v(clk) v(dout)
+.save v(bb) v(vref) v(inn) v(xcore.det) v(xcore.out1) v(clk) v(dout)
 + v(a_b0) v(a_b1) v(a_nb0) v(a_nb1) v(a_r00) v(a_r01) v(a_r02) v(a_r03)
 + v(a_r10) v(a_r11) v(a_r12) v(a_r13) v(a_alive) v(a_bitv) v(a_sync) i(vdd)
 
@@ -95,12 +101,12 @@ shell iverilog -g2012 -o pw_corr_cosim.vvp $ROOT/rtl/pw_corr.sv $ROOT/tb/pw_corr
 let inom = 48.5e-6
 * d_cosim's simulation runs once, so there is one analysis: the transient,
 * whose first point is the operating point that the check reads.
-tran 25p 6.3u 0 25p
+tran 40p 5.6u 0 40p
 let ok = 1
 let idd = -i(vdd)[0]
 let det = v(xcore.det)[0]
 let bbv = v(bb)[0] - v(vref)[0]
-let o1v = v(xcore.xbb.out1)[0] - v(xcore.det)[0]
+let o1v = v(xcore.out1)[0] - v(xcore.det)[0]
 echo "check: idd $&idd A, det $&det V, bb-vref $&bbv V, out1-det $&o1v V"
 if abs(idd / inom - 1) > 0.3
   let ok = 0
@@ -157,7 +163,7 @@ let chips[4] = 0
 let chips[5] = 1
 let chips[6] = 1
 let chips[7] = 0
-let tb = 1.5e-6
+let tb = 0.75e-6
 let tcl = 125e-9
 let dl = clkdel
 let won = 1
@@ -188,10 +194,14 @@ end
 let won = won * 1000
 let woff = woff * 1000
 
-* the on-off step A of BB: idle level against the settled first on chip
-meas tran bbidle avg v(bb) from=1.2u to=1.45u
-meas tran bbon find v(bb) at=1.95u
-let astep = (bbidle - bbon) * 1000
+* the on-off step A of BB before the droop: the step at 150 and 450 ns into
+* the first on chip, extended linearly back to the chip's start (mid-edge)
+meas tran bbidle avg v(bb) from=0.45u to=0.7u
+meas tran bbs1 find v(bb) at=0.9u
+meas tran bbs2 find v(bb) at=1.2u
+let s1 = bbidle - bbs1
+let s2 = bbidle - bbs2
+let astep = (s1 + (s1 - s2) * (150e-9 - 5e-9) / 300e-9) * 1000
 
 echo "bits_ok = $&bits"
 echo "nbits = $&nbit"

@@ -132,8 +132,8 @@ let ibd = @n.xdut.xbias.xmod.nsg13_lv_nmos[ids]
 let ib1 = @n.xdut.xbias.xmo1.nsg13_lv_nmos[ids]
 let ib2 = @n.xdut.xbias.xmo2.nsg13_lv_nmos[ids]
 let dbb = v(xdut.bb) - v(xdut.vref)
-let dout1 = v(xdut.xcore.xbb.out1) - v(xdut.xcore.det)
-let dp2 = v(xdut.xcore.xbb.p2) - v(xdut.vref)
+let dout1 = v(xdut.xcore.out1) - v(xdut.xcore.det)
+let dp2 = v(xdut.xcore.p2) - v(xdut.vref)
 let det0 = v(xdut.xcore.det)
 let tkel = v(tk) + 273.15
 let rrt = v(rt) / 1e-6
@@ -234,31 +234,31 @@ if shares_c > 0.5
     let tmp = integ(onoise_$d^2)
     let p_rp = p_rp + tmp[length(tmp)-1]
   end
-  foreach d n.xdut.xcore.xbb.xa1.xm1.nsg13_lv_pmos n.xdut.xcore.xbb.xa1.xm2.nsg13_lv_pmos n.xdut.xcore.xbb.xa1.xm5.nsg13_lv_pmos n.xdut.xcore.xbb.xa1.xm7.nsg13_lv_pmos n.xdut.xcore.xbb.xa1.xmb.nsg13_lv_pmos
+  foreach d n.xdut.xcore.xa1.xm1.nsg13_lv_pmos n.xdut.xcore.xa1.xm2.nsg13_lv_pmos n.xdut.xcore.xa1.xm5.nsg13_lv_pmos n.xdut.xcore.xa1.xm7.nsg13_lv_pmos n.xdut.xcore.xa1.xmb.nsg13_lv_pmos
     let tmp = integ(onoise_$d^2)
     let p_ota1 = p_ota1 + tmp[length(tmp)-1]
   end
-  foreach d n.xdut.xcore.xbb.xa1.xm3.nsg13_lv_nmos n.xdut.xcore.xbb.xa1.xm4.nsg13_lv_nmos n.xdut.xcore.xbb.xa1.xm6.nsg13_lv_nmos
+  foreach d n.xdut.xcore.xa1.xm3.nsg13_lv_nmos n.xdut.xcore.xa1.xm4.nsg13_lv_nmos n.xdut.xcore.xa1.xm6.nsg13_lv_nmos
     let tmp = integ(onoise_$d^2)
     let p_ota1 = p_ota1 + tmp[length(tmp)-1]
   end
-  let tmp = integ(onoise_n.xdut.xcore.xbb.xa1.xrz.nr1^2)
+  let tmp = integ(onoise_n.xdut.xcore.xa1.xrz.nr1^2)
   let p_ota1 = p_ota1 + tmp[length(tmp)-1]
-  let tmp = integ(onoise_n.xdut.xcore.xbb.xf1.xrg.nr1^2)
+  let tmp = integ(onoise_n.xdut.xcore.xf1.xrg.nr1^2)
   let p_rg1 = tmp[length(tmp)-1]
-  foreach d n.xdut.xcore.xbb.xf1.xrf1.nr1 n.xdut.xcore.xbb.xf1.xrf2.nr1 n.xdut.xcore.xbb.xf1.xrf3.nr1 n.xdut.xcore.xbb.xf1.xrf4.nr1 n.xdut.xcore.xbb.xf1.xrf5.nr1 n.xdut.xcore.xbb.xf1.xrf6.nr1 n.xdut.xcore.xbb.xf1.xrf7.nr1 n.xdut.xcore.xbb.xf1.xrf8.nr1 n.xdut.xcore.xbb.xf1.xrf9.nr1
+  foreach d n.xdut.xcore.xf1.xrf1.nr1 n.xdut.xcore.xf1.xrf2.nr1 n.xdut.xcore.xf1.xrf3.nr1 n.xdut.xcore.xf1.xrf4.nr1 n.xdut.xcore.xf1.xrf5.nr1 n.xdut.xcore.xf1.xrf6.nr1 n.xdut.xcore.xf1.xrf7.nr1 n.xdut.xcore.xf1.xrf8.nr1 n.xdut.xcore.xf1.xrf9.nr1
     let tmp = integ(onoise_$d^2)
     let p_rf1 = p_rf1 + tmp[length(tmp)-1]
   end
-  foreach d n.xdut.xcore.xbb.xa2.xm1.nsg13_lv_pmos n.xdut.xcore.xbb.xa2.xm2.nsg13_lv_pmos n.xdut.xcore.xbb.xa2.xm5.nsg13_lv_pmos n.xdut.xcore.xbb.xa2.xm7.nsg13_lv_pmos n.xdut.xcore.xbb.xa2.xmb.nsg13_lv_pmos
+  foreach d n.xdut.xcore.xa2.xm1.nsg13_lv_pmos n.xdut.xcore.xa2.xm2.nsg13_lv_pmos n.xdut.xcore.xa2.xm5.nsg13_lv_pmos n.xdut.xcore.xa2.xm7.nsg13_lv_pmos n.xdut.xcore.xa2.xmb.nsg13_lv_pmos
     let tmp = integ(onoise_$d^2)
     let p_st2 = p_st2 + tmp[length(tmp)-1]
   end
-  foreach d n.xdut.xcore.xbb.xa2.xm3.nsg13_lv_nmos n.xdut.xcore.xbb.xa2.xm4.nsg13_lv_nmos n.xdut.xcore.xbb.xa2.xm6.nsg13_lv_nmos
+  foreach d n.xdut.xcore.xa2.xm3.nsg13_lv_nmos n.xdut.xcore.xa2.xm4.nsg13_lv_nmos n.xdut.xcore.xa2.xm6.nsg13_lv_nmos
     let tmp = integ(onoise_$d^2)
     let p_st2 = p_st2 + tmp[length(tmp)-1]
   end
-  let tmp = integ(onoise_n.xdut.xcore.xbb.xf2.xrg.nr1^2)
+  let tmp = integ(onoise_n.xdut.xcore.xf2.xrg.nr1^2)
   let p_st2 = p_st2 + tmp[length(tmp)-1]
 end
 

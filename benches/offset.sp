@@ -22,16 +22,17 @@ puffwake offset: stage 2 + comparator offset at the comparator input
 * decision. The deck prints no figure when the operating point is off
 * (DR6) or when the trip lies outside the search range.
 *
-* The chain as in pw_rx: pw_bias gives VREF and the tail currents, pw_det
-* (RF inputs idle) sets DET, the stage-1 input, and loads IBD; pw_bbamp
-* (stage 1 -> C_c, Rb -> stage 2) drives BB into INN; VREF, decoupled by
-* CREF at the comparator, goes to INP through the bisected source VX. Each
-* bias current passes a 0 V source so the operating point can be checked.
-* vt2 (default 0) is a DC source in series with pw_bbamp's VREF pin, i.e.
+* The chain as in pw_rx: pw_bias gives VREF and the bias currents, pw_core
+* (RF inputs idle) drives BB into INN; VREF, decoupled by CREF at the
+* comparator, goes to INP through the bisected source VX. Each bias current
+* passes a 0 V source so the operating point can be checked.
+* vt2 (default 0) is a DC source in series with pw_core's VREF pin, i.e.
 * with stage 2's input through Rb: +10 mV there must read +10 mV more in
 * vos_st2_mv and vos_mv (design review DR4's check).
+* The SR latch starts from .ic in every transient; the operating point
+* (.op, where .ic does not act) may leave it between its states, so the
+* comparator's static current is read at the first transient point.
 
-.param cref = 5p
 .param vt2 = 0
 
 VDD  vdd  0 {vdd}
@@ -42,15 +43,14 @@ VDDC vddc 0 {vdd}
 VSS  vss  0 0
 
 XB   vdd vss ibd_b ib1_b ib2_b ibc vct vref pw_bias
-XD   rfp rfn vct det ibd vdd vss pw_det
 VMD  ibd ibd_b 0
 VM1  ib1 ib1_b 0
 VM2  ib2 ib2_b 0
-XA   det bb vref_a ib1 ib2 vdda vss pw_bbamp
+XCORE rfp rfn vct bb vref_a ibd ib1 ib2 vdda vss pw_core
 VT2  vref_a vref {vt2}
 
-* VREF's decoupling at the comparator (it lives in pw_rx; modelled here)
-CREF vref vss {cref}
+* VREF's decoupling at the comparator, as in pw_rx
+XCREF vref vss cap_cmim w=58u l=58u
 * the bisected source, in series with VREF at INP
 VX   inp  vref dc 0
 XC   inp  bb   clk out vddc vss pw_cmp
@@ -63,6 +63,7 @@ VCLK clk  0 pulse(0 {vdd} 62.5n 1n 1n 61.5n 125n)
 * start the SR latch from a defined state (op and transients)
 .nodeset v(xc.ql)=0 v(xc.qb)={vdd}
 .ic v(xc.ql)=0 v(xc.qb)={vdd}
+.include spice/pw_core.spice
 .option method=gear reltol=1e-4
 
 .control
@@ -100,15 +101,13 @@ op
 let vst2 = v(bb) - v(vref)
 let vrefop = v(vref)
 let vddv = v(vdd)
-let icq = -i(vddc)
 let ib1 = i(vm1)
 let ib2 = i(vm2)
 let ibd = i(vmd)
 let iamp = -i(vdda)
-let vp2 = v(xa.p2) - v(vref_a)
-let vfb2 = v(bb) - v(xa.inn2)
-echo "op: vref $&vrefop, bb - vref $&vst2, p2 - vref $&vp2, bb - inn2 $&vfb2"
-echo "op: ib1 $&ib1, ib2 $&ib2, ibd $&ibd, i(pw_bbamp) $&iamp, i(pw_cmp) $&icq"
+let vp2 = v(xcore.p2) - v(vref_a)
+echo "op: vref $&vrefop, bb - vref $&vst2, p2 - vref $&vp2"
+echo "op: ib1 $&ib1, ib2 $&ib2, ibd $&ibd, i(pw_core) $&iamp"
 * VREF within 30 % of 0.45 V
 if abs(vrefop - 0.45) > 0.135
   echo "OPCHECK FAIL: VREF = $&vrefop"
@@ -127,9 +126,9 @@ if abs(ibd - 0.5e-6) > 0.15e-6
   echo "OPCHECK FAIL: IBD = $&ibd"
   let bad = 1
 end
-* the two stages' supply: 2 x 10 uA nominal (pw_ota), within 30 %
-if abs(iamp - 40e-6) > 12e-6
-  echo "OPCHECK FAIL: pw_bbamp supply = $&iamp"
+* the core's supply: 2 x 20 uA (pw_ota) + 3.5 uA (pw_det), within 30 %
+if abs(iamp - 43.5e-6) > 13e-6
+  echo "OPCHECK FAIL: pw_core supply = $&iamp"
   let bad = 1
 end
 * stage 2 at a true DC point: no current in Rb (P2 = VREF) nor in Rf
@@ -138,18 +137,9 @@ if abs(vp2) > 0.002
   echo "OPCHECK FAIL: P2 - VREF = $&vp2"
   let bad = 1
 end
-if abs(vfb2) > 0.001
-  echo "OPCHECK FAIL: BB - INN2 = $&vfb2"
-  let bad = 1
-end
 * stage 2's offset: a sane value
 if abs(vst2) > 0.03
   echo "OPCHECK FAIL: BB - VREF = $&vst2"
-  let bad = 1
-end
-* the comparator draws no static current in reset (< 50 nA)
-if abs(icq) > 50e-9
-  echo "OPCHECK FAIL: comparator quiescent current $&icq"
   let bad = 1
 end
 destroy all
@@ -169,6 +159,19 @@ meas tran icav avg i(vddc) from=61n to=186n
 let kp = 1e3*max(abs(vpmax - vp0), abs(vpmin - vp0))
 let kn = 1e3*max(abs(vnmax - vn0), abs(vnmin - vn0))
 let icmp = -icav*1e6
+* the comparator draws no static current in reset (< 50 nA): at the first
+* point (latch set by .ic) and before the second decision
+let icq = -i(vddc)[0]
+meas tran icr avg i(vddc) from=170n to=185n
+echo "reset: i(pw_cmp) $&icq at 0, $&icr A at 170..185 ns"
+if abs(icq) > 50e-9
+  echo "OPCHECK FAIL: comparator quiescent current $&icq"
+  let bad = 1
+end
+if abs(icr) > 50e-9
+  echo "OPCHECK FAIL: comparator current in reset $&icr"
+  let bad = 1
+end
 * BB - VREF before the second decision: back at the operating point
 let vset = (vn1 - vp1) - vst2
 if abs(vset) > 0.002

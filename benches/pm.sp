@@ -8,11 +8,11 @@ pm: loop gain of each pw_bbamp stage, loaded by its next stage (Tian)
 *   stage 1 loaded by C_c, Rb and stage 2's input (the whole stage 2 hangs on);
 *   stage 2 loaded by the comparator pw_cmp at INN = BB (INP = VREF), held in
 *   reset (CLK = 0; held in evaluate, CLK = VDD, PM2 moved 81.6 -> 81.2 deg, tt).
-* Bias: ideal 1 uA sinks at IB1, IB2 and an ideal VREF = 0.45 V (pw_bias is
-* not yet in the project). Stage 1's input sits at DET's level {vdet}.
+* Bias from pw_bias (one a copy, with its 5 pF VREF cap), stage 1's input
+* from pw_det with its RF inputs idle: the real levels at every corner.
 * Four copies of the chain carry the four injections (stage 1 V and I,
-* stage 2 V and I); a fifth, the product pw_bbamp itself, gives the
-* closed-loop gains and bandwidths and the shelf time constants.
+* stage 2 V and I); a fifth, unbroken, with AC on VCT, gives the closed-loop
+* gains and bandwidths; a sixth gives the shelf fixtures their DC levels.
 *
 * Tian/Middlebrook at a break with the OTA side a and the network side b:
 *   voltage injection (Vi = 1): Tv = -v(a) / v(b)
@@ -23,20 +23,22 @@ pm: loop gain of each pw_bbamp stage, loaded by its next stage (Tian)
 * Prints pm1_deg pm2_deg ugf1_mhz ugf2_mhz g1_db g2_db bw1_mhz bw2_mhz
 * tau1_us tau2_us, only when the operating point checks out (DR6).
 
-.param vdet = 0.35
-.param vrefv = 0.45
-.param ibias = 1u
+* the loops are inside the drawn core: this bench runs on the schematic
+.include spice/pw_det.spice
+.include spice/pw_ota.spice
+.include spice/pw_bbamp.spice
 
 vdd  vdd  0 {vdd}
-vref vref 0 {vrefv}
 vclk clk  0 0
 
-* one chain: stage 1 -> C_c/Rb -> stage 2 -> comparator, with a probe at
-* each OTA output; av1/ai1/av2/ai2 are the probes' AC magnitudes.
-.subckt pm_chain in vref clk vdd vss av1=0 ai1=0 av2=0 ai2=0
-ib1  ib1 vss {ibias}
-ib2  ib2 vss {ibias}
-xa1  in  n1  a1  ib1 vdd vss pw_ota
+* one chain: pw_bias, pw_det (RF idle) -> stage 1 -> C_c/Rb -> stage 2 ->
+* comparator, probes at each OTA output (av1/ai1/av2/ai2), vac on VCT
+.subckt pm_chain det vref clk vdd vss av1=0 ai1=0 av2=0 ai2=0 vac=0
+xb   vdd vss ibd ib1 ib2 ibc vctb vref pw_bias
+xcvr vref vss cap_cmim w=58u l=58u
+vac  vct vctb dc 0 ac {vac}
+xd   rfp rfn vct det ibd vdd vss pw_det
+xa1  det n1  a1  ib1 vdd vss pw_ota
 vi1  b1  a1  dc 0 ac {av1}
 ii1  vss a1  dc 0 ac {ai1}
 xf1  b1  n1  vdd vss pw_bbamp_fb1
@@ -48,26 +50,24 @@ xf2  b2  n2  vdd vss pw_bbamp_fb2
 xk   vref b2 clk kout vdd vss pw_cmp
 .ends pm_chain
 
-vdet det 0 {vdet}
-xl1v det vref clk vdd 0 pm_chain av1=1
-xl1i det vref clk vdd 0 pm_chain ai1=1
-xl2v det vref clk vdd 0 pm_chain av2=1
-xl2i det vref clk vdd 0 pm_chain ai2=1
-
-* the product block, unbroken, for the closed-loop figures
-vin  in   0 dc {vdet} ac 1
-vdut vdd  vddd 0
-ibd1 ib1d 0 {ibias}
-ibd2 ib2d 0 {ibias}
-xdut in bb vref ib1d ib2d vddd 0 pw_bbamp
-xkd  vref bb clk koutd vdd 0 pw_cmp
+* loop gains: four copies, one injection each
+xl1v det1v vref1v clk vdd 0 pm_chain av1=1
+xl1i det1i vref1i clk vdd 0 pm_chain ai1=1
+xl2v det2v vref2v clk vdd 0 pm_chain av2=1
+xl2i det2i vref2i clk vdd 0 pm_chain ai2=1
+* closed loop: AC on VCT moves DET
+xdut det vref clk vdd 0 pm_chain vac=1
+* levels for the shelf fixtures
+xlev detl vrefl clk vdd 0 pm_chain
 
 * shelf time constants, on the very networks: OUT tied to INN takes Rf out,
 * so the node sees Rg + 1/sCg (and ~0.1 pF of parasitics): the admittance's
-* phase is 45 deg at f = 1/(2 pi Rg Cg)
-vt1  t1 0 dc {vdet} ac 1
+* phase is 45 deg at f = 1/(2 pi Rg Cg); DC levels copied from xlev
+et1  t1x 0 detl 0 1
+vt1  t1 t1x dc 0 ac 1
 xft1 t1 t1 vdd 0 pw_bbamp_fb1
-vt2  t2 0 dc {vrefv} ac 1
+et2  t2x 0 vrefl 0 1
+vt2  t2 t2x dc 0 ac 1
 xft2 t2 t2 vdd 0 pw_bbamp_fb2
 
 .option reltol=1e-4
@@ -80,17 +80,20 @@ let itail1 = abs(@n.xdut.xa1.xm5.nsg13_lv_pmos[ids])
 let itail2 = abs(@n.xdut.xa2.xm5.nsg13_lv_pmos[ids])
 let iout1  = abs(@n.xdut.xa1.xm7.nsg13_lv_pmos[ids])
 let iout2  = abs(@n.xdut.xa2.xm7.nsg13_lv_pmos[ids])
-let idut   = abs(i(vdut))
-let d1  = v(xdut.out1) - v(in)
-let d2  = v(bb) - v(vref)
-let wd1 = max(abs(v(xl1v.b1) - v(det)), abs(v(xl1i.b1) - v(det)))
-let wd1 = max(wd1, abs(v(xl2v.b1) - v(det)))
-let wd1 = max(wd1, abs(v(xl2i.b1) - v(det)))
-let wd2 = max(abs(v(xl1v.b2) - v(vref)), abs(v(xl1i.b2) - v(vref)))
-let wd2 = max(wd2, abs(v(xl2v.b2) - v(vref)))
-let wd2 = max(wd2, abs(v(xl2i.b2) - v(vref)))
-echo "op: tail1 $&itail1 tail2 $&itail2 (8u), out1 $&iout1 out2 $&iout2 (10u), pw_bbamp $&idut A (40.1u)"
-echo "op: OUT1-IN $&d1 BB-VREF $&d2, loop copies worst $&wd1 $&wd2 V"
+let ib1 = abs(@n.xdut.xa1.xmb.nsg13_lv_pmos[ids])
+let ib2 = abs(@n.xdut.xa2.xmb.nsg13_lv_pmos[ids])
+let ibd = abs(@n.xdut.xd.xmpd.nsg13_lv_pmos[ids])
+let d1  = v(xdut.b1) - v(det)
+let d2  = v(xdut.b2) - v(vref)
+let detv = v(det)
+let wd1 = max(abs(v(xl1v.b1) - v(det1v)), abs(v(xl1i.b1) - v(det1i)))
+let wd1 = max(wd1, abs(v(xl2v.b1) - v(det2v)))
+let wd1 = max(wd1, abs(v(xl2i.b1) - v(det2i)))
+let wd2 = max(abs(v(xl1v.b2) - v(vref1v)), abs(v(xl1i.b2) - v(vref1i)))
+let wd2 = max(wd2, abs(v(xl2v.b2) - v(vref2v)))
+let wd2 = max(wd2, abs(v(xl2i.b2) - v(vref2i)))
+echo "op: tail1 $&itail1 tail2 $&itail2 (8u), out1 $&iout1 out2 $&iout2 (10u), IB1 $&ib1 IB2 $&ib2 (1u), IBD $&ibd (0.5u)"
+echo "op: DET $&detv V, OUT1-DET $&d1 BB-VREF $&d2, loop copies worst $&wd1 $&wd2 V"
 let ok = 1
 if abs(itail1/8u - 1) > 0.3
   let ok = 0
@@ -104,7 +107,19 @@ end
 if abs(iout2/10u - 1) > 0.3
   let ok = 0
 end
-if abs(idut/40.1u - 1) > 0.3
+if abs(ib1/1u - 1) > 0.3
+  let ok = 0
+end
+if abs(ib2/1u - 1) > 0.3
+  let ok = 0
+end
+if abs(ibd/0.5u - 1) > 0.3
+  let ok = 0
+end
+if detv < 0.25
+  let ok = 0
+end
+if detv > 0.45
   let ok = 0
 end
 if abs(d1) > 2m
@@ -148,8 +163,8 @@ if $opok = 1
 
   * --- closed loop: stage gains at 500 kHz (in band: above the shelf,
   * below the roll-off), -3 dB bandwidth above it; Rg Cg from the fixtures
-  let h1 = v(xdut.out1) / v(in)
-  let h2 = v(bb) / v(xdut.p2)
+  let h1 = v(xdut.b1) / v(det)
+  let h2 = v(xdut.b2) / v(xdut.p2)
   let h1db = db(h1)
   let h2db = db(h2)
   meas ac g1 find h1db at=500k
@@ -166,7 +181,7 @@ if $opok = 1
   meas ac fp2 when y2ph=45 fall=1
   let tau1 = 1/(2*pi*fp1)
   let tau2 = 1/(2*pi*fp2)
-  let hc = db(v(xdut.p2) / v(xdut.out1))
+  let hc = db(v(xdut.p2) / v(xdut.b1))
   meas ac gc find hc at=500k
   let pm1 = 180 + ph1
   let pm2 = 180 + ph2

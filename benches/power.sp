@@ -85,7 +85,7 @@ XLR2 rb2 rb2 vlb vlb sg13_lv_pmos w=2u l=2u ng=1
 .option method=gear reltol=1e-4
 
 .save i(vdd) i(vclk) i(vddb) v(vdd) v(xdut.bb) v(xdut.vref) v(dout) v(clk)
-.save v(xdut.xcore.det) v(xdut.xcore.xbb.out1) v(xdut.xcore.xbb.p2)
+.save v(xdut.xcore.det) v(xdut.xcore.out1) v(xdut.xcore.p2)
 
 .control
 set noaskquit
@@ -121,8 +121,8 @@ if abs(dbias) > 2e-4
 end
 let icq = abs(@n.xdut.xcmp.xmt.nsg13_lv_pmos[ids])
 let dbb = v(xdut.bb) - v(xdut.vref)
-let dout1 = v(xdut.xcore.xbb.out1) - v(xdut.xcore.det)
-let dp2 = v(xdut.xcore.xbb.p2) - v(xdut.vref)
+let dout1 = v(xdut.xcore.out1) - v(xdut.xcore.det)
+let dp2 = v(xdut.xcore.p2) - v(xdut.vref)
 let det_op = v(xdut.xcore.det)
 let vbb0 = dbb
 echo "op: supply $&i_op A, bias own $&i_bias A; sinks ibd $&ibd ib1 $&ib1 ib2 $&ib2 A"

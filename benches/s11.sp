@@ -11,6 +11,10 @@ s11: |S11| of the receiver's match at 2.45 GHz, for coupling k
 .param fc = 2.45e9
 
 .include spice/pw_core.spice
+* undrawn blocks from their files (where they are listed cells, signoff
+* keeps its own copies)
+.include spice/pw_xfmr.spice
+.include spice/pw_bias.spice
 
 VDD vdd 0 {vdd}
 VPORT src 0 DC 0 AC 1
@@ -18,6 +22,7 @@ RPORT src rfin 50
 XT rfin rfp rfn vct pw_xfmr k={k}
 XCORE rfp rfn vct bb vref ibd ib1 ib2 vdd 0 pw_core
 XBIAS vdd 0 ibd ib1 ib2 ibc vct vref pw_bias
+XCVR vref 0 cap_cmim w=58u l=58u
 
 .control
 set noaskquit

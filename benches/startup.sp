@@ -29,6 +29,7 @@ startup: pw_bias from 0 V, supply stepped and supply ramped over 1 us
 * start_ok = 1 when every current is within 30 % of nominal in both
 * starts, else 0.
 
+.include spice/pw_det.spice
 .option method=gear reltol=1e-4
 
 * --- copy S: supply step ---------------------------------------------------------

@@ -1,31 +1,11 @@
-* pw_bbamp: puffwake baseband amplifier, two AC-coupled shelf stages.
-*   stage 1: non-inverting pw_ota, gain 1 + Rf/(Rg + 1/sCg): x10 in band,
-*            unity at DC, so OUT1 = IN (= DET) at DC.
-*   C_c from OUT1 to P2, Rb from P2 to VREF (Rb C_c 61..152 us >= 50 us).
-*   stage 2: the same shelf, so OUT (= BB) = P2 = VREF at DC.
-* Each stage's feedback network is its own subcircuit (pw_bbamp_fb1,
-* pw_bbamp_fb2) and the coupling network too (pw_bbamp_cpl), so the pm bench
-* builds each loop from the very same networks with a probe in series.
-* Shelf: Rg Cg = 2.47 us at tt; rppd (+-10 %, +170 ppm/K) and cmim (+-10 %)
-* give 2.02 us at ff_hot (bcs, 85 C) and 2.97 us at ss_cold (wcs, -20 C):
-* the 2..3 us window leaves only +-1 % at tt (pm bench prints tau1/tau2).
-* Kit values (tt, measured): rppd 257 ohm/um at w = 1u, 508 ohm/um at
-* w = 0.5u; cmim 1.50 fF/um2 plus 0.04 fF/um of edge.
-.subckt pw_bbamp IN OUT VREF IB1 IB2 VDD VSS
-xa1  IN   INN1 OUT1 IB1 VDD VSS pw_ota
-xf1  OUT1 INN1 VDD VSS pw_bbamp_fb1
-xc   OUT1 P2   VREF IB2 VDD VSS pw_bbamp_cpl
-xa2  P2   INN2 OUT  IB2 VDD VSS pw_ota
-xf2  OUT  INN2 VDD VSS pw_bbamp_fb2
-.ends pw_bbamp
-
+* pw_bbamp: the baseband stages' networks (feedback, coupling)
 * Stage 1 feedback: Rg 24.6 k (<= 25 k for noise), Rf = 9 equal units of
 * Rg in series (ratio by matched units), Cg 100 pF.
 .subckt pw_bbamp_fb1 OUT INN VDD VSS
 * Rg: rppd 1u x 95.9u = 24.6 k (1u wide: ratio accuracy, low 1/f)
 XRG  INN  G    VSS rppd w=1u l=95.9u b=0
-* Cg: 258.5u x 258.5u cmim = 100.3 pF -> Rg Cg = 2.47 us
-XCG  G    VSS  cap_cmim w=258.5u l=258.5u
+* Cg: 16 cmim units 64.6u square (4 x 4, drawn) = 100.3 pF -> Rg Cg = 2.47 us
+XCG  G    VSS  cap_cmim w=64.6u l=64.6u m=16
 * Rf = 9 x Rg = 221 k
 XRF1 OUT  F1   VSS rppd w=1u l=95.9u b=0
 XRF2 F1   F2   VSS rppd w=1u l=95.9u b=0
@@ -51,8 +31,9 @@ XD2  OUT  OUT  INN  VDD sg13_lv_pmos w=0.3u l=0.5u
 .subckt pw_bbamp_fb2 OUT INN VDD VSS
 * Rg: rppd 0.5u x 196.6u = 98.5 k (2 x 70 ohm of heads on 0.5u)
 XRG  INN  G    VSS rppd w=0.5u l=196.6u b=0
-* Cg: 129.3u x 129.3u cmim = 25.1 pF -> Rg Cg = 2.47 us (Rg measures 98.5 k)
-XCG  G    VSS  cap_cmim w=129.3u l=129.3u
+* Cg: 4 cmim units 64.6u square (stage 1's unit) = 25.1 pF -> Rg Cg = 2.47 us
+* (Rg measures 98.5 k)
+XCG  G    VSS  cap_cmim w=64.6u l=64.6u m=4
 * Rf = 9 x Rg = 886 k (9 units carry its ~170 fF to substrate spread along it)
 XRF1 OUT  F1   VSS rppd w=0.5u l=196.6u b=0
 XRF2 F1   F2   VSS rppd w=0.5u l=196.6u b=0
@@ -94,7 +75,8 @@ XD2  OUT  OUT  INN  VDD sg13_lv_pmos w=0.15u l=1u
 * C_c: 51.4u x 51.4u cmim = 4.0 pF (sized with Rb against the gate
 * leakage, above); P2 carries ~60 fF (OTA gate, Rb), so stage 2 sees 99.6 %
 * of OUT1 (-0.03 dB, pm bench) and stage 1 is loaded by ~60 fF only.
-XCC  OUT1 P2   cap_cmim w=51.4u l=51.4u
+* top plate on P2, Metal5 plate (more C to substrate) on OUT1
+XCC  P2   OUT1 cap_cmim w=51.4u l=51.4u
 * I_rep sources: 1/50 of the OTA's reference diode (3.75u/1u at 1 uA,
 * gate at IB): W/L 0.075 -> 20 nA
 * gm/ID 18 at L 2u (tt table): ID/W 0.135 A/m -> 20 nA in 0.15u, at VSG 0.40 V

@@ -1,9 +1,18 @@
-* pw_core: the drawn core of puffwake: the detector and the baseband
-* amplifier. The transformer's secondary lands on RFP/RFN with its centre tap
-* at VCT; BB sits at VREF at DC and falls while the carrier is on.
-* Leaf cells pw_det and pw_bbamp come from their own files (a level is never
-* listed as a cell, so its children keep their own views).
+* pw_core: detector and baseband amplifier, the drawn core
+* children from their own files (LVS and extraction read them from here;
+* a deck that lists them as cells keeps its own)
+.include pw_det.spice
+.include pw_ota.spice
+.include pw_bbamp.spice
 .subckt pw_core RFP RFN VCT BB VREF IBD IB1 IB2 VDD VSS
-xdet RFP RFN VCT DET IBD VDD VSS pw_det
-xbb  DET BB  VREF IB1 IB2 VDD VSS pw_bbamp
+* detector
+xdet RFP  RFN  VCT DET IBD VDD VSS pw_det
+* stage 1: x10 shelf
+xa1  DET  INN1 OUT1 IB1 VDD VSS pw_ota
+xf1  OUT1 INN1 VDD VSS pw_bbamp_fb1
+* C_c and Rb to VREF
+xc   OUT1 P2   VREF IB2 VDD VSS pw_bbamp_cpl
+* stage 2: x10 shelf
+xa2  P2   INN2 BB  IB2 VDD VSS pw_ota
+xf2  BB   INN2 VDD VSS pw_bbamp_fb2
 .ends pw_core

@@ -36,10 +36,13 @@
 * stays below the carrier period (a slower channel rectifies less than the
 * quasi-static model says) and Cgg/W stays small; not minimum: at L 0.13u
 * the max gm/ID is 26.9 (tt), 21.8 (ff) against 28.8, 23.5 at L 0.2u.
-* ng=6 (5u fingers), S-D-S-D-S-D-S: 3 inner drain strips. The drain
-* junction (p+ to the well at DET) is what loads DET.
-XMP1 VSS RFP DET DET sg13_lv_pmos w=30u l=0.2u ng=6 ad=5.1p pd=2.04u as=6.3p ps=12.5u
-XMP2 VSS RFN DET DET sg13_lv_pmos w=30u l=0.2u ng=6 ad=5.1p pd=2.04u as=6.3p ps=12.5u
+* ng=6 (5u fingers) each, drawn as one diffusion of 12 fingers A B B A ...
+* with a dummy at each end: the 6 drain strips (0.38u x 5u) are shared by
+* MP1 and MP2. The drain junction (p+ to the well at DET) is what loads DET.
+* as/ad/ps/pd: as extracted (pd counts the gate edges, as the kit's own
+* default does).
+XMP1 VSS RFP DET DET sg13_lv_pmos w=30u l=0.2u ng=6 ad=5.7p pd=32.28u as=5.7p ps=32.28u
+XMP2 VSS RFN DET DET sg13_lv_pmos w=30u l=0.2u ng=6 ad=5.7p pd=32.28u as=5.7p ps=32.28u
 
 * --- tail mirror --------------------------------------------------------------
 * diode MPD carries IBD = 0.5 uA; tail MPT = 6 units -> 3 uA into DET.
@@ -69,13 +72,8 @@ XMPT DET TG  VDD VDD sg13_lv_pmos w=6u l=2u ng=6
 XRTG IBD VSS TG VDD sg13_lv_pmos w=0.15u l=50u ng=1
 XCTG TG  VDD cap_cmim w=36.5u l=36.5u
 
-* --- filter capacitor at DET ----------------------------------------------------
-* 0.2 pF MIM (11.5u x 11.5u, ~1.5 fF/um2): with the pair, tail and the next
-* stage's ~50 fF, C_DET ~ 0.3 pF <= 0.4 pF (DR3): after a -10 dBm carrier DET
-* (pulled down to ~0 V) recovers at I_tail/C ~ 10 V/us, ~30 ns for 90-10 %.
-* Carrier residue at DET is at 2f (the pair cancels f): 1/(2 pi 4.9G 0.3p)
-* ~ 0.1 kohm against 1/gm ~ 11 kohm, so it is filtered by ~100x.
-XCF DET VSS cap_cmim w=11.5u l=11.5u
+* --- no filter capacitor at DET (DR3): the pair, the tail, the well and
+* stage 1's input hold the 2f residue; C at DET ~0.2 pF (design notes)
 
 * --- R_p: 2 x 8 kohm rppd, midpoint at VCT ------------------------------------------
 * 260 ohm/sq: 8 k ~ 30.8 squares + heads -> w 1u, l 30.9u (tuned in the det bench so

@@ -51,7 +51,7 @@ XM6   OUT  X    VSS  VSS  sg13_lv_nmos w=10u l=2u ng=4
 * Miller capacitor: 11u x 11u cmim (1.52 fF/um2) = 0.183 pF, kept from the
 * first cut, so the doubled gm1 doubles the GBW
 XCC   OUT  CZ   cap_cmim w=11u l=11u
-* nulling resistor ~20 k (> 1/gm6 = 6.7 k): moves the RHP zero to the LHP,
-* near the output pole. rppd 0.5u x 39u (508 ohm/um).
-XRZ   CZ   X    VSS  rppd w=0.5u l=39u b=0
+* nulling resistor ~40 k (> 1/gm6 = 6.7 k): a LHP zero near 26 MHz,
+* lead at the stage crossover (design notes). rppd 0.5u x 78u, 8 units.
+XRZ   CZ   X    VSS  rppd w=0.5u l=78u b=0
 .ends pw_ota

@@ -85,7 +85,7 @@ failed is on `signoff/pending`, the list of open items that CI prints.
 | `data/gmid/` | gm/ID tables (generated, with their command in the header) |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending` |
 | `tests/` | pytest; `tests/fixtures/` (inputs taken from the reference paper), `tests/cases/` (cases written here) |
-| `docs/` | the review table, the design notes, the interfaces |
+| `doc/` | the review table (`design_review.rst`), the design notes, the interfaces, the plots |
 
 ## The transformer solver
 
