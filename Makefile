@@ -11,7 +11,7 @@ RUNDIR   := build/run
 # the transformer: the extracted core's Z_L at 2.45 GHz (det bench, tt)
 ZL       := 710.02-3295.8j
 
-.PHONY: setup run test pytest signoff xfmr gmid charts layout clean
+.PHONY: setup run test pytest signoff xfmr gmid charts layout clean review-dr2 review-m10-phase review-dr4 review-dr5 review-chain cross-bursts
 
 setup:
 	@for t in ngspice iverilog vvp signoff; do \
@@ -52,6 +52,42 @@ charts:
 layout:
 	@if [ -n "$$PYTHON_EXE" ]; then $$PYTHON_EXE layout/pw_core.py; else \
 	  KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pw_core.py; fi
+
+# recorded runs on the extracted core (run once; their tables are in the
+# design notes); each prints its table, a failed run stays in it
+REVIEW   := build/review
+WORST    := ff_hot
+TABLE    := $(PYTHON) -m puffwake.runs table
+MARGINS  := bits_ok,worst_on_mv,worst_off_mv,bb_step_mv,min_off_run
+XCORNERS := ss_hot_lv ff_cold_lv ff_hot_lv sf_cold_lv sf_hot_lv fs_cold_lv fs_hot_lv ff_wcs ss_bcs
+comma    := ,
+space    := $(subst ,, )
+
+review-dr2: setup layout
+	-signoff sim $(CONFIG) burst --corner $(WORST) --at pin_dbm=-40 --at clk_ns=0,31,62,94 --at vos_mv=-20,20 --out $(REVIEW)/dr2
+	$(TABLE) $(REVIEW)/dr2 --bench burst --figures $(MARGINS)
+
+review-m10-phase: setup layout
+	-signoff sim $(CONFIG) burst --corner tt --at pin_dbm=-10 --at clk_ns=0,31,62,94 --at vos_mv=0 --out $(REVIEW)/m10_phase
+	$(TABLE) $(REVIEW)/m10_phase --bench burst --figures $(MARGINS)
+
+review-chain: setup layout
+	-signoff sim $(CONFIG) burst --corner $(WORST) --samples 4 --at pin_dbm=-40 --at vos_mv=0 --out $(REVIEW)/chain
+	$(TABLE) $(REVIEW)/chain --bench burst --figures $(MARGINS)
+
+review-dr5: setup layout
+	for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) offset --corner $$c --samples 200 --out $(REVIEW)/dr5_$$c || true; done
+	for c in tt ss_cold ff_hot; do $(PYTHON) -m puffwake.runs stats $(REVIEW)/dr5_$$c --bench offset --figure vos_mv; done
+
+review-dr4: setup layout
+	-signoff sim $(CONFIG) offset --corner tt --samples 0 --at ideal_vref=0,1 --out $(REVIEW)/dr4
+	$(TABLE) $(REVIEW)/dr4 --bench offset --figures vos_mv,vos_cmp_mv,kick_mv
+
+cross-bursts: setup layout
+	@mkdir -p $(REVIEW)
+	printf 'include = "signoff/puffwake_cross.toml"\nname = "xburst"\n[[bench]]\nname = "burst"\ndeck = "benches/burst.sp"\nminutes = 30\n' > $(REVIEW)/xburst.toml
+	-signoff sim $(REVIEW)/xburst.toml burst --corner $(subst $(space),$(comma),$(XCORNERS)) --at pin_dbm=-40 --at vos_mv=0 --out $(REVIEW)/xburst
+	$(TABLE) $(REVIEW)/xburst --bench burst --figures $(MARGINS)
 
 clean:
 	rm -rf build

@@ -36,9 +36,9 @@ burst: the whole receiver on transistors recovers a 4 us OOK burst
 * open-circuit peak of the 50 ohm source for the available power
 .param pdbm = {pin_dbm}
 .param vpk = '2*sqrt(2*50*pwr(10, (pdbm - 30)/10))'
-* burst start (6 CLK periods: the phase of the first cut), chip length,
+* burst start (4 CLK periods: the phase of the first cut), chip length,
 * envelope edge
-.param tb = 0.75u
+.param tb = 0.5u
 .param tc = 500n
 .param te = 10n
 
@@ -80,7 +80,7 @@ XCMP vref inn clk dout vdd 0 pw_cmp
 
 * --- clock and the co-simulated correlator
 VCLK clk 0 PULSE(0 {vdd} 'clkd*1n' 100p 100p 62.4n 125n)
-VRST rst 0 PWL(0 0 300n 0 301n {vdd})
+VRST rst 0 PWL(0 0 250n 0 251n {vdd})
 .model adcb adc_bridge(in_low = {vdd/2} in_high = {vdd/2})
 .model dacb dac_bridge(out_low = 0 out_high = 1)
 .model corr d_cosim simulation = "ivlng" sim_args = ["pw_corr_cosim.vvp"]
@@ -101,7 +101,7 @@ shell iverilog -g2012 -o pw_corr_cosim.vvp $ROOT/rtl/pw_corr.sv $ROOT/tb/pw_corr
 let inom = 48.5e-6
 * d_cosim's simulation runs once, so there is one analysis: the transient,
 * whose first point is the operating point that the check reads.
-tran 40p 5.6u 0 40p
+tran 40p 5.0u 0 40p
 let ok = 1
 let idd = -i(vdd)[0]
 let det = v(xcore.det)[0]
@@ -163,7 +163,7 @@ let chips[4] = 0
 let chips[5] = 1
 let chips[6] = 1
 let chips[7] = 0
-let tb = 0.75e-6
+let tb = 0.5e-6
 let tcl = 125e-9
 let dl = clkdel
 let won = 1
@@ -196,9 +196,9 @@ let woff = woff * 1000
 
 * the on-off step A of BB before the droop: the step at 150 and 450 ns into
 * the first on chip, extended linearly back to the chip's start (mid-edge)
-meas tran bbidle avg v(bb) from=0.45u to=0.7u
-meas tran bbs1 find v(bb) at=0.9u
-meas tran bbs2 find v(bb) at=1.2u
+meas tran bbidle avg v(bb) from=0.2u to=0.45u
+meas tran bbs1 find v(bb) at=0.65u
+meas tran bbs2 find v(bb) at=0.95u
 let s1 = bbidle - bbs1
 let s2 = bbidle - bbs2
 let astep = (s1 + (s1 - s2) * (150e-9 - 5e-9) / 300e-9) * 1000

@@ -34,6 +34,8 @@ puffwake offset: stage 2 + comparator offset at the comparator input
 * comparator's static current is read at the first transient point.
 
 .param vt2 = 0
+* ideal_vref = 1: INP takes an ideal source at VREF's settled level (DR4)
+.param ideal_vref = 0
 
 VDD  vdd  0 {vdd}
 * the amplifier's and the comparator's own supplies, so their currents can
@@ -52,7 +54,10 @@ VT2  vref_a vref {vt2}
 * VREF's decoupling at the comparator, as in pw_rx
 XCREF vref vss cap_cmim w=58u l=58u
 * the bisected source, in series with VREF at INP
-VX   inp  vref dc 0
+VX   inp  vrefc dc 0
+RVR  vrefc vref {1 + ideal_vref*1e12}
+RVI  vrefc vid  {1 + (1 - ideal_vref)*1e12}
+VID  vid  vss dc 0.45
 XC   inp  bb   clk out vddc vss pw_cmp
 * the correlator's input and its wire
 COUT out  vss 5f
@@ -145,6 +150,7 @@ end
 destroy all
 
 * ---- one run at VX = 0: kickback, supply current, settling ----
+alter vid dc = vrefop
 alter vx dc = 0
 tran 0.2n 250n
 meas tran vp0 find v(inp) at=61n

@@ -23,6 +23,24 @@ signoff/puffwake.toml BENCH --corner tt`).
 - **Resistor lengths written as half the squares** (w used twice) in the
   first pw_det. Fixed before any figure was taken.
 
+- **DET recovered too slowly with the real drive and load (DR3).** Fed
+  through pw_xfmr with 10 ns envelope edges, biased by pw_bias and loaded by
+  the real stage 1, DET's 10-90 % recovery after a -10 dBm carrier read 54 ns
+  at tt and 69 ns at ss_cold on the schematic (det, each corner), 65 to 70 ns
+  at ss_hot_lv, fs_cold_lv and fs_hot_lv (det, crossings), against 60 ns;
+  the first cut's 29 ns came from ideal 1 ps gate drives and a 50 fF
+  stand-in for stage 1. The 0.2 pF filter MIM was most of C at DET, and
+  stage 1's input pair, thrown into its clip, adds more than its small-signal
+  C. Three attempts (det at ss_cold, schematic, with the well's 29 fF):
+  CF 0.1 pF 53.8 ns; CF 50 fF 48.8 ns; no CF 43.7 ns. Fix: no CF; the pair,
+  the tail, the well and stage 1 hold the 2f residue (~110 fF against the
+  pair's 1/gm, ~37x). Extracted core: 39.4 ns at tt, 49.2 ns at ss_cold
+  (det); C at DET 131 fF at 50 MHz (det, tt).
+- **The extraction leaves out the detector's well.** Magic extracts no
+  n-well-to-substrate junction: 22 fF at 0.8 V, 29 fF at 0 V for the 10.6 x
+  7.9 um well at DET (the kit's ddnwpsub, tt). The det and burst benches add
+  29 fF from DET to ground.
+
 ## Bias (pw_bias)
 
 - **Bias currents left the 30 % window at the corners.** The first beta
@@ -96,6 +114,15 @@ signoff/puffwake.toml BENCH --corner tt`).
      (noise, tt). The same current with twice the Miller capacitor (same
      GBW) gave 168..212 ns: the stages' bandwidth sets the recovery.
 
+- **Stage 1's phase margin 59.8 deg at ff_cold_lv** (pm with the loops
+  biased by pw_bias and fed from pw_det, crossings; the first cut's pm bench
+  used ideal sinks and an ideal 0.35 V input). Attempts at ff_cold_lv / tt
+  (pm, schematic networks): Miller C 12u square 64.7 / 69.1 deg (it also
+  lowers the GBW that the -10 dBm recovery needs); RZ 30 k 63.5 / 68.4;
+  RZ 40 k 67.2 / 72.1; RZ 50 k 70.7 / 75.5. Fix: RZ 40 k (8 units of 0.5u x
+  9.75u under CC), a left-half-plane zero near 26 MHz; the slew and the GBW
+  are unchanged.
+
 ## Comparator (pw_cmp)
 
 - **Kickback on BB made an 18 mV systematic offset.** The StrongARM's gates
@@ -107,6 +134,27 @@ signoff/puffwake.toml BENCH --corner tt`).
 - **Bench note:** in ngspice's .control, `destroy all` deletes vectors made
   after an analysis; the offset deck makes every kept value before its first
   `op`.
+
+## Drawn core (layout/)
+
+- **One MIM may not exceed 5,625 um2** (the kit's MIM.g). Cg of stage 1
+  (100.3 pF) and stage 2 (25.1 pF) are arrays of 64.6 um square units
+  (6.270 pF each: 1.50 fF/um2 plus 0.04 fF/um of edge) under one TopMetal1
+  sheet: m=16 and m=4 in the schematic, within 0.07 % of the single plates,
+  Rg Cg 2.468 / 2.470 us. C_c's top plate is now on P2, so its Metal5 plate
+  and its substrate C hang on the driven OUT1.
+- **Dummies must be shorted to one net.** A dummy with source = drain but
+  its gate on another net stays in the extracted netlist and breaks LVS; each
+  dummy's gate is tied to its own diffusion's net.
+- **Core DRC at the ports.** The core's via stacks on the networks' pins
+  overlapped the cells' own stacks (V2, V3, M3 spacing); the networks' ports
+  moved to Metal4, so the core adds no cuts there.
+- The core is 429.6 x 272.2 um = 116,926 um2 against 150,000 um2 (DR10;
+  `make layout`); DRC 0 and LVS match (CI, puffwake_core). Extracted wiring:
+  DET 38.8 fF, OUT1 77.4 fF, P2 41.3 fF (`signoff extract`).
+- The transformer was re-solved from the extracted core's Z_L at tt,
+  710.0 - 3295.8j ohm (det, tt): L1 1.807 nH, L2 256.4 nH (was 1.826 nH,
+  259.9 nH on the schematic's 725.5 - 3329.8j).
 
 ## Correlator (pw_corr)
 
