@@ -72,7 +72,7 @@ review-m10-phase: setup layout
 	$(TABLE) $(REVIEW)/m10_phase --bench burst --figures $(MARGINS)
 
 review-chain: setup layout
-	-signoff sim $(CONFIG) burst --corner $(WORST) --samples 4 --at pin_dbm=-40 --at vos_mv=0 --out $(REVIEW)/chain
+	-signoff sim signoff/review_chain.toml burst --samples 4 --out $(REVIEW)/chain
 	$(TABLE) $(REVIEW)/chain --bench burst --figures $(MARGINS)
 
 review-dr5: setup layout
@@ -80,7 +80,7 @@ review-dr5: setup layout
 	for c in tt ss_cold ff_hot; do $(PYTHON) -m puffwake.runs stats $(REVIEW)/dr5_$$c --bench offset --figure vos_mv; done
 
 review-dr4: setup layout
-	-signoff sim $(CONFIG) offset --corner tt --samples 0 --at ideal_vref=0,1 --out $(REVIEW)/dr4
+	-signoff sim $(CONFIG) offset --corner tt --samples 0 --at vt2=0 --at ideal_vref=0,1 --out $(REVIEW)/dr4
 	$(TABLE) $(REVIEW)/dr4 --bench offset --figures vos_mv,vos_cmp_mv,kick_mv
 
 cross-bursts: setup layout

@@ -3,8 +3,9 @@ det: the detector in the core, fed through the transformer
 * The carrier comes from a 50 ohm source through pw_xfmr (k = {k}) with
 * 10 ns envelope edges; pw_core's detector drives its real stage 1, pw_bias
 * gives VCT, VREF and the bias currents (wired as pw_rx, 5 pF on VREF).
-* Copies: XT/XCORE for the transients, XCA for Z_L across RFP-RFN, XCD for
-* the capacitance at DET; each with its own pw_bias.
+* One core for every analysis: Z_L from 1 A (ac) across RFP-RFN, less the
+* transformer's own admittance (XTP, a passive copy with its 50 ohm);
+* C at DET from 1 A (ac) into DET; one source on at a time.
 *
 * Prints zl_re_ohm zl_im_ohm cin_ff rp_ohm (core input at 2.45 GHz), cdet_ff
 * (C at DET at 50 MHz, DR3), det_q_mv, ddet_m50_mv ddet_m40_mv (DET's fall),
@@ -38,21 +39,15 @@ XCORE rfp rfn vct bb vref ibd ib1 ib2 vdd 0 pw_core
 * (ddnwpsub, 10.6u x 7.9u well: 22 fF at 0.8 V, 29 fF at 0 V)
 CWELL xcore.det 0 29f
 
-* --- Z_L: 1 A (ac) into RFP, out of RFN ----------------------------------------
-VDDA vdda 0 {vdd}
-XBA vdda 0 aibd aib1 aib2 aibc vcta avref pw_bias
-XCVA avref 0 cap_cmim w=58u l=58u
-XCA rfpa rfna vcta bba avref aibd aib1 aib2 vdda 0 pw_core
-IZ rfna rfpa DC 0 AC 1
+* --- AC probes ----------------------------------------------------------------
+IZ  rfn rfp DC 0 AC 1
+ICD 0 xcore.det DC 0 AC 0
+* the transformer alone, its primary on 50 ohm
+RSP rfinp 0 50
+XTP rfinp rfpp rfnp 0 pw_xfmr k={k}
+IZP rfnp rfpp DC 0 AC 1
 
-* --- C at DET: 1 A (ac) into DET --------------------------------------------
-VDDC vddc 0 {vdd}
-XBC vddc 0 cibd cib1 cib2 cibc vctc cvref pw_bias
-XCVC cvref 0 cap_cmim w=58u l=58u
-XCD rfpc rfnc vctc bbc cvref cibd cib1 cib2 vddc 0 pw_core
-ICD 0 xcd.det DC 0 AC 1
-
-.save v(xcore.det) v(xca.det) v(rfpa) v(rfna) v(xcd.det) i(vdd) i(vmd)
+.save v(xcore.det) v(rfp) v(rfn) v(rfpp) v(rfnp) i(vdd) i(vmd)
 
 .control
 set noaskquit
@@ -61,8 +56,7 @@ op
 let det_q = v(xcore.det)
 let icore = abs(i(vdd))
 let ibd = i(vmd)
-let deta_q = v(xca.det)
-echo "check: det $&det_q V, supply $&icore A (core + bias), IBD $&ibd A, XCA's det $&deta_q V"
+echo "check: det $&det_q V, supply $&icore A (core + bias), IBD $&ibd A"
 * core 43.5 uA + bias ~3.2 uA at tt
 if abs(icore/46.7e-6 - 1) > 0.3
   let ok = 0
@@ -76,19 +70,17 @@ end
 if det_q > 0.45
   let ok = 0
 end
-if abs(deta_q - det_q) > 1e-3
-  let ok = 0
-end
 if ok = 0
   echo "operating point off: no figures (DR6)"
   quit 1
 end
 set det_q_s = $&det_q
 
-* input impedance at 2.45 GHz
+* input impedance at 2.45 GHz: the core's admittance is the whole one at
+* RFP-RFN less the transformer's
 ac lin 1 2.45e9 2.45e9
-let z = v(rfpa) - v(rfna)
-let y = 1 / z
+let y = 1 / (v(rfp) - v(rfn)) - 1 / (v(rfpp) - v(rfnp))
+let z = 1 / y
 let zre = real(z)
 let zim = imag(z)
 let rp = 1 / real(y)
@@ -99,8 +91,11 @@ set rp_s = $&rp
 set cin_s = $&cin_ff
 
 * C at DET, 50 MHz
+alter @iz[acmag] = 0
+alter @izp[acmag] = 0
+alter @icd[acmag] = 1
 ac lin 1 50e6 50e6
-let yd = 1 / v(xcd.det)
+let yd = 1 / v(xcore.det)
 let cdet_ff = 1e15 * imag(yd) / (2 * 3.14159265358979 * 50e6)
 set cdet_s = $&cdet_ff
 

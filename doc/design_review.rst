@@ -1,9 +1,9 @@
 puffwake — design review table
 ==============================
 
-Each finding of "puffwake — design review of the plan" (both rounds) and of
-the second review of the plan (cases SR1 to SR3), its failing case, its
-severity, the fix (or the reason for none), the test or run that covers it,
+Each finding of "puffwake — design review of the plan" (both rounds), of
+the second review of the plan (cases SR1 to SR3) and of this work (F1), its
+failing case, its severity, the fix (or the reason for none), the test or run that covers it,
 and its state. Rows and benches are those of the sign-off configurations
 (``signoff/puffwake.toml``, ``signoff/puffwake_core.toml``,
 ``signoff/puffwake_cross.toml``); "CI" is the whole sign-off inside

@@ -196,3 +196,14 @@ def ports_of(cell):
                 box = next((b for b in pins if b.contains(p)), None)
                 found[s.dtext.string] = (metal, box)
     return found
+
+
+def write_alone(draw, name, root):
+    """Draw one block alone into build/gds/NAME.gds and list its ports."""
+    ly = new_layout()
+    cell = draw(ly)
+    path = write(ly, cell, os.path.join(root, "build/gds", name + ".gds"), f"layout/{name}.py")
+    b = cell.dbbox()
+    print(f"{path}: {b.width():.2f} x {b.height():.2f} um, from ({b.left:g}, {b.bottom:g})")
+    for port_name, (metal, box) in sorted(ports_of(cell).items()):
+        print(f"  {port_name:4s} {metal} {box}")

@@ -250,10 +250,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    ly = klib.new_layout()
-    cell = draw(ly)
-    path = klib.write(ly, cell, os.path.join(ROOT, "build/gds/pw_ota.gds"), "layout/pw_ota.py")
-    b = cell.dbbox()
-    print(f"{path}: {b.width():.2f} x {b.height():.2f} um, from ({b.left:g}, {b.bottom:g})")
-    for name, (metal, box) in sorted(klib.ports_of(cell).items()):
-        print(f"  {name:4s} {metal} {box}")
+    klib.write_alone(draw, "pw_ota", ROOT)

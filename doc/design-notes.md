@@ -35,7 +35,8 @@ signoff/puffwake.toml BENCH --corner tt`).
   CF 0.1 pF 53.8 ns; CF 50 fF 48.8 ns; no CF 43.7 ns. Fix: no CF; the pair,
   the tail, the well and stage 1 hold the 2f residue (~110 fF against the
   pair's 1/gm, ~37x). Extracted core: 39.4 ns at tt, 49.2 ns at ss_cold
-  (det); C at DET 131 fF at 50 MHz (det, tt).
+  (det); C at DET 174 fF at 50 MHz with the transformer on the gates (det,
+  tt).
 - **The extraction leaves out the detector's well.** Magic extracts no
   n-well-to-substrate junction: 22 fF at 0.8 V, 29 fF at 0 V for the 10.6 x
   7.9 um well at DET (the kit's ddnwpsub, tt). The det and burst benches add
@@ -187,6 +188,42 @@ signoff/puffwake.toml BENCH --corner tt`).
   on the reset line as its clock. Fix: ascending ranges (`[0:2]`, `[0:16]`).
 - **signoff looks for `{pin_dbm}` in the deck.** A parameter used only
   inside an expression counted as unused. Fix: `.param pdbm = {pin_dbm}`.
+
+- **The -10 dBm burst ran past its time-out** (25 min, twice, on a clean
+  clone). Its transient was 6.3 us at 25 ps steps and reltol 1e-4. Now 5.0
+  us (a 0.5 us lead-in, 0.5 us after the last chip) at 40 ps and reltol 1e-3:
+  at -40 dBm (tt, schematic) 1e-3 gave margins of 121.9 / 70.2 mV against
+  120.9 / 74.6 mV at 1e-4, in 285 s against 534 s of wall time; at -10 dBm
+  378 s against 787 s, the same figures. On the extracted core: 746 s wall
+  (-40 dBm) and 782 s (-10 dBm), 649 and 685 s of CPU, on a machine
+  running 12 simulations on 8 cores (burst, tt). The time-out is 30 min, so
+  half of it is the architecture's 15 min for the burst transient.
+- **A shorter lead-in moved the sampling phase and lost the -10 dBm bits.**
+  With the burst at 0.8 us (6.4 CLK periods), the -10 dBm burst at tt gave
+  `bits_ok` 0 and `min_off_run` 2 at reltol 1e-4 and 1e-3 alike; with the
+  first cut's 1.5 us (12 periods) and reltol 1e-3, both bits (burst, tt,
+  schematic). The lead-in is now 0.5 us (4 periods, the first cut's phase).
+  The phase dependence itself is a finding of this issue (review table, F1;
+  `make review-m10-phase`).
+- **The pm bench stood ideal sources in for the IP's blocks.** Each loop
+  copy now has its own pw_bias (with the 5 pF at VREF) and pw_det, and the
+  closed-loop copy is driven by AC on VCT. PM1 fell from 67.7 / 68.5 / 66.8
+  to 64.8 / 66.4 / 63.6 deg at tt / ss_cold / ff_hot (pm, schematic
+  networks) before RZ went to 40 k.
+- **The offset bench's latch sat between its states at .op** (at ff_hot in
+  every sample, at ss_cold in 22 of 51). `.ic` acts in the transients only,
+  not in `op`; the comparator's static current is now read at the first
+  point of the first transient (latch set by `.ic`) and again in the reset
+  phase before the second decision. Every sample gives a figure: 6 of 6 at
+  ss_cold and at ff_hot (offset, schematic), 200 of 200 at tt (extracted).
+- **The det bench drove ideal gates with 1 ps edges.** It now feeds the
+  carrier from the 50 ohm source through pw_xfmr with 10 ns edges into
+  pw_core (its real stage 1 on DET), biased by pw_bias, and prints C at DET
+  at 50 MHz. One core serves every analysis: Z_L is the admittance across
+  RFP-RFN less that of a passive copy of pw_xfmr (the same Z_L as a separate
+  core copy to the digit, det at tt). The three-copy bench took 441 s at tt
+  in the CI run (load ~13 on 8 cores); the one-copy bench 98 s (det, tt,
+  load ~8).
 
 ## Run time
 
