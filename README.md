@@ -30,33 +30,45 @@ The carrier makes DET, and so BB, fall; the comparator takes VREF on INP
 and BB on INN, so DOUT is 1 while the carrier is on. Ports and levels:
 the project's "puffwake — block interfaces".
 
-## Results (first cut)
+## Results
 
-All figures are from the whole sign-off run (`signoff run
-signoff/puffwake.toml`, inside `bash .ci/run` on a clean clone; schematic
-netlists: no layout is drawn yet), bench and corner named, except the
--10 dBm burst at ff_hot, which is no row and was run by `signoff sim
-signoff/puffwake.toml burst --corner ff_hot`. `make run` prints the first
-row's decoded bits again.
+Figures from the CI run on a clean clone of commit 9fa0b7a (`bash .ci/run`:
+pytest, `make layout`, then `signoff run` on the three configurations;
+48.5 min wall on 8 cores, with recorded runs sharing the machine). Views:
+**extracted** is pw_core from its layout (Magic, C only) with pw_bias,
+pw_cmp and pw_xfmr from their SPICE files (signoff's tables say "met on the
+schematic" for any run that holds an undrawn cell); **schematic** is the
+SPICE netlists alone. The pm bench breaks the loops inside the core, so it
+builds them from the schematic networks (pw_det, pw_ota, pw_bbamp) with
+pw_bias; the startup bench loads pw_bias with the schematic pw_det.
+Verdicts: puffwake_core SIGNOFF PASS, puffwake_cross SIGNOFF PASS, puffwake
+SIGNOFF OPEN (only the next issue's parts are open). `make run` prints the
+first row's decoded bits again.
 
-| figure | value | limit or budget | run |
-|---|---|---|---|
-| decoded bits of the burst at -40 dBm | 2 bits: first 1, second 0 (`bits_ok` 2) | both right | burst, tt, pin_dbm -40 |
-| decoded bits at -40 dBm, ss_cold / ff_hot | `bits_ok` 2 / 2 | both right | burst, ss_cold / ff_hot, pin_dbm -40 |
-| decoded bits at -10 dBm, ff_hot | `bits_ok` 2 (not a row of the specification) | - | burst, ff_hot, pin_dbm -10 (`signoff sim`) |
-| decoded bits at -10 dBm | `bits_ok` 2 | both right | burst, tt, pin_dbm -10 |
-| decoded bits at -40 dBm with -20 / +20 mV at INN | `bits_ok` 2 / 2 | both right (DR1) | burst, tt, vos_mv -20 / 20 |
-| BB step A at -40 dBm (at the end of the first on chip, shelf droop in it) | 242 / 330 / 174 mV | >= 200 mV budget (unmet at ff_hot: pending) | burst, tt / ss_cold / ff_hot, `bb_step_mv` |
-| decision margins at -40 dBm (worst on / off chip) | 128 / 78 mV (tt), 187 / 88 (ss_cold), 85 / 68 (ff_hot) | > 0 (DR2) | burst, `worst_on_mv` / `worst_off_mv` |
-| shortest off run of DOUT at -10 dBm | 3 samples | >= 3 (DR3) | burst, tt, pin_dbm -10 |
-| A estimate from the detector (100 x dV_DET at -40 dBm) | 320 / 418 / 243 mV | >= 200 mV | det, tt / ss_cold / ff_hot |
-| DET recovery after a -10 dBm carrier | 29 / 36 / 23 ns | <= 60 ns (DR3) | det, tt / ss_cold / ff_hot |
-| \|S11\| at 2.45 GHz, k 0.75 / 0.80 / 0.85 | -23.0 / -51.5 / -23.5 dB; worst over corners -19.7 dB | <= -8 dB | s11, tt; ff_hot k 0.75 |
-| phase margin, stage 1 / stage 2 | 67.7 / 78.0 deg (tt); worst 66.8 / 68.1 (ff_hot) | >= 60 deg | pm, every corner |
-| offset at the comparator input, mean +- 3 sigma | -11.2 to +8.8 mV | within +-20 mV | offset, tt, 50 mismatch samples |
-| analog power | 58.8 uW | total <= 100 uW with the logic | power, tt (idle, CLK running) |
-| sensitivity estimate, 12 dB SNR in 1 MHz | -53.2 dBm | <= -50 dBm (stretch, on the extracted core) | noise, tt (schematic) |
-| correlator bench | 0 failures in 3,100 frames and 10 ms of random idle | 0 | corr |
+| figure | value | limit or budget | view | run |
+|---|---|---|---|---|
+| decoded bits of the burst at -40 dBm, tt / ss_cold / ff_hot | 2 / 2 / 2 (first 1, second 0) | both right | extracted | burst, each corner, pin_dbm -40 |
+| decoded bits at -10 dBm | 2 | both right | extracted | burst, tt, pin_dbm -10 |
+| decoded bits at -40 dBm with -20 / +20 mV at INN | 2 / 2 | both right (DR1) | extracted | burst, tt, vos_mv -20 / 20 |
+| BB step A before the droop at -40 dBm | 358 / 400 / 281 mV | >= 200 mV (DR12) | extracted | burst, tt / ss_cold / ff_hot |
+| decision margins at -40 dBm, worst on / off chip | 125 / 75 (tt), 179 / 86 (ss_cold), 84 / 66 mV (ff_hot) | >= 40 mV (DR12) | extracted | burst, each corner |
+| shortest off run of DOUT at -10 dBm | 3 samples | >= 3 (DR3) | extracted | burst, tt, pin_dbm -10 |
+| A estimate from the detector (100 x dV_DET at -40 dBm) | 318 / 409 / 245 mV; 249 to 376 mV at the crossings | >= 200 mV | extracted | det, each corner; puffwake_cross |
+| DET's recovery after a -10 dBm carrier | 39 / 49 / 31 ns; 34 to 49 ns at the crossings | <= 60 ns (DR3) | extracted | det, tt / ss_cold / ff_hot; puffwake_cross |
+| \|S11\| at 2.45 GHz, k 0.75 / 0.80 / 0.85 | -23.1 / -96.4 / -23.5 dB (tt); worst -19.9 dB (ff_hot, k 0.75) | <= -8 dB | extracted | s11 and s11_core, each corner |
+| phase margin, stage 1 / stage 2 | 71.8 / 84.2 deg (tt); worst 69.0 / 73.1 (ff_hot); worst 66.9 / 71.3 at the crossings | >= 60 deg | schematic networks | pm, each corner; puffwake_cross |
+| bias start-up from 0 V and a 1 us ramp | start_ok 1 at every corner and crossing | currents within 30 % | schematic | startup |
+| offset at the comparator input, mean +- 3 sigma | -12.2 to +8.3 mV (50 samples); 200 samples: see the design notes | within +-20 mV | extracted | offset, tt |
+| analog power | 58.8 uW | total <= 100 uW with the logic | extracted | power, tt (idle, CLK running) |
+| sensitivity estimate, 12 dB SNR in 1 MHz | -53.2 dBm | <= -50 dBm (stretch) | extracted | noise, tt |
+| core area | 116,926 um2 | <= 150,000 um2 (DR10) | layout | `make layout`; puffwake_core (`pw_core.area_um2`) |
+| DRC / LVS of the drawn core | 0 errors / match | 0 / match | layout | puffwake_core |
+| correlator bench | 0 failures in 3,100 frames and 10 ms of random idle | 0 | logic | corr |
+
+The recorded runs of the design review (DR2 phases and offsets, DR4, DR5's
+200 samples, the chain with mismatch, the bursts at the crossings, the
+-10 dBm burst at four CLK phases) are tables in the design notes, "Recorded
+runs", each with its make target.
 
 ## Set-up and run
 

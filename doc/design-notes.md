@@ -157,6 +157,48 @@ signoff/puffwake.toml BENCH --corner tt`).
   710.0 - 3295.8j ohm (det, tt): L1 1.807 nH, L2 256.4 nH (was 1.826 nH,
   259.9 nH on the schematic's 725.5 - 3329.8j).
 
+## Recorded runs
+
+Run once on the extracted core (`make layout` at commit 9fa0b7a) with the
+committed pw_xfmr (re-solved from the extracted core's Z_L); each names its
+make target. A run that fails stays in its table.
+
+**DR2** (`make review-dr2`): the burst at -40 dBm at ff_hot, the corner with
+the least margin in CI, at four CLK phases and +-20 mV at INN. Margins in mV
+at the decision samples (positive: read right); A before the droop.
+
+| CLK phase | INN offset | bits_ok | worst on | worst off | A | shortest off run |
+|---|---|---|---|---|---|---|
+| 0 ns | -20 mV | 2 | 103.9 | 45.8 | 281.2 | 4 |
+| 0 ns | +20 mV | 2 | 63.9 | 85.8 | 281.4 | 4 |
+| 31 ns | -20 mV | 2 | 101.3 | 44.2 | 286.2 | 4 |
+| 31 ns | +20 mV | 2 | 61.3 | 84.2 | 286.2 | 4 |
+| 62 ns | -20 mV | 2 | 98.8 | 42.7 | 289.0 | 3 |
+| 62 ns | +20 mV | 2 | 58.8 | 82.7 | 288.8 | 4 |
+| 94 ns | -20 mV | 2 | 96.3 | 41.0 | 283.9 | 3 |
+| 94 ns | +20 mV | 2 | 56.3 | 81.0 | 284.0 | 4 |
+
+**DR5** (`make review-dr5`): vos_mv over 200 mismatch samples, every sample
+with a figure (the 50-sample row in CI: -12.22 to +8.33 mV at tt).
+
+| corner | samples | without figure | mean (mV) | 3 sigma (mV) | mean +- 3 sigma (mV) |
+|---|---|---|---|---|---|
+| tt | 200 | 0 | -0.78 | 9.76 | -10.54 to 8.98 |
+| ss_cold | 200 | 0 | -0.39 | 8.47 | -8.86 to 8.08 |
+| ff_hot | 200 | 0 | -1.23 | 12.71 | -13.94 to 11.48 |
+
+The aim (3 sigma <= 14 mV, abs(mean) <= 2 mV) holds at all three.
+
+**DR4** (`make review-dr4`): the nominal part at tt, INP on the real VREF
+against an ideal source at VREF's settled level.
+
+| INP from | vos_mv | stage 2's share | comparator's share | kick at INP (mV) |
+|---|---|---|---|---|
+| the real VREF (5 pF) | -0.81 | 0.07 | -0.88 | 0.82 |
+| an ideal source | -0.56 | 0.07 | -0.63 | 0.00 |
+
+The two differ by 0.25 mV (within 2 mV).
+
 ## Correlator (pw_corr)
 
 - The second review's cases 2 and 3 (a neighbour's address shifted by one
