@@ -19,15 +19,166 @@ State: **shown** (the named run shows the fix), **partly** (the rest is
 said), **open** (on ``signoff/pending``), **not built** (the part comes with
 a later issue; on ``signoff/pending``).
 
-.. list-table:: Design review of the plan
+.. list-table:: Design review of the plan (both rounds)
    :header-rows: 1
-   :widths: 5 16 16 6 20 20 17
+   :widths: 5 14 18 6 20 20 17
 
    * - id
      - finding
      - failing case
      - severity
-     - fix
+     - fix (or the reason for none)
      - test or run
      - state
-@@ROWS@@
+   * - DR1
+     - Framing on the first rising edge fails
+     - With the threshold at VREF the idle level follows offset and noise: a part with +5 mV offset idles at DOUT = 1, chip 1 makes no edge and the correlator frames on chip 3.
+     - high
+     - The correlator tests the 16-sample preamble template at every sample (<= 2 disagreements), keeps candidate paths, drops a path on a Manchester violation and wakes only on the 16-bit match; it never frames on the idle level.
+     - ``corr`` bench (row ``corr_bench``); ``burst`` at tt, -40 dBm, with -20 and +20 mV at INN (row ``burst_m40_vos``); the model's 200 frames after random idle gaps and 10 ms of idle noise.
+     - partly: ``corr`` 0 failures and ``burst_m40_vos`` both bits at -20 and +20 mV (CI); the model's runs are not built (pending ``model``)
+   * - DR2
+     - The -40 dBm decision margin is near zero at the corners
+     - A = 120 mV and a worst realisable decision level of ~0.2 A leave 17-20 mV against 20 mV offset plus noise at ff_hot.
+     - high
+     - A >= 200 mV at every corner (R_p 16 k rppd, body at DET, C_in <= 32 fF); stage bandwidth ~4-6 MHz; a chip decided from its late samples; offset aimed at 14 mV 3 sigma.
+     - ``burst`` prints ``worst_on_mv``, ``worst_off_mv`` (rows ``burst_margin_on``, ``burst_margin_off`` >= 40 mV, every corner); ``make review-dr2``: the worst corner at CLK phases 0, 31, 62, 94 ns with -20 and +20 mV at INN; the model's 1000 frames.
+     - shown: margins >= 65.8 mV at every corner (burst, CI; ff_hot the least); at ff_hot over four CLK phases and +-20 mV: both bits in all 8 runs, margins >= 41.0 mV (``make review-dr2``, design notes); the model's 1000 frames are not built (pending ``model``)
+   * - DR3
+     - DET's capacitor erases the off chips at -10 dBm
+     - A 3.5 pF DET falls at I_tail/C = 0.85 V/us, so an isolated 500 ns off chip is not seen; clipped shelves recover 10x slower.
+     - high
+     - No filter capacitor at DET: C at DET 174 fF (det, tt, extracted); clamps across each Rf; the OTA at 20 uA for the clip recovery.
+     - ``det`` (carrier through pw_xfmr, pw_bias, the real stage 1): ``det_fall_ns`` (row ``det_fall`` <= 60 ns every corner, ``x_det_fall`` at the crossings), ``cdet_ff``; ``burst`` at -10 dBm: ``min_off_run`` (row ``burst_m10_off_run`` >= 3); ``make review-m10-phase``.
+     - partly: DET recovers in 39 / 49 / 31 ns (det, tt / ss_cold / ff_hot, CI) and 34 to 49 ns at the nine crossings (CI); C at DET 174 fF (det, tt); the -10 dBm burst decodes with a shortest off run of 3 samples at the bench's CLK phase (CI), but not at every phase: finding F1
+   * - DR4
+     - A slow ramp measures the shelf; an ideal VREF hides kickback
+     - A ramp of 50 mV in 100 us shifts each trip by 9 mV; an ideal VREF hides the StrongARM's kick on the real, high-impedance VREF.
+     - medium
+     - Stage 2's share from the operating point; the comparator's trip by bisecting a source in series with the real VREF at INN, in the same run; 5 pF at VREF.
+     - ``offset``: row ``offset_dr4`` (+10 mV at stage 2's input reads 10 +- 0.5 mV, tt; ``x_offset`` at the crossings); ``make review-dr4``: ideal against real VREF, within 2 mV.
+     - shown: ``offset_dr4`` 10.06 mV (CI) and 9.94 to 10.12 mV at the crossings (CI); ideal against real VREF -0.56 against -0.81 mV, 0.25 mV apart (``make review-dr4``)
+   * - DR5
+     - The offset row passes or fails with the seed
+     - With 17 mV of 3 sigma, mean + 3 sigma from 50 samples exceeds 20 mV in 9 % of seeds.
+     - medium
+     - Aim 3 sigma <= 14 mV and abs(mean) <= 2 mV; equal kickback at both inputs; the SR latch starts from .ic in every sample, its static current read at the first transient point.
+     - row ``offset`` (50 samples, tt, CI); ``make review-dr5``: 200 samples at tt, ss_cold and ff_hot.
+     - shown: the 50-sample row -12.22 to +8.33 mV (CI); 200 samples, every sample with a figure: 3 sigma 9.76 / 8.47 / 12.71 mV, mean -0.78 / -0.39 / -1.23 mV at tt / ss_cold / ff_hot (``make review-dr5``)
+   * - DR6
+     - A failed operating point passes silently
+     - ngspice replaces a failed point by a short transient; PM, noise and offset are then taken at a wrong bias.
+     - high
+     - Every deck checks its own operating point and prints no figure when it is off; long transients start from a settled point.
+     - each deck's check; ``startup`` from 0 V and from a 1 us ramp (row ``startup``, every corner; ``x_startup`` at the crossings).
+     - shown: start_ok = 1 at every corner and the nine crossings (CI); the offset bench's latch defined in every sample (design notes)
+   * - DR7
+     - Comparator and correlator act on one CLK edge
+     - Flops that sample on CLK rising catch small decisions a cycle late, with hold and metastability risk once a clock tree adds delay.
+     - medium
+     - The correlator samples DOUT on CLK falling; the flow's SDC gives DOUT an input delay from CLK rising.
+     - static timing in the flow (rows ``flow_setup``, ``flow_hold``); bursts with the correlator's clock delayed 0, 0.5 and 2 ns.
+     - partly: falling-edge sampling in every burst; the flow and the delayed-clock bursts come with the next issue (pending ``flow``, ``review-runs``)
+   * - DR8
+     - rhigh moves everything that rests on R
+     - rhigh is -25 % at bcs and -2300 ppm/K: R_p, Rg Cg and the bias current move together at ff_hot.
+     - medium
+     - R_p, Rf, Rg and the bias resistors in rppd.
+     - ``pm`` prints ``tau1_us``, ``tau2_us``; ``det`` prints ``a_est_mv`` (row ``det_a_m40``, every corner).
+     - shown: tau 2.47 / 2.97 / 2.02 us at tt / ss_cold / ff_hot (pm, schematic networks); A estimate >= 245 mV at every corner and >= 249 mV at the crossings (CI)
+   * - DR9
+     - The body effect divides the detector's gain by n
+     - With the body at VSS the gain is ~25 % lower.
+     - medium
+     - A PMOS pair with its body at DET in its own n-well (drawn: the pair's well is DET).
+     - ``det``: ``ddet_m40_mv`` (row ``dv_det_m40`` >= 2 mV, tt).
+     - shown: 3.18 mV at tt (det, CI)
+   * - DR10
+     - The shelf capacitors overrun the core
+     - Rg <= 25 k and tau 2 us in both stages give 160 pF of MIM, ~0.14 mm2 of core.
+     - medium
+     - Stage 2 Rg 98.5 k, Cg 25.1 pF; stage 1 Rg 24.6 k, Cg 100.3 pF; Cg as arrays of 64.6 um MIM units.
+     - the layout script and the sign-off print ``pw_core.area_um2``; ``noise`` and ``pm`` rerun.
+     - shown: 116,926 um2 against 150,000 um2 (``make layout``, CI)
+   * - DR11
+     - A linear model hides the large-signal failures
+     - At -10 dBm the detector peak-detects, DET slews and the stages clip; a linear model would pass.
+     - high
+     - The model carries the detector's whole law, DET's slew, the rails and the clipped recovery.
+     - model against transistors at -10 dBm at tt: DOUT edges within 60 ns.
+     - not built: the model (pending ``model``)
+   * - DR12
+     - The burst's A is read after the shelves' droop
+     - BB read 450 ns into the first on chip kept ~0.66 of the step at ff_hot: 174 mV against a budget set on the undrooped step.
+     - medium
+     - A is the step before the droop (BB at 150 and 450 ns into the first on chip, extended back to the chip's start); the decision margins carry the budget. No circuit change.
+     - ``burst``: ``bb_step_mv`` (row ``burst_a_m40`` >= 200 mV), ``worst_on_mv`` and ``worst_off_mv`` (rows ``burst_margin_on``, ``burst_margin_off`` >= 40 mV), every corner.
+     - shown: A 358 / 400 / 281 mV; worst on / off 125 / 75, 179 / 86, 84 / 66 mV at tt / ss_cold / ff_hot (burst, CI)
+   * - DR13
+     - The model bench and its fault rerun break the CI budget
+     - Each model run makes its own transistor runs; with the -10 dBm comparison at three corners and a fault rerun, CI needs 20-49 min more.
+     - medium
+     - The model bench in CI carries only its rows; the long comparisons are make targets, run once.
+     - CI time on 8 cores, measured once; the make targets' tables.
+     - not built: the model (pending ``model``); CI time of this issue in the design notes
+   * - DR14
+     - Circuit faults can't reach rows that simulate the extracted core
+     - A patch to spice/pw_det.spice changes nothing once pw_core is simulated from its layout; unlabelled probes crash under a layout fault.
+     - medium
+     - Faults aimed at a view that their row simulates; DET, OUT1 and P2 are nets of pw_core and labelled in its top cell.
+     - fault ``ota_miller_tenth`` (the OTA's Miller C at a tenth in the pm bench's schematic networks, row ``pm_stage1``); fault ``ota_diode_open`` (the layout script drops the OTA's reference diode strap, ``make layout``, LVS).
+     - shown: both faults caught in CI (``ota_miller_tenth``: PM1 -20 deg at tt; ``ota_diode_open``: LVS fails); the benches probe DET, OUT1, P2 by their labels
+   * - DR15
+     - Recorded runs made before the sizes freeze describe an unsigned netlist
+     - A resize after drawing forces a redraw, a new extraction and a new transformer.
+     - medium
+     - Sizes frozen (RZ 40 k, no CF at DET), then drawn, extracted and the transformer re-solved from the extracted core's Z_L (710.0 - 3295.8j, det, tt), then the recorded runs.
+     - the recorded tables name the extracted core and the committed pw_xfmr (design notes, "Recorded runs").
+     - shown: every recorded run is on the extracted core with the re-solved pw_xfmr
+   * - DR16
+     - Failing crossings can't become rows of a locked corner
+     - Six of nine crossings change process or passives, so they need corners; added to the main configuration they rerun every row.
+     - medium
+     - The project's own configuration puffwake_cross with the crossings as corners and rows on short benches; the bursts at the crossings a make target.
+     - CI runs puffwake_cross whole (rows ``x_det_a_m40``, ``x_det_fall``, ``x_pm_stage1``, ``x_pm_stage2``, ``x_startup``, ``x_offset``); ``make cross-bursts``.
+     - shown: puffwake_cross SIGNOFF PASS (CI) after RZ 40 k (PM1 59.8 -> 66.9 deg at ff_cold_lv) and no CF at DET (det_fall 69.6 -> 48.5 ns at ss_hot_lv); the bursts at the crossings: both bits at all nine, margins >= 56.8 mV (``make cross-bursts``, design notes)
+
+.. list-table:: Second review of the plan, and findings of this work
+   :header-rows: 1
+   :widths: 5 14 18 6 20 20 17
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix (or the reason for none)
+     - test or run
+     - state
+   * - SR1
+     - The -40 dBm level budget did not close at the hot corner with R_p = 10 k
+     - A = 174 mV at ff_hot in the first cut's burst (drooped figure).
+     - high
+     - R_p 16 k and input C 18.8 fF (Q_L 4.6); A measured before the droop (DR12).
+     - rows ``det_a_m40`` and ``burst_a_m40`` (>= 200 mV every corner).
+     - shown: A estimate 318 / 409 / 245 mV and A before the droop 358 / 400 / 281 mV at tt / ss_cold / ff_hot (det, burst, CI)
+   * - SR2
+     - A neighbour's address shifted by one bit wakes the receiver
+     - The 16 bits of a longer frame match the address one bit early.
+     - high
+     - pw_corr wakes only when a Manchester violation follows the 16-bit match.
+     - ``corr`` bench: 0x2468 frames after idle ending 1111 0000 and after 400 random idles; fault ``corr_early_wake``.
+     - shown: ``corr`` 0 failures; the planted fault fails the bench (CI)
+   * - SR3
+     - Idle chatter can take both candidate paths
+     - A path framed on chatter just before the preamble evicts the true frame.
+     - high
+     - Three paths; a match one or two samples after a live path's start starts nothing; no live path is evicted.
+     - ``corr`` bench: idle ending 111100001 then a frame, 2000 frames after random idle; fault ``corr_one_path``.
+     - shown: ``corr`` 0 failures; the planted fault fails the bench (CI)
+   * - F1
+     - The -10 dBm burst decodes or not with the sampling phase
+     - The -10 dBm burst at tt decodes at the bench's CLK phase but not 62 ns later: ``bits_ok`` 0, shortest off run 2 (extracted); first seen with a 0.8 us lead-in on the schematic.
+     - high
+     - None yet: the stages' recovery from the clip leaves the first off chip 2 samples long at some phases. Recorded here, not mended in this issue.
+     - ``make review-m10-phase``: -10 dBm at tt, CLK phases 0, 31, 62, 94 ns.
+     - open: both bits at CLK phases 0, 31 and 94 ns, none at 62 ns (``make review-m10-phase``, extracted, tt); pending ``m10-phase``

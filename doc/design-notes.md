@@ -199,6 +199,55 @@ against an ideal source at VREF's settled level.
 
 The two differ by 0.25 mV (within 2 mV).
 
+**Crossings** (`make cross-bursts`): the burst at -40 dBm at the nine
+crossings of puffwake_cross. All decode both bits.
+
+| corner | bits_ok | worst on | worst off | A | shortest off run |
+|---|---|---|---|---|---|
+| ss_hot_lv | 2 | 143.6 | 63.3 | 297.3 | 3 |
+| ff_cold_lv | 2 | 99.9 | 87.6 | 352.2 | 4 |
+| ff_hot_lv | 2 | 85.2 | 66.4 | 286.8 | 4 |
+| sf_cold_lv | 2 | 129.5 | 84.0 | 374.0 | 4 |
+| sf_hot_lv | 2 | 108.7 | 62.3 | 299.0 | 3 |
+| fs_cold_lv | 2 | 144.3 | 91.0 | 400.9 | 4 |
+| fs_hot_lv | 2 | 118.2 | 66.3 | 296.9 | 3 |
+| ff_wcs | 2 | 127.2 | 56.8 | 284.3 | 3 |
+| ss_bcs | 2 | 115.1 | 95.1 | 390.6 | 4 |
+
+**Mismatch in the chain** (`make review-chain`, configuration review_chain):
+the burst at -40 dBm at ff_hot with mismatch in every device of the chain,
+4 fixed samples.
+
+| sample | bits_ok | worst on | worst off | A | shortest off run |
+|---|---|---|---|---|---|
+| 1 | 2 | 84.4 | 65.7 | 283.1 | 4 |
+| 2 | no figure | no figure | no figure | no figure | no figure |
+| 3 | 2 | 84.5 | 65.1 | 281.4 | 1 |
+| 4 | 2 | 83.6 | 67.4 | 283.8 | 1 |
+
+Sample 2 printed no figure: the deck's operating-point check holds BB - VREF
+within 2 mV, and stage 2's own mismatch offset put it at -2.02 mV (a settled
+point; the check was written for the nominal part). It stays a miss here and
+on the open list. The shortest off runs of 1 sample in samples 3 and 4 are
+idle chatter before the burst (the run counts the whole transient; at
+-40 dBm no row reads it).
+
+**-10 dBm at four CLK phases** (`make review-m10-phase`, tt): finding F1.
+
+| CLK phase | bits_ok | worst on | worst off | shortest off run |
+|---|---|---|---|---|
+| 0 ns | 2 | 418.3 | 504.3 | 3 |
+| 31 ns | 2 | 417.9 | 656.3 | 3 |
+| 62 ns | 0 | 417.7 | 656.1 | 2 |
+| 94 ns | 2 | 417.6 | 649.3 | 3 |
+
+At 62 ns the first off chip of the preamble reads only 2 samples at DOUT
+and the correlator does not frame. The cause is the stages' recovery from
+the -10 dBm clip (about 130 ns, see "The -10 dBm burst lost its off
+chips"): the off chip is 4 samples long, and at this phase the recovery
+eats two. The locked row `burst_m10` runs at the bench's phase (0 ns) and
+passes; the phase dependence is open (pending `m10-phase`).
+
 ## Correlator (pw_corr)
 
 - The second review's cases 2 and 3 (a neighbour's address shifted by one
@@ -269,12 +318,28 @@ The two differ by 0.25 mV (within 2 mV).
 
 ## Run time
 
-- The burst at -40 dBm, tt, one thread (`make run`): 14 min 18 s wall,
-  13 min 16 s of CPU, with eight other simulations on the machine's 8 cores
-  (the architecture's limit: 15 min). Its transient takes about 475,000
-  points (25 ps at most, 6.3 us); letting ngspice choose the step instead
-  (no maximum step) did not run faster, so the deck keeps 25 ps.
-- The whole sign-off (`signoff run signoff/puffwake.toml`): 18 min 19 s wall
-  on 8 cores (first whole run of this issue, before the ff_hot latch fix);
-  the whole CI (`bash .ci/run` on a clean clone, pytest and the sign-off):
-  18 min 26 s wall on 8 cores (the architecture's limit: 60 min).
+Measured once in the CI run on a clean clone of commit 581ad5c (`bash
+.ci/run`, 8 cores): 2071 s (34.5 min) wall, exit 0; for its first ~15 min
+six recorded bursts of this issue shared the machine (load up to ~14).
+The longest run of each bench, from its run folder's first to last write,
+against its time-out (30 min unless set):
+
+| configuration | bench | longest run | time-out | within half? |
+|---|---|---|---|---|
+| puffwake | burst | 1132 s | 1800 s | no (900 s): open, pending `burst-time` |
+| puffwake | det | 128 s | 1800 s | yes |
+| puffwake | offset (one sample) | 102 s | 1800 s | yes |
+| puffwake | noise | 56 s | 1800 s | yes |
+| puffwake | corr | 32 s | 1800 s | yes |
+| puffwake | power | 23 s | 1800 s | yes |
+| puffwake | startup, pm, s11 | 7, 5, 3 s | 1800 s | yes |
+| puffwake_cross | det | 252 s | 1800 s | yes |
+| puffwake_cross | offset, startup, pm | 86, 14, 11 s | 1800 s | yes |
+| puffwake_core | s11 | 4 s | 1800 s | yes |
+
+Check times in that run: puffwake_core 25 s (DRC 12 s), puffwake_cross
+389 s, puffwake 1632 s of spec and 26 s of faults. The burst's CPU time is
+650 to 750 s (burst, tt, extracted, design notes "Benches"); it exceeded its
+half with the machine overloaded, and is on the open list. The first CI
+run of this issue (commit 9fa0b7a, with the three-copy det bench and more
+recorded runs beside it) took 2910 s.
