@@ -131,12 +131,12 @@ if abs(ibd - 0.5e-6) > 0.15e-6
   echo "OPCHECK FAIL: IBD = $&ibd"
   let bad = 1
 end
-* the core's supply: 2 x 20 uA (pw_ota) + 3.5 uA (pw_det), within 30 %
+* the core's supply, ~43.5 uA at tt (two OTAs, the detector, the sinks), within 30 %
 if abs(iamp - 43.5e-6) > 13e-6
   echo "OPCHECK FAIL: pw_core supply = $&iamp"
   let bad = 1
 end
-* stage 2 at a true DC point: no current in Rb (P2 = VREF) nor in Rf
+* stage 2 at a true DC point: no current in Rb (P2 = VREF)
 * (BB = INN2); a transient standing in for a failed point leaves P2 off
 if abs(vp2) > 0.002
   echo "OPCHECK FAIL: P2 - VREF = $&vp2"

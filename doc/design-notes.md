@@ -307,6 +307,11 @@ passes; the phase dependence is open (pending `m10-phase`).
   point of the first transient (latch set by `.ic`) and again in the reset
   phase before the second decision. Every sample gives a figure: 6 of 6 at
   ss_cold and at ff_hot (offset, schematic), 200 of 200 at tt (extracted).
+- **A check that the extracted core cannot serve was dropped.** The offset
+  deck checked BB - INN2 (no current in stage 2's Rf) at its operating
+  point; INN2 is not a labelled net of the drawn core, so the check is gone
+  and P2 - VREF and BB - VREF remain. Labelling INN1 and INN2 in the core's
+  top cell would bring it back; not done in this issue.
 - **The det bench drove ideal gates with 1 ps edges.** It now feeds the
   carrier from the 50 ohm source through pw_xfmr with 10 ns edges into
   pw_core (its real stage 1 on DET), biased by pw_bias, and prints C at DET
