@@ -1,10 +1,10 @@
-pm: loop gain of each pw_bbamp stage, loaded by its next stage (Tian)
+pm: loop gain of each baseband stage, loaded by its next stage (Tian)
 * Each loop is broken at its OTA's output, between pw_ota's OUT and the node
 * that carries the stage's feedback network and load, by a probe made of a
 * series source Vi and a shunt source Ii (Tian's method: DC stays closed,
 * both directions of the break are counted). The loops are built from the
 * product's own subcircuits, pw_ota + pw_bbamp_fb1/_fb2 + pw_bbamp_cpl, wired
-* as pw_bbamp wires them, so the real feedback networks and loads are used:
+* as pw_core wires them, so the real feedback networks and loads are used:
 *   stage 1 loaded by C_c, Rb and stage 2's input (the whole stage 2 hangs on);
 *   stage 2 loaded by the comparator pw_cmp at INN = BB (INP = VREF), held in
 *   reset (CLK = 0; held in evaluate, CLK = VDD, PM2 moved 81.6 -> 81.2 deg, tt).

@@ -73,7 +73,7 @@ XRTG IBD VSS TG VDD sg13_lv_pmos w=0.15u l=50u ng=1
 XCTG TG  VDD cap_cmim w=36.5u l=36.5u
 
 * --- no filter capacitor at DET (DR3): the pair, the tail, the well and
-* stage 1's input hold the 2f residue; C at DET ~0.2 pF (design notes)
+* stage 1's input hold the 2f residue; C at DET ~0.17 pF (design notes)
 
 * --- R_p: 2 x 8 kohm rppd, midpoint at VCT ------------------------------------------
 * 260 ohm/sq: 8 k ~ 30.8 squares + heads -> w 1u, l 30.9u (tuned in the det bench so

@@ -1,5 +1,5 @@
 * pw_ota: two-stage Miller OTA with a PMOS input pair, for the baseband
-* stages of puffwake (pw_bbamp). Input common mode 0.25..0.45 V (DET in
+* stages of puffwake (pw_core). Input common mode 0.25..0.45 V (DET in
 * stage 1, VREF in stage 2), down to VDD = 1.08 V at -20 C, ss.
 * Bias: pw_bias sinks 1 uA out of the diode-connected PMOS MB at IB; the
 * tail (8 uA) and the second stage (10 uA) mirror it: 19 uA in all. The
@@ -12,9 +12,8 @@
 * Compensation: Miller CC with nulling resistor RZ from X to OUT.
 *   GBW = gm1 / (2 pi CC) = 88 uS / (2 pi 0.18 pF) ~ 75 MHz ideal; the
 *   10 uA first cut measured 29 MHz at tt (hand deck, open loop into
-*   250 k || 0.1 pF). In its shelf loops (pm bench) the crossover is now
-*   6.3 MHz (stage 1) and 4.1 MHz (stage 2) with PM 67.7 / 78.0 deg at tt,
-*   68.5 / 89.0 ss_cold, 66.8 / 68.1 ff_hot.
+*   250 k || 0.1 pF). In its shelf loops (pm bench, RZ 40 k) PM is
+*   71.8 / 84.2 deg at tt, 74.9 / 95.9 ss_cold, 69.0 / 73.1 ff_hot (CI).
 * Sizes from the gm/ID tables (data/gmid/sg13_lv_tt.csv, |VDS| = 0.6 V).
 .subckt pw_ota INP INN OUT IB VDD VSS
 
