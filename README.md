@@ -34,7 +34,7 @@ the project's "puffwake — block interfaces".
 
 Figures from the CI run on a clean clone of commit 9fa0b7a (`bash .ci/run`:
 pytest, `make layout`, then `signoff run` on the three configurations;
-48.5 min wall on 8 cores, with recorded runs sharing the machine; a second run on commit 581ad5c, 34.5 min, gave the same figures). Views:
+48.5 min wall on 8 cores, with recorded runs sharing the machine; the last run, on commit 483c753 with nothing else on the machine, 25.0 min, gave the same figures). Views:
 **extracted** is pw_core from its layout (Magic, C only) with pw_bias,
 pw_cmp and pw_xfmr from their SPICE files (signoff's tables say "met on the
 schematic" for any run that holds an undrawn cell); **schematic** is the

@@ -323,28 +323,27 @@ passes; the phase dependence is open (pending `m10-phase`).
 
 ## Run time
 
-Measured once in the CI run on a clean clone of commit 581ad5c (`bash
-.ci/run`, 8 cores): 2071 s (34.5 min) wall, exit 0; for its first ~15 min
-six recorded bursts of this issue shared the machine (load up to ~14).
-The longest run of each bench, from its run folder's first to last write,
+Measured in the CI run on a clean clone of commit 483c753 (`bash .ci/run`,
+8 cores, nothing else on the machine): 1503 s (25.0 min) wall, exit 0. The
+longest run of each bench, from its run folder's first to last write,
 against its time-out (30 min unless set):
 
 | configuration | bench | longest run | time-out | within half? |
 |---|---|---|---|---|
-| puffwake | burst | 1132 s | 1800 s | no (900 s): open, pending `burst-time` |
-| puffwake | det | 128 s | 1800 s | yes |
-| puffwake | offset (one sample) | 102 s | 1800 s | yes |
-| puffwake | noise | 56 s | 1800 s | yes |
-| puffwake | corr | 32 s | 1800 s | yes |
-| puffwake | power | 23 s | 1800 s | yes |
-| puffwake | startup, pm, s11 | 7, 5, 3 s | 1800 s | yes |
-| puffwake_cross | det | 252 s | 1800 s | yes |
-| puffwake_cross | offset, startup, pm | 86, 14, 11 s | 1800 s | yes |
-| puffwake_core | s11 | 4 s | 1800 s | yes |
+| puffwake | burst | 787 s | 1800 s | yes (900 s) |
+| puffwake | det | 136 s | 1800 s | yes |
+| puffwake | noise | 58 s | 1800 s | yes |
+| puffwake | offset (one sample) | 52 s | 1800 s | yes |
+| puffwake | corr | 33 s | 1800 s | yes |
+| puffwake | power | 20 s | 1800 s | yes |
+| puffwake | startup, pm, s11 | 6, 4, 2 s | 1800 s | yes |
+| puffwake_cross | det | 124 s | 1800 s | yes |
+| puffwake_cross | offset, startup, pm | 42, 6, 4 s | 1800 s | yes |
+| puffwake_core | s11 | 3 s | 1800 s | yes |
 
-Check times in that run: puffwake_core 25 s (DRC 12 s), puffwake_cross
-389 s, puffwake 1632 s of spec and 26 s of faults. The burst's CPU time is
-650 to 750 s (burst, tt, extracted, design notes "Benches"); it exceeded its
-half with the machine overloaded, and is on the open list. The first CI
-run of this issue (commit 9fa0b7a, with the three-copy det bench and more
-recorded runs beside it) took 2910 s.
+Check times in that run: puffwake_core 15 s (DRC 7 s), puffwake_cross
+202 s, puffwake 1257 s of spec and 27 s of faults. Under a heavier load the
+burst is slower: in the CI run of commit 581ad5c, with six recorded bursts
+sharing the 8 cores (load ~14), its longest run was 1132 s, past half its
+time-out; the first CI run of this issue (commit 9fa0b7a, the three-copy
+det bench, recorded runs beside it) took 2910 s.
