@@ -42,7 +42,9 @@ SPICE netlists alone. The pm bench breaks the loops inside the core, so it
 builds them from the schematic networks (pw_det, pw_ota, pw_bbamp) with
 pw_bias; the startup bench loads pw_bias with the schematic pw_det.
 Verdicts: puffwake_core SIGNOFF PASS, puffwake_cross SIGNOFF PASS, puffwake
-SIGNOFF OPEN (only the next issue's parts are open). `make run` prints the
+SIGNOFF OPEN (only the next issue's rows are open; the open list also
+holds two findings of this work, the -10 dBm burst's CLK phase and the
+burst deck's operating-point check under mismatch). `make run` prints the
 first row's decoded bits again.
 
 | figure | value | limit or budget | view | run |
