@@ -11,7 +11,7 @@ RUNDIR   := build/run
 # the transformer: the extracted core's Z_L at 2.45 GHz (det bench, tt)
 ZL       := 710.02-3295.8j
 
-.PHONY: setup run test pytest signoff xfmr gmid charts layout clean review-dr2 review-m10-phase review-dr4 review-dr5 review-chain cross-bursts
+.PHONY: setup run test pytest signoff xfmr gmid charts layout clean review-dr2 review-m10-phase review-dr4 review-dr5 review-chain cross-bursts plot-s11 plot-offset
 
 setup:
 	@for t in ngspice iverilog vvp signoff; do \
@@ -47,6 +47,15 @@ gmid:
 charts:
 	$(PYTHON) -m puffwake.xfmr chart --k 0.8 --out doc/img/matching_chart.png
 	$(PYTHON) -m puffwake.xfmr s11 --f 2.45e9 --k 0.8 --zs 50 --zl $(ZL) --coil-q 10 --out doc/img/s11.png
+
+# datasheet plots (each caption names its command)
+PLOTS    := build/plots
+
+plot-s11: setup layout
+	$(PYTHON) -m puffwake.plot_s11 --folder $(PLOTS)/s11 --out doc/img/s11_k.png
+
+plot-offset: setup layout
+	$(PYTHON) -m puffwake.plot_offset $(PLOTS)/dr5_tt --run --corner tt --samples 200 -j 3 --out doc/img/offset_hist.png
 
 # the drawn core: build/gds/pw_core.gds and doc/img/pw_core.png (KLayout's Python, the kit's PCells)
 layout:

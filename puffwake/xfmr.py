@@ -32,11 +32,11 @@ root 1 (the smaller transformer).
 Command line:
 
     python3 -m puffwake.xfmr solve --f HZ --k K --zs R+Xj --zl R+Xj
-                                   [--coil-q Q] [--equalise [load-c|source-l]] [--json]
-    python3 -m puffwake.xfmr netlist --f HZ --k K --zs ... --zl ... [--coil-q Q]
+                                   [--coil-q Q] [--coil-c F] [--equalise [load-c|source-l]] [--json]
+    python3 -m puffwake.xfmr netlist --f HZ --k K --zs ... --zl ... [--coil-q Q] [--coil-c F]
                                    [--root N] [--out spice/pw_xfmr.spice]
     python3 -m puffwake.xfmr chart --k K --out PNG
-    python3 -m puffwake.xfmr s11 --f HZ --k K --zs ... --zl ... [--coil-q Q] --out PNG
+    python3 -m puffwake.xfmr s11 --f HZ --k K --zs ... --zl ... [--coil-q Q] [--coil-c F] --out PNG
 """
 from __future__ import annotations
 
@@ -104,6 +104,15 @@ def _check(f: float, k: float, zs: complex, zl: complex) -> None:
         raise XfmrError(f"non-positive resistance: Re{{Z_L}} = {zl.real:g} ohm")
     if zs.imag > 0 and zl.imag > 0:
         raise XfmrError("inductive pair: both Z_S and Z_L are inductive, the method has no solution")
+
+
+def with_self_c(f: float, zl: complex, c: float | None) -> complex:
+    """Z_L with a capacitance c (F) across it: the secondary's self-capacitance."""
+    if c is None or c == 0:
+        return zl
+    if not (isinstance(c, (int, float)) and math.isfinite(c) and c > 0):
+        raise XfmrError(f"self-capacitance must be positive and finite, got {c!r}")
+    return 1 / (1 / zl + 1j * 2 * math.pi * f * c)
 
 
 def q_of(z: complex) -> float:
@@ -294,13 +303,20 @@ def s11(freqs, k: float, zs: complex, zl_of_f, s: Solution):
 
 # ---------------------------------------------------------------- netlist
 
-def netlist_text(f: float, k: float, s: Solution, command: str, k_ab: float = 0.99) -> str:
+def netlist_text(f: float, k: float, s: Solution, command: str, k_ab: float = 0.99,
+                 coil_c: float | None = None) -> str:
     """pw_xfmr: coupled coils, the secondary split at its centre tap, series R for the coil Q.
 
     The secondary is two halves coupled by k_ab; each half is L2 / (2 (1 + k_ab))
     so that the whole winding is L2, and each couples to the primary by
-    k sqrt((1 + k_ab)/2) so that the whole winding couples by k."""
+    k sqrt((1 + k_ab)/2) so that the whole winding couples by k.  With
+    coil_c, the secondary's self-capacitance CSELF across RFP-RFN."""
     l2h = s.l2_h / (2 * (1 + k_ab))
+    cself_note, cself = "", ""
+    if coil_c:
+        cself_note = (f"* Self-capacitance {coil_c:.6g} F across the secondary (CSELF, RFP-RFN),\n"
+                      f"* solved as part of Z_L.\n")
+        cself = f"CSELF RFP RFN {coil_c:.6g}\n"
     return f"""* pw_xfmr: lumped transformer of the match, outside the core.
 * Generated file: do not edit. Made by
 *   {command}
@@ -310,7 +326,7 @@ def netlist_text(f: float, k: float, s: Solution, command: str, k_ab: float = 0.
 * into two halves coupled by {k_ab:g}; each half is L2/(2(1+{k_ab:g})) and couples
 * to the primary by k*sqrt((1+{k_ab:g})/2), so the whole winding is L2 at k.
 * The primary returns to ground (node 0). k is a parameter: X.. pw_xfmr k={{k}}.
-.subckt pw_xfmr RFIN RFP RFN VCT k={k:g}
+{cself_note}.subckt pw_xfmr RFIN RFP RFN VCT k={k:g}
 L1  RFIN n1 {s.l1_h:.6g}
 R1  n1   0  {s.r1_ohm:.6g}
 L2A RFP  na {l2h:.6g}
@@ -320,7 +336,7 @@ R2B nb   RFN {s.r2_ohm / 2:.6g}
 K1A L1 L2A {{k*sqrt((1+{k_ab:g})/2)}}
 K1B L1 L2B {{k*sqrt((1+{k_ab:g})/2)}}
 KAB L2A L2B {k_ab:g}
-.ends pw_xfmr
+{cself}.ends pw_xfmr
 """
 
 
@@ -389,7 +405,7 @@ class _Parser(argparse.ArgumentParser):
         raise XfmrError(f"garbled input: {message}")
 
 
-_VALUE_OPTS = ("--zs", "--zl", "--f", "--k", "--coil-q")
+_VALUE_OPTS = ("--zs", "--zl", "--f", "--k", "--coil-q", "--coil-c")
 
 
 def _join_negative(argv):
@@ -417,6 +433,8 @@ def _args(argv):
         p.add_argument("--zs", required=need_z, help="source impedance, R+Xj")
         p.add_argument("--zl", required=need_z, help="load impedance, R+Xj")
         p.add_argument("--coil-q", type=float, default=None, help="quality factor of both coils")
+        p.add_argument("--coil-c", type=float, default=None,
+                       help="self-capacitance across the secondary, F")
 
     p = sub.add_parser("solve")
     common(p)
@@ -445,6 +463,8 @@ def main(argv=None) -> int:
             chart(a.k, a.out)
             return 0
         zs, zl = parse_z(a.zs), parse_z(a.zl)
+        _check(a.f, a.k, zs, zl)
+        zl = with_self_c(a.f, zl, a.coil_c)
         if a.cmd == "solve":
             if a.equalise:
                 sols = [equalise(a.f, a.k, zs, zl, a.equalise, a.coil_q)]
@@ -465,7 +485,7 @@ def main(argv=None) -> int:
             if a.root > len(sols):
                 raise XfmrError(f"no root {a.root}: the case has {len(sols)}")
             cmd = "python3 -m puffwake.xfmr " + " ".join(shlex.quote(x) for x in argv)
-            text = netlist_text(a.f, a.k, sols[a.root - 1], cmd)
+            text = netlist_text(a.f, a.k, sols[a.root - 1], cmd, coil_c=a.coil_c)
             Path(a.out).parent.mkdir(parents=True, exist_ok=True)
             Path(a.out).write_text(text)
             print(f"wrote {a.out}")

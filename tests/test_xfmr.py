@@ -130,3 +130,39 @@ def test_s11_from_scikit_rf_is_matched():
     s = xfmr.solve(60e9, 0.8, zs, zl)[0]
     ntw = xfmr.s11([60e9], 0.8, zs, lambda f: zl, s)
     assert ntw.s_db[0, 0, 0] < -60
+
+
+def test_self_c_is_solved_as_part_of_the_load(tmp_path):
+    zs, zl, c = 50 + 0j, 710.02 - 3295.8j, 10e-15
+    zlc = xfmr.with_self_c(2.45e9, zl, c)
+    assert 1 / zlc - 1 / zl == pytest.approx(1j * 2 * math.pi * 2.45e9 * c, rel=1e-9)
+    plain = xfmr.solve(2.45e9, 0.8, zs, zl, 10.0)[0]
+    s = xfmr.solve(2.45e9, 0.8, zs, zlc, 10.0)[0]
+    # more C across the winding: a smaller secondary, still matched with it
+    assert s.l2_h < 0.9 * plain.l2_h
+    assert abs(xfmr.presented(2.45e9, 0.8, zs, zlc, s) - zs.conjugate()) <= 0.02 * abs(zs)
+    out = tmp_path / "x.spice"
+    r = cli("netlist", "--f", "2.45e9", "--k", "0.8", "--zs", "50", "--zl", "710.02-3295.8j",
+            "--coil-q", "10", "--coil-c", "10e-15", "--out", str(out))
+    assert r.returncode == 0, r.stderr
+    text = out.read_text()
+    assert "CSELF RFP RFN 1e-14\n.ends pw_xfmr" in text
+    assert f"L1  RFIN n1 {s.l1_h:.6g}" in text and "--coil-c 10e-15" in text
+
+
+def test_self_c_negative_is_refused():
+    r = cli("solve", "--f", "2.45e9", "--k", "0.8", "--zs", "50", "--zl", "710-3296j",
+            "--coil-c", "-1e-15")
+    assert r.returncode != 0 and r.stdout == ""
+    assert "self-capacitance must be positive" in r.stderr
+
+
+def test_committed_netlist_is_the_generators():
+    # spice/pw_xfmr.spice is made by the command in its header (no self-C)
+    text = (ROOT / "spice" / "pw_xfmr.spice").read_text()
+    cmd = text.splitlines()[2].lstrip("* ").split()
+    assert cmd[:3] == ["python3", "-m", "puffwake.xfmr"]
+    a = xfmr._args(cmd[3:])
+    s = xfmr.solve(a.f, a.k, xfmr.parse_z(a.zs), xfmr.parse_z(a.zl), a.coil_q)[a.root - 1]
+    assert xfmr.netlist_text(a.f, a.k, s, " ".join(cmd)) == text
+    assert "CSELF" not in text
