@@ -11,7 +11,7 @@ RUNDIR   := build/run
 # the transformer: the extracted core's Z_L at 2.45 GHz (det bench, tt)
 ZL       := 710.02-3295.8j
 
-.PHONY: setup run test pytest signoff xfmr gmid charts layout clean review-dr2 review-m10-phase review-dr4 review-dr5 review-chain cross-bursts plot-s11 plot-offset
+.PHONY: setup run test pytest signoff xfmr gmid charts layout clean review-dr2 review-m10-phase review-dr4 review-dr5 review-chain cross-bursts plot-s11 plot-offset review-dr7 review-model flow plot-burst plot-model
 
 setup:
 	@for t in ngspice iverilog vvp signoff; do \
@@ -94,9 +94,29 @@ review-dr4: setup layout
 
 cross-bursts: setup layout
 	@mkdir -p $(REVIEW)
-	printf 'include = "signoff/puffwake_cross.toml"\nname = "xburst"\n[[bench]]\nname = "burst"\ndeck = "benches/burst.sp"\nminutes = 30\n' > $(REVIEW)/xburst.toml
+	printf 'include = "signoff/puffwake_cross.toml"\nname = "xburst"\n[[bench]]\nname = "burst"\ndeck = "benches/burst.sp"\npost = "python3 -m puffwake.burstpost figures"\nminutes = 30\n' > $(REVIEW)/xburst.toml
 	-signoff sim $(REVIEW)/xburst.toml burst --corner $(subst $(space),$(comma),$(XCORNERS)) --at pin_dbm=-40 --at vos_mv=0 --out $(REVIEW)/xburst
 	$(TABLE) $(REVIEW)/xburst --bench burst --figures $(MARGINS)
+
+review-dr7: setup layout
+	-signoff sim $(CONFIG) burst --corner tt --at pin_dbm=-40 --at vos_mv=0 --at corr_dly_ns=0,0.5,2 -j 3 --out $(REVIEW)/dr7
+	$(PYTHON) -m puffwake.burstpost streams $(REVIEW)/dr7 --expect 3
+
+# the model's recorded runs: its bench at each corner, then the frame cases
+# (second review, cases 2 and 3; DR1; DR2; DR11; the -55..0 dBm sweep)
+review-model: setup layout
+	for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) model --corner $$c --out $(REVIEW)/model/bench_$$c || true; done
+	$(PYTHON) -m puffwake.modelreview $(REVIEW)/model -j 6
+
+# the correlator through ORFS on sg13g2 (about 5 min; reports in build/flow)
+flow: setup
+	$(PYTHON) -m puffwake.flowbench --work build/flow
+
+plot-burst: setup layout
+	$(PYTHON) -m puffwake.plot_burst --out doc/img/burst_m40.png
+
+plot-model:
+	$(PYTHON) -m puffwake.plot_model $(REVIEW)/model --out doc/img/model_sweep.png
 
 clean:
 	rm -rf build

@@ -11,26 +11,26 @@ burst: the whole receiver on transistors recovers a 4 us OOK burst
 * in series with INN (design review DR1). pw_rx itself is not used because
 * that source must sit inside it.
 *
-* Prints:
-*   bits_ok        decoded bits that are right (first 1, then 0): 0..2
-*   nbits          bits the correlator decoded (saturating at 3)
-*   worst_on_mv    least (VREF - INN) at the decision samples of on chips
-*   worst_off_mv   least (INN - VREF) at the decision samples of off chips
-*                  (both positive when the comparator reads right; decision
-*                  samples: CLK rising edges 250..495 ns into a chip, by the
-*                  transmitted timing; design review DR2)
-*   bb_step_mv     the on-off step A of BB before the shelves' droop: BB's
-*                  step from idle at 150 and 450 ns into the first on chip,
-*                  extended back along the droop to the chip's start (DR12)
-*   min_off_run, min_on_run   the shortest run of 0 (1) samples of DOUT
-*                  between samples of the other level (DR3: >= 3 at -10 dBm)
-* The operating point is checked first (DR6): supply current within 30 %
-* of nominal, DET in 0.25..0.45 V, BB - VREF and OUT1 - DET within 2 mV.
-* The transient starts from that settled point.
+* Writes (figures by its post, puffwake/burstpost.py; design review DR2,
+* DR3, DR6, DR12):
+*   burst:   the transmitted timing and chips, and the expected bits
+*   check:   the first point (the operating point): supply current, DET,
+*            BB - VREF, OUT1 - DET
+*   settle:  BB - VREF and OUT1 - DET 1 ns before the last CLK rising edge
+*            before the burst
+*   sample:  INN and VREF at every CLK rising edge (ns, V, V)
+*   bb:      BB idle before the burst, and at 150 and 450 ns into the first
+*            on chip
+*   decoded, runs:  the co-simulated correlator's captures
+*   corr sample:    DOUT at each falling edge of the correlator's clock
+*            (from the RTL, ps)
+*   wave.dat (run folder): BB, VREF, DOUT, CLK on ~2500 points, for plots
+* {corr_dly_ns} delays the correlator's clock only (design review DR7).
 
 .param pin_dbm = -40
 .param vos_mv = 0
 .param clk_ns = 0
+.param corr_dly_ns = 0
 .param k = 0.8
 .param fc = 2.45e9
 * open-circuit peak of the 50 ohm source for the available power
@@ -43,9 +43,12 @@ burst: the whole receiver on transistors recovers a 4 us OOK burst
 .param te = 10n
 
 .include spice/pw_core.spice
-* the clock's delay, for the decision samples in .control
+* the clock's delay and the timing, for .control
 .param clkd = {clk_ns}
 .csparam clkdel = 'clkd*1n'
+.csparam tb_s = 'tb'
+.csparam tc_s = 'tc'
+.csparam te_s = 'te'
 * reltol 1e-3: margins within 4 mV of 1e-4 at -40 dBm, at half the time
 .option method=gear reltol=1e-3
 
@@ -80,11 +83,14 @@ XCMP vref inn clk dout vdd 0 pw_cmp
 
 * --- clock and the co-simulated correlator
 VCLK clk 0 PULSE(0 {vdd} 'clkd*1n' 100p 100p 62.4n 125n)
+* the correlator's clock: CLK delayed by {corr_dly_ns} (DR7)
+.param cdly = {corr_dly_ns}
+VCLKC clkc 0 PULSE(0 {vdd} '(clkd + cdly)*1n' 100p 100p 62.4n 125n)
 VRST rst 0 PWL(0 0 250n 0 251n {vdd})
 .model adcb adc_bridge(in_low = {vdd/2} in_high = {vdd/2})
 .model dacb dac_bridge(out_low = 0 out_high = 1)
 .model corr d_cosim simulation = "ivlng" sim_args = ["pw_corr_cosim.vvp"]
-AIN [clk dout rst] [dclk ddout drst] adcb
+AIN [clkc dout rst] [dclk ddout drst] adcb
 ACORR [dclk ddout drst] [wake bito bitv sync b0 b1 nb0 nb1 r00 r01 r02 r03 r10 r11 r12 r13 alive] corr
 AOUT [wake bito bitv sync b0 b1 nb0 nb1 r00 r01 r02 r03 r10 r11 r12 r13 alive]
 + [a_wake a_bito a_bitv a_sync a_b0 a_b1 a_nb0 a_nb1 a_r00 a_r01 a_r02 a_r03 a_r10 a_r11 a_r12 a_r13 a_alive] dacb
@@ -102,113 +108,81 @@ let inom = 48.5e-6
 * d_cosim's simulation runs once, so there is one analysis: the transient,
 * whose first point is the operating point that the check reads.
 tran 40p 5.0u 0 40p
-let ok = 1
+let tcl = 125e-9
+let tbn = tb_s * 1e9
+let tcn = tc_s * 1e9
+let ten = te_s * 1e9
+let tcln = tcl * 1e9
+let clkns = clkdel * 1e9
+echo "burst: tb_ns $&tbn tc_ns $&tcn te_ns $&ten tclk_ns $&tcln clk_ns $&clkns tstop_ns 5000 chips 10100110 bits 10"
+
+* operating point: the first point
 let idd = -i(vdd)[0]
 let det = v(xcore.det)[0]
 let bbv = v(bb)[0] - v(vref)[0]
 let o1v = v(xcore.out1)[0] - v(xcore.det)[0]
-echo "check: idd $&idd A, det $&det V, bb-vref $&bbv V, out1-det $&o1v V"
-if abs(idd / inom - 1) > 0.3
-  let ok = 0
-end
-if det < 0.25
-  let ok = 0
-end
-if det > 0.45
-  let ok = 0
-end
-if abs(bbv) > 2m
-  let ok = 0
-end
-if abs(o1v) > 2m
-  let ok = 0
-end
-if ok = 0
-  echo "operating point off: no figure"
-  quit 1
-end
+echo "check: idd $&idd A of $&inom A, det $&det V, bb-vref $&bbv V, out1-det $&o1v V"
+* settled point: 1 ns before the last CLK rising edge before the burst
+let tset = clkdel + floor((tb_s - clkdel) / tcl + 1e-6) * tcl - 1e-9
+meas tran sbb find v(bb) at=$&tset
+meas tran svr find v(vref) at=$&tset
+meas tran so1 find v(xcore.out1) at=$&tset
+meas tran sdt find v(xcore.det) at=$&tset
+let sbv = sbb - svr
+let so1v = so1 - sdt
+let tsetn = tset * 1e9
+echo "settle: at $&tsetn ns, bb-vref $&sbv V, out1-det $&so1v V"
 
 * (control vectors take names that no node has: a node's name would win)
 let nlast = length(time) - 1
 let cosim_ok = v(a_alive)[nlast]
-if cosim_ok < 0.5
-  echo "the co-simulated correlator did not run: no figure"
-  quit 1
-end
 let bit0v = v(a_b0)[nlast]
 let bit1v = v(a_b1)[nlast]
 let nbit = floor(v(a_nb0)[nlast] + 2 * v(a_nb1)[nlast] + 0.5)
-let bits = 0
-if nbit >= 1
-  if bit0v > 0.5
-    let bits = bits + 1
-  end
-end
-if nbit >= 2
-  if bit1v < 0.5
-    let bits = bits + 1
-  end
-end
 let r0 = floor(v(a_r00)[nlast] + 2*v(a_r01)[nlast] + 4*v(a_r02)[nlast] + 8*v(a_r03)[nlast] + 0.5)
 let r1 = floor(v(a_r10)[nlast] + 2*v(a_r11)[nlast] + 4*v(a_r12)[nlast] + 8*v(a_r13)[nlast] + 0.5)
 echo "decoded: $&nbit bits, first $&bit0v, second $&bit1v"
+echo "runs: alive $&cosim_ok, off $&r0, on $&r1"
 
-* decision levels at CLK rising edges 250..495 ns into each chip
-let chips = vector(8)
-let chips[0] = 1
-let chips[1] = 0
-let chips[2] = 1
-let chips[3] = 0
-let chips[4] = 0
-let chips[5] = 1
-let chips[6] = 1
-let chips[7] = 0
-let tb = 0.5e-6
-let tcl = 125e-9
-let dl = clkdel
-let won = 1
-let woff = 1
-let ci = 0
-while ci < 8
-  let t0 = tb + ci * 500e-9
-  let j = ceil((t0 + 250e-9 - dl) / tcl)
-  let ts = dl + j * tcl
-  while ts <= t0 + 495e-9
-    meas tran vin find v(inn) at=$&ts
-    meas tran vrf find v(vref) at=$&ts
-    let mrg = vrf - vin
-    if chips[ci] = 0
-      let mrg = vin - vrf
-      if mrg < woff
-        let woff = mrg
-      end
-    else
-      if mrg < won
-        let won = mrg
-      end
-    end
-    let ts = ts + tcl
-  end
-  let ci = ci + 1
+* INN and VREF at every CLK rising edge
+let jc = 0
+let ts = clkdel
+while ts < 5.0e-6
+  meas tran vin find v(inn) at=$&ts
+  meas tran vrf find v(vref) at=$&ts
+  let tsn = ts * 1e9
+  echo "sample: $&tsn $&vin $&vrf"
+  let jc = jc + 1
+  let ts = clkdel + jc * tcl
 end
-let won = won * 1000
-let woff = woff * 1000
 
-* the on-off step A of BB before the droop: the step at 150 and 450 ns into
-* the first on chip, extended linearly back to the chip's start (mid-edge)
+* BB idle, and at 150 and 450 ns into the first on chip
 meas tran bbidle avg v(bb) from=0.2u to=0.45u
 meas tran bbs1 find v(bb) at=0.65u
 meas tran bbs2 find v(bb) at=0.95u
-let s1 = bbidle - bbs1
-let s2 = bbidle - bbs2
-let astep = (s1 + (s1 - s2) * (150e-9 - 5e-9) / 300e-9) * 1000
+echo "bb: idle $&bbidle V from 200 to 450 ns, $&bbs1 V at 650 ns, $&bbs2 V at 950 ns"
 
-echo "bits_ok = $&bits"
-echo "nbits = $&nbit"
-echo "worst_on_mv = $&won"
-echo "worst_off_mv = $&woff"
-echo "bb_step_mv = $&astep"
-echo "min_off_run = $&r0"
-echo "min_on_run = $&r1"
+* wave.dat: every ~50th point
+let npt = length(time)
+let nw = 2500
+let wt = vector(nw)
+let wbb = vector(nw)
+let wvr = vector(nw)
+let wdo = vector(nw)
+let wck = vector(nw)
+let iw = 0
+while iw < nw
+  let jw = floor(iw * (npt - 1) / (nw - 1))
+  let wt[iw] = time[jw]
+  let wbb[iw] = v(bb)[jw]
+  let wvr[iw] = v(vref)[jw]
+  let wdo[iw] = v(dout)[jw]
+  let wck[iw] = v(clk)[jw]
+  let iw = iw + 1
+end
+setscale wt
+set wr_singlescale
+set wr_vecnames
+wrdata wave.dat wbb wvr wdo wck
 .endc
 .end

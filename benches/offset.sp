@@ -3,24 +3,26 @@ puffwake offset: stage 2 + comparator offset at the comparator input
 *   vos_st2_mv  stage 2's share: BB - VREF at the operating point (stage 2
 *               has DC gain 1 through Cg, and stage 1's offset is blocked
 *               by C_c, so this is stage 2's offset exactly).
-*   vos_cmp_mv  the comparator's share: V(INP) - V(INN) at its trip point.
-*   vos_mv      the sum: the DC source VX in series with VREF at the
-*               comparator's INP (INP = VREF + VX) at which OUT flips, found
-*               by bisection from the settled point. Equivalently: a part
-*               with vos_mv acts as an ideal chain with +vos_mv in series
-*               with INN (on the BB side), which is how the burst bench
-*               applies {vos_mv}.
 *   kick_mv     the largest kickback step at INP over a decision: the
 *               largest |V(INP) - its value just before CLK rises| from
 *               the edge to the reset (VREF decoupled by CREF there).
 *   kick_inn_mv the same at INN (BB, driven by stage 2).
 *   icmp_ua     the comparator's average supply current over two decisions
 *               at 8 MHz (no output toggling: a lower bound).
+* and from its post (puffwake/offsetpost.py), which reads the "search:" and
+* "trial:" lines (VX, OUT after the second decision, VDD):
+*   vos_mv      the DC source VX in series with VREF at the comparator's
+*               INP (INP = VREF + VX) at which OUT flips: the midpoint of
+*               the bisection's final bracket. Equivalently: a part with
+*               vos_mv acts as an ideal chain with +vos_mv in series with
+*               INN (on the BB side), which is how the burst bench applies
+*               {vos_mv}.
+*   vos_cmp_mv  the comparator's share: vos_mv - vos_st2_mv.
 * Each bisection step is a fresh transient of two CLK cycles from the
 * operating point (VX is a DC source: the point stays settled, and stage 2
 * never sees a ramp, design review DR4); OUT is read after the second
 * decision. The deck prints no figure when the operating point is off
-* (DR6) or when the trip lies outside the search range.
+* (DR6); the post none when the trip lies outside the search range.
 *
 * The chain as in pw_rx: pw_bias gives VREF and the bias currents, pw_core
 * (RF inputs idle) drives BB into INN; VREF, decoupled by CREF at the
@@ -96,10 +98,7 @@ let vfb2 = 0
 let mid = 0
 let k = 0
 let o = 0
-let vx = 0
-let vos = 0
 let vos_st2 = 0
-let vos_cmp = 0
 
 * ---- operating point (CLK low: the comparator in reset) ----
 op
@@ -187,11 +186,13 @@ end
 destroy all
 
 * ---- bisection of VX: 10 steps over +-span ----
+echo "search: span $&span V, steps 10"
 while k < 10
   let mid = (lo + hi)/2
   alter vx dc = mid
   tran 0.2n 240n
   let o = v(out)[length(v(out))-1]
+  echo "trial: $&k vx $&mid V, out $&o V of $&vddv V"
   if o > 0.5*vddv
     let hi = mid
   else
@@ -200,25 +201,15 @@ while k < 10
   destroy all
   let k = k + 1
 end
-let vx = (lo + hi)/2
-* a trip at either end of the range is no trip: print nothing
-if abs(vx) > 0.99*span
-  echo "BISECTION FAIL: no trip within the search range (vx = $&vx)"
-  let bad = 1
-end
 
 if bad eq 0
-  let vos = 1e3*vx
   let vos_st2 = 1e3*vst2
-  let vos_cmp = vos - vos_st2
-  echo "vos_mv = $&vos"
   echo "vos_st2_mv = $&vos_st2"
-  echo "vos_cmp_mv = $&vos_cmp"
   echo "kick_mv = $&kp"
   echo "kick_inn_mv = $&kn"
   echo "icmp_ua = $&icmp"
 else
-  echo "offset: operating point or search off, no figure printed"
+  echo "offset: operating point off, no figure printed"
 end
 .endc
 .end

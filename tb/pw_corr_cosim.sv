@@ -10,9 +10,12 @@
 //   15; 0 when no such run was seen), least significant first,
 //   dout[12..15] shortest run of 1 samples between 0 samples (the same),
 //   dout[16] constant 1: the bench reads it to know that the co-simulation ran.
+// Each sample of DOUT out of reset is printed as "corr sample: <ps> <d>".
+// d_cosim keeps time in this module's unit: 1 ps, so that a clock moved by
+// 0.5 ns (design review DR7) moves the samples.
 // The captures and run lengths are the bench's measurements, not part of the
 // product: pw_corr is instantiated as it is.
-`timescale 1ns / 1ps
+`timescale 1ps / 1ps
 
 module pw_corr_cosim (
     input  wire [0:2]  din,
@@ -34,6 +37,8 @@ module pw_corr_cosim (
             run <= 0; min0 <= 4'd15; min1 <= 4'd15; seen1 <= 0; seen0 <= 0; dp <= 0;
             got0 <= 0; got1 <= 0;
         end else begin
+            // sample stream
+            $display("corr sample: %0t %b", $time, d);
             if (bit_valid && nb != 2'd3) begin
                 if (nb == 2'd0) b0 <= bit_o;
                 if (nb == 2'd1) b1 <= bit_o;
