@@ -105,8 +105,9 @@ review-dr7: setup layout
 # the model's recorded runs: its bench at each corner, then the frame cases
 # (second review, cases 2 and 3; DR1; DR2; DR11; the -55..0 dBm sweep)
 review-model: setup layout
-	for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) model --corner $$c --out $(REVIEW)/model/bench_$$c || true; done
-	$(PYTHON) -m puffwake.modelreview $(REVIEW)/model -j 6
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out $(REVIEW)/model/bench
+	-signoff sim $(CONFIG) burst --corner tt --at pin_dbm=-10 --at vos_mv=0 -j 1 --out $(REVIEW)/model/burst_m10
+	$(PYTHON) -m puffwake.modelreview $(REVIEW)/model -j 6 --tr $(REVIEW)/model/burst_m10
 
 # the correlator through ORFS on sg13g2 (about 5 min; reports in build/flow)
 flow: setup

@@ -1,23 +1,10 @@
-det: the detector in the core, fed through the transformer
-*
-* The carrier comes from a 50 ohm source through pw_xfmr (k = {k}) with
-* 10 ns envelope edges; pw_core's detector drives its real stage 1, pw_bias
-* gives VCT, VREF and the bias currents (wired as pw_rx, 5 pF on VREF).
-* One core for every analysis: Z_L from 1 A (ac) across RFP-RFN, less the
-* transformer's own admittance (XTP, a passive copy with its 50 ohm);
-* C at DET from 1 A (ac) into DET; one source on at a time.
-*
-* Prints zl_re_ohm zl_im_ohm cin_ff rp_ohm (core input at 2.45 GHz), cdet_ff
-* (C at DET at 50 MHz, DR3), det_q_mv, ddet_m50_mv ddet_m40_mv (DET's fall),
-* det_step_m10_mv, det_fall_ns (10-90 % recovery after a -10 dBm carrier),
-* det_rec_ns (carrier off to 90 %), a_est_mv (100 x dV_DET at -40 dBm).
-* No figure when the operating point is off (DR6).
+det: detector in the core
 
 .param k = 0.8
 .param fc = 2.45e9
 .param pin_dbm = -40
 .param vpk = '2*sqrt(2*50*pwr(10, (pin_dbm - 30)/10))'
-* carrier on and off instants (off beyond the end: never), envelope edge
+* carrier on, off (never), envelope edge
 .param ton = 20n
 .param toff = 1
 .param te = 10n
@@ -25,7 +12,7 @@ det: the detector in the core, fed through the transformer
 .include spice/pw_core.spice
 .option method=gear reltol=1e-4
 
-* --- transients: source, transformer, core -----------------------------------
+* --- 50 ohm source, pw_xfmr, pw_core, pw_bias ------------------------------
 VDD vdd 0 {vdd}
 VENV env 0 PWL(0 0 {ton} 0 {ton+te} 1 {toff} 1 {toff+te} 0)
 BSRC src 0 V = {vpk} * v(env) * sin(2*3.14159265358979*{fc}*time)
@@ -35,14 +22,13 @@ XB vdd 0 ibdb ib1 ib2 ibc vct vref pw_bias
 VMD ibd ibdb 0
 XCVR vref 0 cap_cmim w=58u l=58u
 XCORE rfp rfn vct bb vref ibd ib1 ib2 vdd 0 pw_core
-* the detector's n-well to the substrate, which the extraction leaves out
-* (ddnwpsub, 10.6u x 7.9u well: 22 fF at 0.8 V, 29 fF at 0 V)
+* detector's n-well at 0 V, not extracted
 CWELL xcore.det 0 29f
 
-* --- AC probes ----------------------------------------------------------------
+* --- AC probes: Z_L, C at DET ---------------------------------------------------
 IZ  rfn rfp DC 0 AC 1
 ICD 0 xcore.det DC 0 AC 0
-* the transformer alone, its primary on 50 ohm
+* passive pw_xfmr copy, for de-embedding
 RSP rfinp 0 50
 XTP rfinp rfpp rfnp 0 pw_xfmr k={k}
 IZP rfnp rfpp DC 0 AC 1
@@ -57,7 +43,7 @@ let det_q = v(xcore.det)
 let icore = abs(i(vdd))
 let ibd = i(vmd)
 echo "check: det $&det_q V, supply $&icore A (core + bias), IBD $&ibd A"
-* core 43.5 uA + bias ~3.2 uA at tt
+* nominal: core 43.5 + bias 3.2 uA
 if abs(icore/46.7e-6 - 1) > 0.3
   let ok = 0
 end
@@ -76,8 +62,7 @@ if ok = 0
 end
 set det_q_s = $&det_q
 
-* input impedance at 2.45 GHz: the core's admittance is the whole one at
-* RFP-RFN less the transformer's
+* Z_L at 2.45 GHz, pw_xfmr removed
 ac lin 1 2.45e9 2.45e9
 let y = 1 / (v(rfp) - v(rfn)) - 1 / (v(rfpp) - v(rfnp))
 let z = 1 / y
@@ -99,8 +84,7 @@ let yd = 1 / v(xcore.det)
 let cdet_ff = 1e15 * imag(yd) / (2 * 3.14159265358979 * 50e6)
 set cdet_s = $&cdet_ff
 
-* -50 and -40 dBm: carrier on at ton, never off; DET's mean over the last
-* 40 ns against its mean before the carrier
+* -50 and -40 dBm: DET's step
 alterparam pin_dbm = -50
 reset
 tran 20p 120n 0 20p
@@ -117,7 +101,7 @@ meas tran e1 avg v(xcore.det) from=80n to=120n
 let ddet_m40_mv = (e0 - e1) * 1e3
 set m40_s = $&ddet_m40_mv
 
-* -10 dBm: 100 ns of carrier, then off
+* -10 dBm: 100 ns burst, recovery
 alterparam pin_dbm = -10
 alterparam toff = 130n
 reset

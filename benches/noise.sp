@@ -1,95 +1,36 @@
-puffwake noise: sensitivity for 12 dB SNR in 1 MHz, from .noise
-*
-* The chain as in the product: the 50 ohm source -> pw_xfmr (k = {k}) ->
-* pw_rx (pw_core, with pw_bias for its bias, VCT and VREF, and the
-* comparator pw_cmp loading BB, held in reset: CLK = 0). The noise of every
-* part counts, pw_bias's on VCT, IBD, IB1, IB2 and VREF among them.
-*
-* Method (three analyses at one operating point, and one transient):
-*   1. .noise with the output BB - VREF. The noise input is IINJ, a noiseless
-*      AC current into VCT (a pw_rx port): VCT reaches BB only through DET
-*      (DET = VCT + VSG: the pair follows its gates at baseband), so the
-*      same source gives the gain from DET to BB in .ac (step 3). IINJ and
-*      the RF source carry no DC; the RF source's AC is 0.
-*      vn_bb_uv: the output noise integrated from 1 kHz to 1 MHz, the 1 MHz
-*      band that the specification names ("12 dB SNR in 1 MHz"). 1 kHz is
-*      below the chain's lowest corners (Rb C_c ~1.5 kHz, the shelves'
-*      zeros ~6 kHz), so the lower end hardly matters; the chain is flat
-*      (x100) from ~64 kHz to its ~2-4 MHz roll-off, so this is the noise
-*      of a 1 MHz noise bandwidth.
-*      vn_bb_full_uv: the same from 1 kHz to 10 MHz, the whole baseband as
-*      the comparator sees it (the chain's own roll-off sets the band);
-*      printed for the burst and model benches, not the row.
-*   2. the detector's gain: a transient of the same circuit with the carrier
-*      (2.45 GHz, available power pin_dbm = -50 dBm from the 50 ohm source,
-*      open-circuit peak sqrt(8 R P)) switched on after 40 cycles; DET's
-*      on-off step is its mean over 40 ns, 40 ns after the start, against its
-*      mean before. A second run 10 dB higher checks the square law
-*      (sq_ratio ~ 10: the step is proportional to P_in).
-*   3. .ac from IINJ: the in-band gain from DET to BB - VREF at 500 kHz
-*      (above the shelves, below the roll-off), g_bb_db.
-* Then, with the step proportional to P_in (square law):
-*   step_BB(P) = G * k_det * P,  k_det = step_DET(-50 dBm) / P(-50 dBm)
-*   SNR = step_BB / vn_bb, 12 dB = a ratio of 4 (amplitude), so
-*   P_sens = 4 * vn_bb / (G * k_det) = 4 * vn_det / k_det,
-*   sens_dbm = 10 log10(P_sens / 1 mW); vn_det_uv = vn_bb / G (input-referred
-*   at DET). sens_full_dbm: the same with vn_bb_full.
-* Shares: onoise of the parts that keep their names in every view (the
-* source, the transformer's coil R, pw_bias with all its devices, pw_cmp)
-* and, with shares = 1, of the core's own devices (detector pair, the
-* detector's tail mirror MPD-MPT with its gate filter RTG-CTG, R_p, OTA 1,
-* stage 1's Rg and Rf, stage 2): each as a percentage of the output noise
-* power in the 1 MHz band; share_core_other_pct is what the core's listed
-* devices leave over (its devices not named here). The core's device names
-* exist only in the schematic view (the extracted core's devices are
-* renumbered), so the signoff row runs with
-* shares = 0; run `--at shares=1` on the schematic for the breakdown.
-*
-* Not in .noise: noise near 2.45 GHz (the source, the coil R, R_p) that the
-* detector mixes down by beating with the carrier. At -50 dBm the carrier
-* stands ~60 dB above kT in 1 MHz, so that beat is far below the baseband
-* noise found here; the source's share at baseband is ~0.
-*
-* Checks (no figure printed when one fails, DR6):
-*   - operating point: IBD 0.5 uA, IB1 and IB2 1 uA within 30 % (read on
-*     pw_bias's sinks); BB - VREF, OUT1 - DET and P2 - VREF within 2 mV;
-*   - rppd makes thermal noise in .noise (design review): a lone rppd of
-*     stage 1's Rg size (XRT, fed 1 uA DC by IRT, on its own nets) must give
-*     4 k T R within 20 % at 1 MHz (rppd_noise_ratio);
-*   - square law: sq_ratio within 8..12;
-*   - DET before the carrier within 2 mV of the operating point.
+noise: sensitivity in 1 MHz from .noise
 
 .param k = 0.8
 .param pin_dbm = -50
 .param fc = 2.45e9
 * carrier start: 40 whole cycles in
 .param ton = '40/fc'
-* open-circuit peak of the 50 ohm source for pin_dbm available
+* source's open-circuit peak
 .param vsrc = 'sqrt(8*50*1e-3*pow(10, pin_dbm/10))'
 .param shares = 0
 .csparam shares_c = {shares}
 .csparam pin_c = {pin_dbm}
 
-* the levels are not cells: include them (the leaf cells come by name)
+* levels by include, leaf cells by name
 .include spice/pw_core.spice
 .include spice/pw_rx.spice
 
 VDD  vdd  0 {vdd}
-* 50 ohm source: 0 V at DC, no AC, the carrier from ton
+* 50 ohm source, carrier from ton
 VRF  src  0 dc 0 ac 0 sin(0 {vsrc} {fc} {ton})
 RS   src  rfin 50
 XX   rfin rfp rfn vct pw_xfmr k={k}
 XDUT rfp  rfn vct clk dout vdd 0 pw_rx
-* the comparator in reset: its input RC loads BB, it draws nothing
+* comparator held in reset
 VCLK clk  0 0
 COUT dout 0 5f
-* noiseless AC test current into the centre tap (no DC)
+* noiseless test current into VCT
 IINJ 0 vct dc 0 ac 1
 
-* rppd noise fixture: stage 1's Rg (w 1u, l 95.9u), alone on its own nets
+* rppd noise fixture: stage 1's Rg
 IRT  0 rt dc 1u ac 1
 XRT  rt 0 0 rppd w=1u l=95.9u b=0
-* the simulator's temperature, for 4 k T R
+* temperature, for 4 k T R
 BTK  tk 0 V=temper
 
 .option method=gear reltol=1e-4
@@ -164,7 +105,7 @@ if abs(dp2) > 2e-3
   let bad = 1
 end
 
-* ---- rppd thermal noise: the lone fixture at 1 MHz ----
+* ---- rppd fixture against 4 k T R ----
 noise v(rt) irt lin 2 1e6 1.01e6
 setplot previous
 let rppd_ratio = mean(onoise_spectrum)^2 / (4 * kb * tkel * rrt)
@@ -174,25 +115,21 @@ if abs(rppd_ratio - 1) > 0.2
   let bad = 1
 end
 
-* ---- 1: output noise, the 1 MHz band (1 kHz .. 1 MHz) ----
-* Each part's share is its output spectrum squared, integrated over the
-* band (integ, trapezoids on the analysis points) and summed over the part's
-* devices (every noise source of a device is in its total).
-* (the trailing 1 makes ngspice keep each device's spectrum)
+* ---- output noise, 1 kHz .. 1 MHz ----
+* trailing 1: spectra by device
 noise v(xdut.bb, xdut.vref) iinj dec 50 1e3 1e6 1
 setplot previous
 let tmp = integ(onoise_spectrum^2)
 let onb = tmp[length(tmp)-1]
 let vn_bb = sqrt(onb)
-* the parts that keep their names in every view
+* parts named in every view
 let tmp = integ(onoise_rs^2)
 let p_rs = tmp[length(tmp)-1]
 foreach d r.xx.r1 r.xx.r2a r.xx.r2b
   let tmp = integ(onoise_$d^2)
   let p_xf = p_xf + tmp[length(tmp)-1]
 end
-* pw_bias: every device of it (core, start-up, CTAT share, sum and sinks,
-* VREF stack, VCT replica, divider and filter; the MIMs' 55 mohm series R)
+* pw_bias, every device
 * core and start-up
 foreach d n.xdut.xbias.xmn1.nsg13_lv_nmos n.xdut.xbias.xmn2.nsg13_lv_nmos n.xdut.xbias.xmsd.nsg13_lv_nmos n.xdut.xbias.xmsk.nsg13_lv_nmos n.xdut.xbias.xmp3.nsg13_lv_pmos n.xdut.xbias.xmp4.nsg13_lv_pmos n.xdut.xbias.xmsu.nsg13_lv_pmos n.xdut.xbias.xrb.nr1
   let tmp = integ(onoise_$d^2)
@@ -203,7 +140,7 @@ foreach d n.xdut.xbias.xmpx.nsg13_lv_pmos n.xdut.xbias.xmc1.nsg13_lv_nmos n.xdut
   let tmp = integ(onoise_$d^2)
   let p_bias = p_bias + tmp[length(tmp)-1]
 end
-* VREF stack, VCT replica and divider, VCT filter and its replica
+* VREF stack, VCT replica, divider, filter
 foreach d n.xdut.xbias.xmp6.nsg13_lv_pmos n.xdut.xbias.xr1.nr1 n.xdut.xbias.xr2a.nr1 n.xdut.xbias.xr2.nr1 r.xdut.xbias.xcref.r1 n.xdut.xbias.xmpr.nsg13_lv_pmos n.xdut.xbias.xmor.nsg13_lv_nmos n.xdut.xbias.xrt.nr1 n.xdut.xbias.xrbt.nr1
   let tmp = integ(onoise_$d^2)
   let p_bias = p_bias + tmp[length(tmp)-1]
@@ -220,7 +157,7 @@ foreach d n.xdut.xcmp.xm1.nsg13_lv_pmos n.xdut.xcmp.xm2.nsg13_lv_pmos
   let tmp = integ(onoise_$d^2)
   let p_cmp = p_cmp + tmp[length(tmp)-1]
 end
-* the core's own devices: schematic names, only with shares = 1
+* core devices: schematic, shares = 1
 if shares_c > 0.5
   foreach d n.xdut.xcore.xdet.xmp1.nsg13_lv_pmos n.xdut.xcore.xdet.xmp2.nsg13_lv_pmos
     let tmp = integ(onoise_$d^2)
@@ -262,16 +199,16 @@ if shares_c > 0.5
   let p_st2 = p_st2 + tmp[length(tmp)-1]
 end
 
-* ---- the whole baseband (1 kHz .. 10 MHz) ----
+* ---- whole baseband, 1 kHz .. 10 MHz ----
 noise v(xdut.bb, xdut.vref) iinj dec 50 1e3 1e7
 let vn_bb_full = onoise_total
 
-* the output density at 500 kHz, for the input-referred density at DET
+* output density at 500 kHz
 noise v(xdut.bb, xdut.vref) iinj lin 2 500e3 505e3
 setplot previous
 let en500 = mean(onoise_spectrum)
 
-* ---- 3: the gain from DET to BB - VREF ----
+* ---- gain, DET to BB - VREF ----
 ac dec 50 1e3 1e7
 let h = (v(xdut.bb) - v(xdut.vref)) / v(xdut.xcore.det)
 let hdb = db(h)
@@ -282,7 +219,7 @@ let g_max_db = gmaxdb
 let g_inband = 10^(gdb/20)
 let en_det = en500 / g_inband
 
-* ---- 2: the detector's step at pin_dbm and 10 dB above ----
+* ---- detector step, pin_dbm and +10 dB ----
 save xdut.xcore.det
 tran 20p 100n 0 20p
 meas tran d0 avg v(xdut.xcore.det) from=4n to=16n

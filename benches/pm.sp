@@ -1,29 +1,6 @@
-pm: loop gain of each baseband stage, loaded by its next stage (Tian)
-* Each loop is broken at its OTA's output, between pw_ota's OUT and the node
-* that carries the stage's feedback network and load, by a probe made of a
-* series source Vi and a shunt source Ii (Tian's method: DC stays closed,
-* both directions of the break are counted). The loops are built from the
-* product's own subcircuits, pw_ota + pw_bbamp_fb1/_fb2 + pw_bbamp_cpl, wired
-* as pw_core wires them, so the real feedback networks and loads are used:
-*   stage 1 loaded by C_c, Rb and stage 2's input (the whole stage 2 hangs on);
-*   stage 2 loaded by the comparator pw_cmp at INN = BB (INP = VREF), held in
-*   reset (CLK = 0; held in evaluate, CLK = VDD, PM2 moved 81.6 -> 81.2 deg, tt).
-* Bias from pw_bias (one a copy, with its 5 pF VREF cap), stage 1's input
-* from pw_det with its RF inputs idle: the real levels at every corner.
-* Four copies of the chain carry the four injections (stage 1 V and I,
-* stage 2 V and I); a fifth, unbroken, with AC on VCT, gives the closed-loop
-* gains and bandwidths; a sixth gives the shelf fixtures their DC levels.
-*
-* Tian/Middlebrook at a break with the OTA side a and the network side b:
-*   voltage injection (Vi = 1): Tv = -v(a) / v(b)
-*   current injection (Ii = 1 into a): Ti = i_a / i_b, with i_b = -i(Vi)
-*   into the network and i_a = 1 + i(Vi) into the OTA
-*   T = (Tv Ti - 1) / (Tv + Ti + 2); PM = 180 + phase(T) where |T| = 1.
-*
-* Prints pm1_deg pm2_deg ugf1_mhz ugf2_mhz g1_db g2_db bw1_mhz bw2_mhz
-* tau1_us tau2_us, only when the operating point checks out (DR6).
+pm: stage loop gains (Tian)
 
-* the loops are inside the drawn core: this bench runs on the schematic
+* loops inside the core: schematic
 .include spice/pw_det.spice
 .include spice/pw_ota.spice
 .include spice/pw_bbamp.spice
@@ -31,8 +8,7 @@ pm: loop gain of each baseband stage, loaded by its next stage (Tian)
 vdd  vdd  0 {vdd}
 vclk clk  0 0
 
-* one chain: pw_bias, pw_det (RF idle) -> stage 1 -> C_c/Rb -> stage 2 ->
-* comparator, probes at each OTA output (av1/ai1/av2/ai2), vac on VCT
+* one chain, probes at each OTA output
 .subckt pm_chain det vref clk vdd vss av1=0 ai1=0 av2=0 ai2=0 vac=0
 xb   vdd vss ibd ib1 ib2 ibc vctb vref pw_bias
 xcvr vref vss cap_cmim w=58u l=58u
@@ -60,9 +36,7 @@ xdut det vref clk vdd 0 pm_chain vac=1
 * levels for the shelf fixtures
 xlev detl vrefl clk vdd 0 pm_chain
 
-* shelf time constants, on the very networks: OUT tied to INN takes Rf out,
-* so the node sees Rg + 1/sCg (and ~0.1 pF of parasitics): the admittance's
-* phase is 45 deg at f = 1/(2 pi Rg Cg); DC levels copied from xlev
+* shelf Rg Cg fixtures, OUT on INN
 et1  t1x 0 detl 0 1
 vt1  t1 t1x dc 0 ac 1
 xft1 t1 t1 vdd 0 pw_bbamp_fb1
@@ -74,8 +48,7 @@ xft2 t2 t2 vdd 0 pw_bbamp_fb2
 
 .control
 op
-* --- operating point (DR6): OTA currents within 30 % of nominal, the
-* stage outputs settled on their DC references.
+* --- operating point (DR6)
 let itail1 = abs(@n.xdut.xa1.xm5.nsg13_lv_pmos[ids])
 let itail2 = abs(@n.xdut.xa2.xm5.nsg13_lv_pmos[ids])
 let iout1  = abs(@n.xdut.xa1.xm7.nsg13_lv_pmos[ids])
@@ -134,7 +107,7 @@ end
 if wd2 > 2m
   let ok = 0
 end
-* the flag must outlive the op plot: keep it as a variable
+* flag kept past the op plot
 set opok = 0
 if ok = 1
   set opok = 1
@@ -161,8 +134,7 @@ if $opok = 1
   meas ac tdc1 find t1db at=10
   meas ac tdc2 find t2db at=10
 
-  * --- closed loop: stage gains at 500 kHz (in band: above the shelf,
-  * below the roll-off), -3 dB bandwidth above it; Rg Cg from the fixtures
+  * --- closed loop: gains, bandwidths, Rg Cg
   let h1 = v(xdut.b1) / v(det)
   let h2 = v(xdut.b2) / v(xdut.p2)
   let h1db = db(h1)

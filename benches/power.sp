@@ -1,77 +1,24 @@
-puffwake power: idle supply power of the analog IP pw_rx, from a transient
-*
-* The analog IP pw_rx (pw_core + pw_cmp + pw_bias) at idle: no carrier, its
-* RF input terminated by the 50 ohm source at 0 V through the transformer
-* pw_xfmr (k = {k}); CLK from the bench at 8 MHz (0/VDD, 50 % duty, 1 ns
-* edges); DOUT loaded by the correlator's input (5 fF).
-* The transient starts from the settled operating point (CLK low: the
-* comparator in reset), never from a supply ramp. Power is taken from the
-* transient (architecture: idle power never from an operating point): the
-* average of VDD's current over 16 CLK periods (2 us) after the first
-* microsecond, times VDD.
-*
-* Prints (only when the operating point checks out, DR6):
-*   analog_uw    average power drawn from VDD (uW), the row power_analog
-*   i_total_ua   the same as a current (uA)
-*   i_bias_ua    pw_bias's own supply current (all that enters its VDD
-*                pin: core, start-up, CTAT generator and sum, VREF stack,
-*                VCT filter's replica), from the operating point: the sum
-*                of its PMOS tied to VDD, checked against a copy of pw_bias
-*                on a supply of its own (below)
-*   i_core_ua    pw_core (detector + both stages, fed by the bias's sinks):
-*                the static current less the bias's own, from the point
-*   i_cmp_ua     pw_cmp: the transient's average less the static current
-*                (the comparator draws nothing static, design pw_cmp)
-*   clk_uw       power drawn from the bench's CLK source (the logic's
-*                clock driver charging the comparator's CLK input; not
-*                part of analog_uw)
-* The split assumes the core's and the bias's currents are the same in the
-* transient as at the point (idle: nothing but CLK moves).
-*   bb_drift_mv  BB - VREF over the last CLK period against the point. Not
-*                zero: once CLK runs, the StrongARM's kick on VREF lifts it
-*                by ~0.4 mV (mean), pw_bias's VREF stack carries ~1/5 of
-*                that to VCT and so to DET, and the x100 chain shows it at
-*                BB (+5.7 mV at 0.6 us, then the shelves take it out; tt,
-*                this bench). A sanity bound of 10 mV catches a transient
-*                that did not start from the settled point (hundreds of mV).
-*
-* Operating point check: the bias's sinks IBD 0.5 uA, IB1 and IB2 1 uA within
-* 30 %; BB - VREF and OUT1 - DET within 2 mV (DC gain 1 in each shelf: at a
-* true DC point both are offsets of a few uV at tt); P2 - VREF within 2 mV
-* (no current in Rb); the comparator's static current < 50 nA. The sinks'
-* currents are read on pw_bias's own devices (pw_bias is a leaf cell that is
-* never drawn, so the names hold when the core is extracted).
-* pw_bias's own supply current: pw_rx feeds all its blocks from one VDD, so
-* the bias's share is the sum of its devices tied to VDD (every PMOS whose
-* source is VDD). That list is checked, so that it stays right when pw_bias
-* changes: XBR, a copy of pw_bias alone on its own supply VDDB (its sinks
-* on diode loads fed by VLB, IBC open as in pw_rx), draws the same current
-* through VDDB (its sinks' currents come from VLB, VREF and VCT carry no
-* DC); the list must match it within 0.02 % (a PMOS left out of the list,
-* even the VCT filter's ~2 nA replica MPQ, is 0.07 % at tt; the list and
-* the copy differ by 0.003 %: leakage that [ids] leaves out). XBR is not
-* part of analog_uw (VDDB is not VDD).
+power: idle power of pw_rx
 
 .param k = 0.8
 .param fclk = 8e6
 
-* the levels are not cells: include them (the leaf cells come by name)
+* levels by include, leaf cells by name
 .include spice/pw_core.spice
 .include spice/pw_rx.spice
 
 VDD  vdd  0 {vdd}
-* the 50 ohm source at idle: 0 V behind 50 ohm
+* 50 ohm source at idle
 VRF  src  0 dc 0
 RS   src  rfin 50
 XX   rfin rfp rfn vct pw_xfmr k={k}
 XDUT rfp  rfn vct clk dout vdd 0 pw_rx
-* CLK: low at t = 0 (reset, as at the operating point), first rise at
-* half a period; period 1/fclk
+* CLK 8 MHz, low at t = 0
 VCLK clk  0 pulse(0 {vdd} {0.5/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
-* the correlator's input and its wire
+* correlator input and wire
 COUT dout 0 5f
 
-* a copy of pw_bias on its own supply, to check the list of its VDD devices
+* pw_bias copy on its own supply
 VDDB vddb 0 {vdd}
 VLB  vlb  0 {vdd}
 XBR  vddb 0 rbd rb1 rb2 rbc rct rref pw_bias
@@ -79,7 +26,7 @@ XLRD rbd rbd vlb vlb sg13_lv_pmos w=1u l=2u ng=1
 XLR1 rb1 rb1 vlb vlb sg13_lv_pmos w=2u l=2u ng=1
 XLR2 rb2 rb2 vlb vlb sg13_lv_pmos w=2u l=2u ng=1
 
-* start the comparator's SR latch from a defined state
+* SR latch from a defined state
 .nodeset v(xdut.xcmp.ql)=0 v(xdut.xcmp.qb)={vdd}
 .ic v(xdut.xcmp.ql)=0 v(xdut.xcmp.qb)={vdd}
 .option method=gear reltol=1e-4
@@ -103,15 +50,13 @@ let i_op = -i(vdd)
 let ibd = @n.xdut.xbias.xmod.nsg13_lv_nmos[ids]
 let ib1 = @n.xdut.xbias.xmo1.nsg13_lv_nmos[ids]
 let ib2 = @n.xdut.xbias.xmo2.nsg13_lv_nmos[ids]
-* pw_bias's own supply current: every PMOS of it whose source is VDD
-* (core MP3 MP4, start-up MSU, CTAT share MPX MPC, sum MPP MPS, VREF stack
-* MP6, VCT filter's replica MPQ)
+* pw_bias's own current: its PMOS on VDD
 let i_bias = abs(@n.xdut.xbias.xmp3.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmp4.nsg13_lv_pmos[ids])
 let i_bias = i_bias + abs(@n.xdut.xbias.xmsu.nsg13_lv_pmos[ids])
 let i_bias = i_bias + abs(@n.xdut.xbias.xmpx.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmpc.nsg13_lv_pmos[ids])
 let i_bias = i_bias + abs(@n.xdut.xbias.xmpp.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmps.nsg13_lv_pmos[ids])
 let i_bias = i_bias + abs(@n.xdut.xbias.xmp6.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmpq.nsg13_lv_pmos[ids])
-* the copy on its own supply: the list must account for all of it
+* the copy checks the list
 let i_bias_copy = -i(vddb)
 let dbias = i_bias / i_bias_copy - 1
 echo "op: bias own $&i_bias A (its VDD devices), copy on its own supply $&i_bias_copy A, ratio - 1 $&dbias"
@@ -157,8 +102,8 @@ if icq > 50e-9
 end
 destroy all
 
-* ---- the idle transient from that point ----
-* 1 us to 3 us: 16 whole CLK periods at 8 MHz, after the first microsecond
+* ---- idle transient from that point ----
+* average over 1..3 us, 16 periods
 tran 0.25n 3u 0 1n
 meas tran iavg avg i(vdd) from=1u to=3u
 meas tran icav avg i(vclk) from=1u to=3u
@@ -176,8 +121,7 @@ let clk_uw = -icav * vddv * 1e6
 let bb_drift_mv = ((bbend - vrend) - vbb0) * 1e3
 let dtog = doutmax - doutmin
 echo "tran: DOUT min $&doutmin max $&doutmax V over the window"
-* the transient must have started from the point: BB - VREF within 10 mV
-* (see bb_drift_mv above for the ~6 mV that CLK's start itself causes)
+* started from the point: BB within 10 mV
 if abs(bb_drift_mv) > 10
   echo "TRANCHECK FAIL: BB - VREF moved by $&bb_drift_mv mV"
   let bad = 1

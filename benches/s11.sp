@@ -1,18 +1,9 @@
-s11: |S11| of the receiver's match at 2.45 GHz, for coupling k
-*
-* A 50 ohm port drives the generated transformer pw_xfmr (designed at k = 0.8,
-* coil Q 10) at coupling {k}; its secondary carries the core (detector and
-* baseband amplifier) biased by pw_bias, as in the receiver. .ac at 2.45 GHz:
-*     Z_in = V(rfin) / I(port),  S11 = (Z_in - 50) / (Z_in + 50)
-* Prints s11_db (and zin_re_ohm, zin_im_ohm). The operating point is checked
-* first (DR6): supply current of core and bias within 30 % of nominal, DET in
-* 0.25..0.45 V, BB - VREF within 2 mV; no figure when it is off.
+s11: match at 2.45 GHz
 .param k = 0.8
 .param fc = 2.45e9
 
 .include spice/pw_core.spice
-* undrawn blocks from their files (where they are listed cells, signoff
-* keeps its own copies)
+* undrawn blocks from their files
 .include spice/pw_xfmr.spice
 .include spice/pw_bias.spice
 
@@ -26,8 +17,7 @@ XCVR vref 0 cap_cmim w=58u l=58u
 
 .control
 set noaskquit
-* nominal supply current of pw_core + pw_bias at tt (det 3.5 + bbamp 41.8 +
-* bias 3.2 uA; s11 bench, tt)
+* nominal supply: core + bias, tt
 let inom = 48.5e-6
 op
 let ok = 1

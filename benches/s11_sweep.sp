@@ -1,4 +1,4 @@
-s11_sweep: |S11| of the receiver's match over 2.2 to 2.7 GHz, for coupling k
+s11_sweep: match over 2.2 to 2.7 GHz
 .param k = 0.8
 .param fc = 2.45e9
 
@@ -40,7 +40,7 @@ if ok = 0
   echo "operating point off: no figure"
   quit 1
 end
-* 2.2 to 2.7 GHz, 2 MHz steps, into the run folder
+* 2.2 to 2.7 GHz, 2 MHz steps
 ac lin 251 2.2e9 2.7e9
 let zin = v(rfin) / ((v(src) - v(rfin)) / 50)
 let g = (zin - 50) / (zin + 50)

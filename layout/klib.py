@@ -1,6 +1,5 @@
 # Layout helpers for SG13G2
-"""Shared by the layout scripts: PCells, layers, rectangles, via stacks,
-ports, guard rings, GDS. Units are um; the database unit is 1 nm."""
+"""PCells, layers, rectangles, via stacks, ports, guard rings, GDS; um, 1 nm database unit."""
 import os
 import sys
 
@@ -136,8 +135,7 @@ def port(cell, name, metal, x1, y1, x2, y2):
 
 
 def guard_ring(cell, kind, x1, y1, x2, y2, width=0.36, well=False):
-    """A ptap or ntap ring of Activ, Cont and Metal1 around an inner box.
-    ntap: NWell over the ring (0.24 beyond it); well=True fills the box too."""
+    """A ptap or ntap ring around an inner box; well=True: NWell over the whole box."""
     w = width
     sides = [(x1 - w, y1 - w, x2 + w, y1), (x1 - w, y2, x2 + w, y2 + w),
              (x1 - w, y1, x1, y2), (x2, y1, x2 + w, y2)]

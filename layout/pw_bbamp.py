@@ -1,6 +1,8 @@
 # pw_bbamp: the baseband networks
 """pw_bbamp_fb1, pw_bbamp_fb2 and pw_bbamp_cpl (spice/pw_bbamp.spice).
-Run alone: writes build/gds/pw_bbamp_fb1.gds, _fb2.gds and _cpl.gds."""
+
+$PYTHON_EXE layout/pw_bbamp.py: build/gds/pw_bbamp_fb1.gds, _fb2.gds, _cpl.gds
+"""
 import os
 import sys
 
@@ -97,8 +99,7 @@ def track(cell, y, x1, x2, metal="Metal2"):
 
 
 def cap_array(cell, unit, nx, ny, x=0.0, y=0.0):
-    """nx x ny cmim units abutting on Metal5; one Metal5 sheet (bottom) and one
-    TopMetal1 sheet (top) over the array. Returns (MIM box, top plate box)."""
+    """nx x ny cmim units under one Metal5 and one TopMetal1 sheet; (MIM box, top plate)."""
     ly = cell.layout()
     p = unit + 1.2                                   # MIM.c: Metal5 0.6 beyond each
     insts = [pcell(ly, cell, "cmim", {"w": f"{unit}u", "l": f"{unit}u"}, x + i * p, y + j * p)
@@ -121,9 +122,7 @@ def plate_tap(cell, box, tab):
 
 
 def draw_fb(layout, name, ry=None):
-    """Rg + 9 Rf units (dummies at both ends) under the Cg array, the clamp pair,
-    Cf for stage 2. Ports on Metal2 at the left edge, beside the top of the
-    resistor array (ry: bottom of the resistor bodies)."""
+    """Rg, 9 Rf units, Cg array, clamps and stage 2's Cf; ports on Metal4 at the left."""
     p = FB[name]
     cell = layout.create_cell(name)
     mim, plate = cap_array(cell, p["unit"], p["nx"], p["ny"])
@@ -238,8 +237,7 @@ def draw_fb2(layout, ry=None):
 
 
 def draw_cpl(layout):
-    """C_c and the replica-biased pseudo-resistor Rb: one row of devices, Metal2
-    tracks above it, C_c above the tracks. Ports on the left edge; P2 on the right."""
+    """C_c and the pseudo-resistor Rb: one row, tracks and C_c above; P2 on the right."""
     cell = layout.create_cell("pw_bbamp_cpl")
     nets = ["VSS", "VREF", "NG", "ND", "PG", "P2", "VDD", "IB"]
     ty = {n: 5.4 + k * TRACK for k, n in enumerate(nets)}

@@ -1,8 +1,8 @@
 # pw_core: the drawn core
-"""pw_det, two pw_ota, pw_bbamp_fb1, _cpl and _fb2 placed and wired as
-spice/pw_core.spice; writes build/gds/pw_core.gds and doc/img/pw_core.png.
-Floorplan: fb2 | channel A | det, OTA1, cpl, OTA2 (bottom up) | channel B | fb1.
-Verticals on Metal3 in the channels, horizontals on Metal4."""
+"""The core's blocks placed and wired as spice/pw_core.spice.
+
+$PYTHON_EXE layout/pw_core.py (make layout): build/gds/pw_core.gds, doc/img/pw_core.png
+"""
 import os
 import sys
 
@@ -62,8 +62,7 @@ MY = db.Trans(0, True, 0, 0)    # top-bottom
 
 
 def fb_place(layout, top, name, y_inn, x, face_right):
-    """Draw a feedback network with its INN pin at y_inn (its cap array from y = 0),
-    flipped top-bottom when its resistor array would not fit the other way."""
+    """A feedback network with INN at y_inn, flipped top-bottom if its resistors need it."""
     l, ny = pw_bbamp.FB[name]["l"], pw_bbamp.FB[name]["ny"]
     h = ny * (pw_bbamp.FB[name]["unit"] + 1.2)             # Metal5 sheet: -0.6 .. h - 0.6
     ry, flip = y_inn - l - 0.28 - 0.6, False
@@ -155,8 +154,8 @@ def draw(layout):
     wc = max(dd.width(), cd.width(), od.width())
     b = pins(ota, db.Trans())["INN"][1]
     inn = (b[1] + b[3]) / 2 - od.bottom            # INN's height in the OTA
-    # column, bottom up: detector (RFP, RFN down), OTA1, cpl, OTA2; OTA2 as high
-    # as fb2's resistor array needs (the slack goes to OUT1, a driven node)
+    # column, bottom up: det, OTA1, cpl, OTA2
+    # OTA2 as high as fb2's resistors need
     l2 = pw_bbamp.FB["pw_bbamp_fb2"]["l"]
     y_det = 0.0
     y_o1 = y_det + dd.height() + GAP

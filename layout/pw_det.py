@@ -1,4 +1,5 @@
 # pw_det layout: balanced PMOS detector
+"""$PYTHON_EXE layout/pw_det.py: build/gds/pw_det.gds"""
 import os
 import sys
 

@@ -1,4 +1,5 @@
 # pw_ota layout: two-stage Miller OTA
+"""$PYTHON_EXE layout/pw_ota.py: build/gds/pw_ota.gds"""
 import os
 import sys
 

@@ -1,14 +1,6 @@
 """gm/ID tables of the kit's sg13_lv devices, from ngspice DC sweeps.
 
-For each device and gate length the deck sweeps VGS at a fixed |VDS| (half
-the supply) and VSB = 0 on a W = 10 um, one-finger device, and records per
-point:  gm/ID (1/V), ID/W (A/m), gm/gds, fT = gm / (2 pi Cgg) (Hz) and
-Cgg/W (F/m).  The table is a CSV that the sizing reads by (gm/ID, L).
-
     python3 -m puffwake.gmid [--corner tt|ss|ff] [--out data/gmid]
-
-The models are the kit's own (cornerMOSlv.lib under $PDK_ROOT); ngspice runs
-on one thread in a temporary folder of its own.
 """
 from __future__ import annotations
 
@@ -100,8 +92,7 @@ def sweep(dev: str, corner: str, l_um: float, kit: Path) -> list[dict]:
 
 
 def lookup(table: list[dict], dev: str, l_um: float, gm_id: float) -> dict:
-    """The row of device dev at length l_um nearest to the wanted gm/ID (weak
-    to moderate inversion side, where gm/ID falls with VGS)."""
+    """The row of dev at l_um nearest to gm_id."""
     rows = [r for r in table if r["dev"] == dev and abs(r["l_um"] - l_um) < 1e-9]
     if not rows:
         raise KeyError(f"no rows for {dev} at L = {l_um} um")

@@ -385,7 +385,7 @@ def frames(argv: list[str]) -> int:
     ap.add_argument("params", type=Path)
     ap.add_argument("--out", type=Path, required=True)
     ap.add_argument("plusargs", nargs="*", help="name=value for the model bench")
-    a = ap.parse_args(argv)
+    a = ap.parse_intermixed_args(argv)
     a.out.mkdir(parents=True, exist_ok=True)
     print(simulate(a.out, a.params, a.plusargs), end="")
     return 0

@@ -3,7 +3,7 @@
     python3 -m puffwake.modelreview DIR [-j N]
 
 DIR holds the model bench's runs at tt, ss_cold and ff_hot (signoff sim
-... model --out DIR/bench_CORNER); each case runs the model on those
+... model --out DIR/bench); each case runs the model on those
 parameters and prints one table row. A case that fails stays in the table.
 """
 from __future__ import annotations
@@ -33,7 +33,7 @@ CASES = [
 
 
 def params_of(root: Path, corner: str) -> Path:
-    p = root / f"bench_{corner}" / "spec" / "model" / corner / "pw_params.sv"
+    p = root / "bench" / "spec" / "model" / corner / "pw_params.sv"
     if not p.is_file():
         raise FileNotFoundError(f"{p}: run the model bench at {corner} first")
     return p
@@ -68,11 +68,36 @@ def summary(text: str) -> str:
     return "; ".join(parts) if parts else "no counts"
 
 
+def tr_edges(burst_out: Path) -> list[tuple[float, int]]:
+    """DOUT's edges of a transistor burst run (ns from the first chip, 1 = rising)."""
+    from puffwake.plot_burst import run_folder, wave
+    w = wave(run_folder(burst_out) / "wave.dat")
+    half = max(w["wck"]) / 2
+    out, prev = [], w["wdo"][0] > half
+    for t, v in zip(w["wt"], w["wdo"]):
+        if (v > half) != prev:
+            prev = v > half
+            out.append((t * 1e9 - 500.0, int(prev)))
+    return out
+
+
+def dr11(model_text: str, tr: list[tuple[float, int]]) -> str:
+    """Pairs the model's DOUT edges with the transistors' in order."""
+    m = [(float(t), int(v)) for t, v in re.findall(r"^dout_edge (\S+) (\d)$", model_text, flags=re.M)]
+    if len(m) != len(tr) or any(a[1] != b[1] for a, b in zip(m, tr)):
+        return (f"edges differ: model {len(m)} "
+                f"({' '.join(f'{t:.0f}' for t, _ in m)}), transistors {len(tr)} "
+                f"({' '.join(f'{t:.0f}' for t, _ in tr)}) ns")
+    d = max(abs(a[0] - b[0]) for a, b in zip(m, tr))
+    return f"{len(m)} edges each, largest difference {d:.1f} ns (limit 60 ns)"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="puffwake.modelreview")
     ap.add_argument("root", type=Path)
     ap.add_argument("-j", type=int, default=4)
     ap.add_argument("--only", default="", help="comma-separated case names")
+    ap.add_argument("--tr", type=Path, help="--out folder of the transistor burst at -10 dBm, tt (DR11)")
     a = ap.parse_args(argv)
     cases = [c for c in CASES if not a.only or c[0] in a.only.split(",")]
     with ThreadPoolExecutor(max_workers=a.j) as ex:
@@ -82,6 +107,8 @@ def main(argv=None) -> int:
     for (name, corner, _, want), (_, text) in zip(cases, results):
         body = text if text.startswith("FAILED") else summary(text)
         print(f"| {name} | {corner} | {want} | {body} |")
+        if name == "dr11_edges_m10" and a.tr and not text.startswith("FAILED"):
+            print(f"| dr11_compare | tt | within 60 ns | {dr11(text, tr_edges(a.tr))} |")
     return 0
 
 

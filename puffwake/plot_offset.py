@@ -1,4 +1,7 @@
-"""The offset histogram."""
+"""The offset histogram.
+
+    python3 -m puffwake.plot_offset FOLDER [--run] [--corner tt] [--samples 200] [--out doc/img/offset_hist.png]
+"""
 from __future__ import annotations
 
 import argparse

@@ -1,4 +1,7 @@
-"""|S11| against frequency and k."""
+"""|S11| against frequency and k.
+
+    python3 -m puffwake.plot_s11 [--folder build/plots/s11] [--xfmr NETLIST] [--out doc/img/s11_k.png]
+"""
 from __future__ import annotations
 
 import argparse

@@ -1,4 +1,7 @@
-"""Recorded runs: figures gathered from signoff's run folders."""
+"""Recorded runs: figures gathered from signoff's run folders.
+
+    python3 -m puffwake.runs stats|table FOLDER --bench B (--figure F | --figures F1,F2)
+"""
 import argparse
 import math
 import re
@@ -16,15 +19,20 @@ def figure(log_text, name):
 
 
 def runs(folder, bench):
-    """(run name, log text) of every run of a bench under a --out folder."""
+    """(run name, log text, post.log appended) of every run of a bench."""
     base = Path(folder) / "spec" / bench
     if not base.is_dir():
         raise FileNotFoundError(f"no runs of {bench} under {folder}")
-    out = [(d.name, (d / "run.log").read_text()) for d in sorted(base.iterdir())
+    out = [(d.name, (d / "run.log").read_text() + _post(d)) for d in sorted(base.iterdir())
            if (d / "run.log").is_file()]
     if not out:
         raise FileNotFoundError(f"no run logs of {bench} under {folder}")
     return out
+
+
+def _post(run_dir):
+    post = run_dir / "post.log"
+    return "\n" + post.read_text() if post.is_file() else ""
 
 
 def stats(values):

@@ -1,42 +1,9 @@
-"""Transformer conjugate match by the cross-quality-factor method.
+"""Transformer match by the cross-quality-factor method (Bloch and Socher, 2014).
 
-After E. Bloch and E. Socher, "Beyond the Smith Chart", IEEE Microwave
-Magazine, November/December 2014 (sections "Transformer Impedance Matching",
-"Matching Chart Derivation", "Equalization of Inductors" and "Transformer
-Parasitics").
-
-The transformer (L1, L2, coupling k) is drawn as a series leakage a*L, a shunt
-magnetising L = k^2 L1 and an ideal N:1 with N = k sqrt(L1/L2), where
-a = (1 - k^2)/k^2.  Impedances are written with a capacitive-positive quality
-factor, Z = R (1 - jQ).  Matching Z_S* at the primary gives, in the normalised
-inductance t = w a L / R_S,
-
-    (1 + a) t^2 - (Q_L + Q_S (1 + 2a)) t + a (1 + Q_S^2) = 0          (1)
-
-whose two roots depend on Q_S, Q_L and k alone.  With Q_i = Q_S - t,
-
-    Q_XL1 = w L1 / R_S = t / (1 - k^2)                                 (2)
-    Q_XL2 = w L2 / R_L = (t / a) (1 + Q_L^2) / (1 + Q_i^2)             (3)
-
-Finite coil Q: each coil has a series resistance R_n = w L_n / Q_coil.  The
-primary's R_1 is taken from the source's resistance (the ideal transformer
-must present Z_S* - R_1, so that the lossy network presents Z_S*), and the
-secondary's R_2 adds to the load's; (1) is solved again with the new Q_S and
-Q_L, and the two steps repeat until L1 and L2 move by less than 1e-9.
-
-Equalisation (L1 = L2): option A adds a capacitor in series with the load
-(raises Q_L); option B adds an inductor in series with the source (lowers
-Q_S, the loaded Q of the primary).  The element is found by bisection on
-root 1 (the smaller transformer).
-
-Command line:
-
-    python3 -m puffwake.xfmr solve --f HZ --k K --zs R+Xj --zl R+Xj
-                                   [--coil-q Q] [--coil-c F] [--equalise [load-c|source-l]] [--json]
-    python3 -m puffwake.xfmr netlist --f HZ --k K --zs ... --zl ... [--coil-q Q] [--coil-c F]
-                                   [--root N] [--out spice/pw_xfmr.spice]
+    python3 -m puffwake.xfmr solve --f HZ --k K --zs R+Xj --zl R+Xj [--coil-q Q] [--coil-c F] [--equalise [load-c|source-l]] [--json]
+    python3 -m puffwake.xfmr netlist --f HZ --k K --zs R+Xj --zl R+Xj [--coil-q Q] [--coil-c F] [--root N] [--out spice/pw_xfmr.spice]
+    python3 -m puffwake.xfmr s11 --f HZ --k K --zs R+Xj --zl R+Xj [--coil-q Q] [--coil-c F] --out PNG
     python3 -m puffwake.xfmr chart --k K --out PNG
-    python3 -m puffwake.xfmr s11 --f HZ --k K --zs ... --zl ... [--coil-q Q] [--coil-c F] --out PNG
 """
 from __future__ import annotations
 
@@ -123,7 +90,8 @@ def q_of(z: complex) -> float:
 # ---------------------------------------------------------------- the method
 
 def roots_t(qs: float, ql: float, k: float) -> list[float]:
-    """Both roots of (1) in t = w a L / R_S, smallest first; only positive ones."""
+    """The positive roots in t = w a L / R_S, smallest first."""
+    # (1 + a) t^2 - (Q_L + Q_S (1 + 2a)) t + a (1 + Q_S^2) = 0
     a = (1 - k * k) / (k * k)
     b = ql + qs * (1 + 2 * a)
     disc = b * b - 4 * a * (1 + a) * (1 + qs * qs)
@@ -139,6 +107,9 @@ def roots_t(qs: float, ql: float, k: float) -> list[float]:
 
 
 def cross_q(t: float, qs: float, ql: float, k: float) -> tuple[float, float]:
+    """Q_XL1 and Q_XL2 of the root t."""
+    # Q_XL1 = t / (1 - k^2)
+    # Q_XL2 = (t / a) (1 + Q_L^2) / (1 + Q_i^2), Q_i = Q_S - t
     a = (1 - k * k) / (k * k)
     qi = qs - t
     return t / (1 - k * k), (t / a) * (1 + ql * ql) / (1 + qi * qi)
@@ -203,8 +174,7 @@ def finite_q(f: float, k: float, zs: complex, zl: complex, coil_q: float, root: 
 
 def equalise(f: float, k: float, zs: complex, zl: complex, by: str = "load-c",
              coil_q: float | None = None) -> Solution:
-    """Root 1 with L1 = L2, by a series C at the load (load-c) or a series L at
-    the source (source-l).  Raises XfmrError when no element equalises."""
+    """Root 1 with L1 = L2: series C at the load (load-c) or series L at the source (source-l)."""
     _check(f, k, zs, zl)
     w = 2 * math.pi * f
 
@@ -305,12 +275,7 @@ def s11(freqs, k: float, zs: complex, zl_of_f, s: Solution):
 
 def netlist_text(f: float, k: float, s: Solution, command: str, k_ab: float = 0.99,
                  coil_c: float | None = None) -> str:
-    """pw_xfmr: coupled coils, the secondary split at its centre tap, series R for the coil Q.
-
-    The secondary is two halves coupled by k_ab; each half is L2 / (2 (1 + k_ab))
-    so that the whole winding is L2, and each couples to the primary by
-    k sqrt((1 + k_ab)/2) so that the whole winding couples by k.  With
-    coil_c, the secondary's self-capacitance CSELF across RFP-RFN."""
+    """pw_xfmr: coupled coils, the secondary split at its centre tap, series R for the coil Q."""
     l2h = s.l2_h / (2 * (1 + k_ab))
     cself_note, cself = "", ""
     if coil_c:

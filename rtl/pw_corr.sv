@@ -1,54 +1,23 @@
-// pw_corr: chip alignment, Manchester decoding and address match of the
-// puffwake wake-up receiver.
-//
-// Frame on air: idle, a 2 us preamble of alternating chips 1010 (carrier on
-// first), then 16 address bits MSB first, Manchester by IEEE 802.3 (0 = chips
-// 10, 1 = chips 01), 500 ns a chip.  d is the comparator's decision (1 =
-// carrier on), sampled on CLK falling (design review DR7: the StrongARM
-// decides on CLK rising), 8 MHz: 4 samples a chip, 8 a bit.
-//
-// Framing (DR1): the last 16 samples are compared with the preamble template
-// 1111 0000 1111 0000 at every sample; <= 2 disagreements frame a path.  The
-// template holds both levels, so no idle level (all 0, all 1) frames.
-//
-// Paths: NP candidate paths decode side by side.  A match one or two samples
-// after a live path started is the same preamble and starts nothing; a live
-// path is never evicted (a match with no free path is dropped).  Each path
-// re-centres its chip grid on transitions one sample early or late, decides
-// a chip from its late samples (majority of its samples 1..3), decodes a bit
-// from two chips and is dropped on a Manchester violation (chips 00 or 11).
-//
-// Wake: a path wakes when a violation follows 16 or more valid bits whose
-// last 16 equal addr, i.e. the address is the 16 bits just before the frame
-// ends (the carrier stays off after the frame, so the next chips read 00).
-// A path framed one bit early on idle (second review, case 2) decodes the
-// frame's 16 bits one place late and sees one more valid bit before the end,
-// so a neighbour's address shifted by one bit never wakes.
-//
-// Outputs: wake is high for one bit time (8 CLK periods) after a match;
-// bit_o/bit_valid give each bit of the primary path (the path framed while
-// none was primary; when it ends, the lowest-numbered live path takes over),
-// bit_valid high for one CLK period; sync is high while a primary path is
-// live.  ("bit" is a SystemVerilog keyword, so the bit port is bit_o.)
+// pw_corr: preamble correlator and address match
 `timescale 1ns / 1ps
 
 module pw_corr #(
-    parameter int NP = 3                       // candidate paths (second review, case 3)
+    parameter int NP = 3                       // candidate paths
 ) (
     input  logic        clk,                   // 8 MHz, the comparator's clock
     input  logic        rst_n,                 // asynchronous, active low
     input  logic        d,                     // comparator decision, 1 = carrier on
     input  logic [15:0] addr,                  // this receiver's address
-    output logic        wake,
-    output logic        bit_o,
-    output logic        bit_valid,
-    output logic        sync
+    output logic        wake,                  // one bit time after a match
+    output logic        bit_o,                 // primary path's bit
+    output logic        bit_valid,             // one CLK period a bit
+    output logic        sync                   // a primary path is live
 );
     localparam logic [15:0] TEMPLATE = 16'b1111_0000_1111_0000;  // oldest sample first
 
     logic [15:0] win;                          // last 16 samples, newest in bit 0
     logic [15:0] win_n;
-    logic [4:0]  errs;
+    logic [4:0]  errs;                         // disagreements with the template
     logic        match;
 
     assign win_n = {win[14:0], d};
@@ -57,7 +26,7 @@ module pw_corr #(
         errs = '0;
         for (int i = 0; i < 16; i++) errs = errs + 5'(win_n[i] ^ TEMPLATE[i]);
     end
-    assign match = (errs <= 5'd2);
+    assign match = (errs <= 5'd2);             // framed
 
     // ---------------------------------------------------------------- paths
     logic [NP-1:0] live, young, bv, bd, wk;
@@ -102,7 +71,7 @@ module pw_corr #(
             // bits of the primary path
             bit_valid <= prim_ok && bv[prim];
             if (prim_ok && bv[prim]) bit_o <= bd[prim];
-            // a primary path that died hands over to the lowest live or starting path
+            // hand-over to the lowest live path
             if (!prim_ok || !live[prim]) begin
                 prim_ok <= 1'b0;
                 for (int i = NP - 1; i >= 0; i--) begin
@@ -128,13 +97,13 @@ module pw_corr #(
 endmodule
 
 
-// One candidate path: chip grid, chip decisions, Manchester, address window.
+// pw_corr_path: one candidate path
 module pw_corr_path (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        smp,                   // this sample
     input  logic        prev,                  // the sample before
-    input  logic        start,                 // framed: the next sample opens the first address chip
+    input  logic        start,                 // framed: next sample opens a chip
     input  logic [15:0] addr,
     output logic        live,
     output logic        young,                 // started one or two samples ago
@@ -142,7 +111,7 @@ module pw_corr_path (
     output logic        bit_d,
     output logic        wake_p                 // a violation followed a 16-bit match
 );
-    logic [1:0]  ph;                           // phase within its chip that this sample takes
+    logic [1:0]  ph;                           // this sample's phase in its chip
     logic [1:0]  age;
     logic        half;                         // 0: first chip of a bit, 1: second
     logic        c0;                           // the first chip of the bit
@@ -152,16 +121,16 @@ module pw_corr_path (
 
     assign young = live && (age <= 2'd1);
 
-    // the chip decision of this sample, if any
+    // chip decision
     logic t, done, chip;
     always_comb begin
         t    = smp ^ prev;
         done = 1'b0;
         chip = 1'b0;
-        if (ph == 2'd3 && t) begin             // the boundary came a sample early: chip ends at phase 2
+        if (ph == 2'd3 && t) begin             // boundary a sample early: samples 0..2
             done = 1'b1;
             chip = (s0 & s1) | (s1 & s2) | (s0 & s2);
-        end else if (ph == 2'd3) begin         // chip ends here: its late samples 1..3 decide
+        end else if (ph == 2'd3) begin         // chip ends: samples 1..3
             done = 1'b1;
             chip = (s1 & s2) | (s2 & smp) | (s1 & smp);
         end
@@ -183,10 +152,10 @@ module pw_corr_path (
                 // chip grid
                 case (ph)
                     2'd0: begin s0 <= smp; ph <= 2'd1; end
-                    2'd1: if (t) begin s0 <= smp; ph <= 2'd1; end      // a sample late: restart the chip here
+                    2'd1: if (t) begin s0 <= smp; ph <= 2'd1; end      // a sample late: restart
                           else   begin s1 <= smp; ph <= 2'd2; end
                     2'd2: begin s2 <= smp; ph <= 2'd3; end
-                    2'd3: if (t) begin s0 <= smp; ph <= 2'd1; end      // a sample early: this opens the next chip
+                    2'd3: if (t) begin s0 <= smp; ph <= 2'd1; end      // a sample early: next chip
                           else   ph <= 2'd0;
                 endcase
                 // Manchester

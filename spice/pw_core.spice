@@ -1,6 +1,5 @@
-* pw_core: detector and baseband amplifier, the drawn core
-* children from their own files (LVS and extraction read them from here;
-* a deck that lists them as cells keeps its own)
+* pw_core: detector and baseband amplifier
+* children, read by LVS and extraction
 .include pw_det.spice
 .include pw_ota.spice
 .include pw_bbamp.spice

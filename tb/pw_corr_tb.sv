@@ -1,12 +1,4 @@
-// Bench of pw_corr: frames on a continuous-time comparator stream, sampled by
-// the correlator on CLK falling. Prints one line a case group and, last,
-// "failures = N" (frames wrong or missed, and wakes that should not be).
-//
-// Stream model: d changes at chip boundaries placed at a phase PH (ns) against
-// CLK; the on -> off edges may come late by FALL_NS (DET's slow recovery,
-// design review DR3). Idle before a frame is all 0, all 1 or random samples
-// (seeded); after a frame the carrier stays off, so d reads 0 for one bit
-// time (the shelves hold BB below VREF) before the idle pattern resumes.
+// pw_corr_tb: correlator bench
 `timescale 1ns / 1ps
 
 module pw_corr_tb;
@@ -34,8 +26,7 @@ module pw_corr_tb;
 
     real fall_ns = 0.0;
 
-    // the level v for dur ns from now; a late fall is modelled by holding
-    // the previous 1 for fall_ns into a 0
+    // level v for dur ns; late falls
     logic last = 1'b0;
     task automatic hold(input logic v, input real dur);
         if (last && !v && fall_ns > 0.0) begin
@@ -69,8 +60,7 @@ module pw_corr_tb;
         chip(0); chip(0);                                            // carrier off: one bit time at 0
     endtask
 
-    // run one frame; expect_wake says whether it must wake; check_bits whether
-    // the primary path's first 16 bits must be the address
+    // one frame and its checks
     task automatic run(input string name, input int idle_kind, input int idle_len, input real ph,
                        input logic [15:0] a, input int viol_at, input logic expect_wake,
                        input logic check_bits, inout int fails);
@@ -95,7 +85,7 @@ module pw_corr_tb;
             $display("FAIL %s: idle %0d, phase %0.1f ns: %0d bits, first 16 %h, expected %h",
                      name, idle_kind, ph, nbits, (nbits >= 16) ? bits_seen[nbits - 1 -: 16] : 16'h0, a);
         end
-        // realign the stream to the clock for the next case
+        // realign to the clock
         @(posedge clk);
     endtask
 

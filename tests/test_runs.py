@@ -57,3 +57,13 @@ def test_stats_command_all_samples(tmp_path, capsys):
 
 def test_missing_folder_fails(tmp_path):
     assert runs.main(["stats", str(tmp_path), "--bench", "offset", "--figure", "vos_mv"]) == 2
+
+
+def test_post_log_follows_run_log(tmp_path):
+    d = tmp_path / "spec" / "offset" / "tt_s1"
+    d.mkdir(parents=True)
+    (d / "run.log").write_text("vos_st2_mv = 1.5\n")
+    (d / "post.log").write_text("vos_mv = -2.25\n")
+    (name, text), = runs.runs(tmp_path, "offset")
+    assert runs.figure(text, "vos_mv") == -2.25
+    assert runs.figure(text, "vos_st2_mv") == 1.5

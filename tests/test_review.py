@@ -1,0 +1,73 @@
+"""Model review table, DR11 comparison, datasheet table."""
+import pytest
+
+from puffwake import datasheet, modelreview, plot_model
+
+MODEL = """dout_edge 40.0 1
+dout_edge 540.0 0
+dout_edge 1040.0 1
+done
+"""
+
+
+def test_dr11_within():
+    tr = [(10.0, 1), (560.0, 0), (1030.0, 1)]
+    assert "largest difference 30.0 ns" in modelreview.dr11(MODEL, tr)
+
+
+def test_dr11_worst_either_order():
+    a = modelreview.dr11(MODEL, [(-40.0, 1), (540.0, 0), (1040.0, 1)])
+    b = modelreview.dr11(MODEL, [(40.0, 1), (540.0, 0), (1120.0, 1)])
+    assert "80.0 ns" in a and "80.0 ns" in b
+
+
+def test_dr11_missing_or_swapped_edge():
+    assert modelreview.dr11(MODEL, [(40.0, 1), (540.0, 0)]).startswith("edges differ")
+    assert modelreview.dr11(MODEL, [(40.0, 0), (540.0, 1), (1040.0, 0)]).startswith("edges differ")
+
+
+def test_summary_counts():
+    t = ("level -40.0 frames 20 errors 1 biterr 3 bits 160\n"
+         "ber -45.0 frames 1000 errors 2 biterr 5 bits 16000\nidle_wakes 0 us 10000.0\n"
+         "stray_wakes 0\ndone\n")
+    s = modelreview.summary(t)
+    assert "-40 dBm: 1/20 frames, 3 bit errors" in s
+    assert "5/16000 bits (3.13e-04)" in s
+    assert "idle wakes 0" in s
+    assert modelreview.summary("garbled\n") == "no counts"
+
+
+def test_read_sweep():
+    rows = plot_model.read_sweep("level -45.0 frames 20 errors 2 biterr 4 bits 160\n"
+                                 "level -40.0 frames 20 errors 0 biterr 0 bits 176\n")
+    assert rows[0] == (-45.0, 20, 2, 4, 160)
+    with pytest.raises(ValueError):
+        plot_model.read_sweep("level -45.0 frames 20 errors 2 biterr 4 bits 160\n")
+
+
+@pytest.mark.parametrize("vals", [[-20.0, -9.0, -30.0], [-9.0, -30.0, -20.0]])
+def test_worst_max_row(vals):
+    assert datasheet.worst(vals, {"max": -8}) == -9.0
+
+
+@pytest.mark.parametrize("vals", [[2.0, 0.0, 1.0], [0.0, 2.0, 1.0]])
+def test_worst_min_row(vals):
+    assert datasheet.worst(vals, {"min": 2}) == 0.0
+
+
+def test_worst_range_row():
+    assert datasheet.worst([-12.0, 8.0], {"min": -20, "max": 20}) == -12.0
+    assert datasheet.worst([-3.0, 19.0], {"min": -20, "max": 20}) == 19.0
+    assert datasheet.met(21.0, {"min": -20, "max": 20}) is False
+    assert datasheet.met(-20.0, {"min": -20, "max": 20}) is True
+
+
+def test_read_values(tmp_path):
+    p = tmp_path / "values.csv"
+    p.write_text("row,where,value,unit,netlist\ns11,tt k=0.75,-23.1,dB,schematic\n"
+                 "s11,ff_hot k=0.75,-19.9,dB,schematic\n")
+    v = datasheet.read_values(p)
+    assert v["s11"] == [("tt k=0.75", -23.1), ("ff_hot k=0.75", -19.9)]
+    p.write_text("garbled\n1,2\n")
+    with pytest.raises(ValueError):
+        datasheet.read_values(p)

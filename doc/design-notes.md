@@ -347,3 +347,452 @@ burst is slower: in the CI run of commit 581ad5c, with six recorded bursts
 sharing the 8 cores (load ~14), its longest run was 1132 s, past half its
 time-out; the first CI run of this issue (commit 9fa0b7a, the three-copy
 det bench, recorded runs beside it) took 2910 s.
+
+## Sizing notes by block
+
+Ports, methods and derivations that stood in the headers and comments of the
+cells, benches, layout scripts and tools, moved here by the style pass; the
+files keep a title and short labels. Each figure keeps the source it had
+there (some named none); none was run again for this section. "tt table" is
+data/gmid/sg13_lv_tt.csv (|VDS| 0.6 V, VSB 0, `make gmid`).
+
+### pw_det (spice/pw_det.spice)
+
+Ports: RFP, RFN the transformer's secondary; VCT its centre tap, the gates'
+DC level (from pw_bias); DET the output, DET = VCT + VSG, falling with the
+carrier; IBD, out of which pw_bias sinks 0.5 uA through the diode MPD; VDD,
+VSS.
+
+- **Square law.** A PMOS pair in its own n-well, body at DET (DR9), drains
+  at VSS, sources joined at DET and fed by a 3 uA tail. In weak inversion
+  with the body at the source, I = I_s exp(VSG / (n UT)); a differential
+  peak v_p (each gate +-v_p/2) raises the pair's mean current by the Bessel
+  factor I0(v_p / (2 n UT)) ~ 1 + v_p^2 / (16 n^2 UT^2), so at a fixed tail
+  DET falls by dV_DET = n UT ln I0(.) ~ v_p^2 / (16 n UT). For a real
+  device dV_DET = v_p^2 (I''/I) / (16 gm/ID); (I''/I)/(gm/ID) equals gm/ID
+  only for an ideal exponential.
+- **Pair, W 30u L 0.2u.** (I''/I)/(gm/ID) from the tt table at L 0.2u:
+  21.8 at W 6u (0.25 A/m, gm/ID 25), 27.5 at W 30u (0.05 A/m, gm/ID 28.2),
+  28.4 at W 72u: deep weak inversion, gm/ID 28, W 30u for 1.5 uA each. The
+  width is capped by the input C: the kit's overlap and fringe C, which
+  `cgg_w` leaves out, is ~1.15 fF/um a device at L 0.2u (.ac), ~0.57 fF/um
+  differential; W 30u gives ~17 fF, ~18 fF with R_p's ~1 fF, <= 20 fF, and
+  Q_L = w C R_p ~4.4 (>= 2.35 for a root at k 0.75). L 0.2u: the channel's
+  diffusion time L^2 / (2 mu UT) ~0.08 ns stays below the carrier period and
+  Cgg/W stays small; at L 0.13u the best gm/ID is 26.9 (tt) and 21.8 (ff)
+  against 28.8 and 23.5 at L 0.2u.
+- **Drawing.** ng=6 (5u fingers) each, one diffusion of 12 fingers A B B A
+  ... with a dummy at each end; the 6 drain strips (0.38u x 5u) are shared
+  by MP1 and MP2, and the drain junction (p+ to the well at DET) loads DET.
+  as/ad/ps/pd as extracted (pd counts the gate edges, as the kit's default).
+- **Tail mirror.** MPD carries IBD 0.5 uA; MPT, 6 units, puts 3 uA into DET.
+  gm/ID ~11 at L 2u (tt table: 0.68 A/m at gm/ID 10, W 0.74u; W 1u a unit)
+  for the ratio; L 2u for gm/gds ~230; VSG ~0.5 V leaves VDD - VSG - DET
+  >= 0.2 V at 1.08 V.
+- **Tail gate filter RTG-CTG.** The reference's noise (pw_bias's core and
+  IBD sink, and MPD) reached DET as 6x its current noise into the pair's
+  1/gm: 72 % of the output noise in 1 MHz (noise, tt, split by device in a
+  scratch run). CTG (2 pF MIM to VDD, 36.5u square) with RTG puts a pole at
+  1.4 / 8.6 / 13.5 kHz (ss_cold / tt / ff_hot), below the chain's band (x100
+  from ~64 kHz); MPT's gate draws no DC current. RTG is a long PMOS held on
+  (gate at VSS, VSG = VDD - VSG(MPD) ~0.54..0.92 V): 56 M / 9.2 M / 5.9 M
+  ohm (scratch .ac); at VSD ~0 it is sized for resistance (tt table at L 4u,
+  the nearest to 50u: gm/ID 5.3, 1.34 A/m at VSG 0.71 V). Its gate tunnels
+  (~50 pA at tt): TG sits 0.2 mV (tt) to 1.3 mV (ff_hot) from IBD, the tail
+  +1.3 % at most. L 100u doubled R and moved TG 5 mV at ff_hot; a
+  thick-oxide PMOS sat in weak inversion at ss_cold (2e10 ohm), where MPT's
+  4 pA moved TG by 0.13 V. RTG's own noise reaches DET as gm_T / gm_pair
+  ~0.4 of it: 1.8 % of the output noise at tt. From 0 V, TG (lifted with VDD
+  by CTG) settles within 1 mV in 0.54 / 0.11 / 0.07 ms.
+- **No filter capacitor at DET** (DR3): the pair, the tail, the well and
+  stage 1's input hold the 2f residue; C at DET ~0.17 pF (Detector, above).
+- **R_p, 2 x 8 k.** 16 kohm across RFP-RFN (second review, case 1: near
+  16 k with C_in <= 20 fF keeps Q_L ~5 and lifts A at -40 dBm to ~370 mV),
+  split in two halves whose midpoint is VCT: the same differential load, and
+  a DC path from each gate to VCT. rppd (DR8): +-10 % over corners,
+  +170 ppm/K; 260 ohm/sq, 8 k ~30.8 squares and heads: w 1u, l 30.9u,
+  tuned in the det bench so that the .ac parallel R reads ~16 k.
+
+### pw_ota (spice/pw_ota.spice)
+
+Ports: INP, INN, OUT; IB, out of which pw_bias sinks 1 uA through the diode
+MB; VDD, VSS. Input common mode 0.25..0.45 V (DET in stage 1, VREF in stage
+2) down to VDD 1.08 V at -20 C, ss.
+
+- **Loop.** INP -> M2 drives X (non-inverting), X -> M6 (inverting) -> OUT;
+  INN sits on the diode side (M1 -> M3), so OUT follows INP. Miller CC with
+  the nulling resistor RZ from X to OUT.
+- **Currents.** Tail 8 uA, output 10 uA, 19 uA in all with MB. The first
+  cut's 10 uA (tail 4, output 5) came out of the -10 dBm clip ~240 ns late;
+  twice the current at the same CC doubles the GBW and the slew, ~130 ns
+  ("The -10 dBm burst lost its off chips", above).
+- **GBW.** gm1 / (2 pi CC) = 88 uS / (2 pi 0.18 pF) ~75 MHz ideal; the
+  10 uA first cut measured 29 MHz at tt (hand deck, open loop into
+  250 k || 0.1 pF). In the shelf loops with RZ 40 k: PM 71.8 / 84.2 deg at
+  tt, 74.9 / 95.9 at ss_cold, 69.0 / 73.1 at ff_hot (pm, CI).
+- **Sizes (tt table).** MB: gm/ID 18 at L 1u, 0.267 A/m, W 3.75u for 1 uA;
+  L 1u for the mirror (gm/gds 245) and matching. M5, M7: 8 and 10 units of
+  MB. M1/M2: 4 uA each, gm/ID 22 at L 1u, 0.132 A/m, W 30u; weak inversion
+  keeps VSG ~0.37 V (0.45 V at ss, -20 C), so the tail keeps its headroom at
+  an input of 0.45 V and VDD 1.08 V; WL 30 um2 each for offset; body at the
+  common source. Each gate leaks ~5 pA (tt) to ~55 pA (ff, 85 C), so the node
+  that drives INP must not be a bare pseudo-resistor (pw_bbamp_cpl). M3/M4:
+  gm/ID 15 at L 2u, 0.98 A/m, W 4u; gm/gds 42; X at VGS ~0.29 V. M6: M3's L
+  and density (2.5 x 4u, 9.8 uA in 10u), so X balances at VGS(M3) with no
+  systematic offset; gm6 ~150 uS puts the output pole far above the closed
+  loop's 6 MHz crossover.
+- **CC, RZ.** CC 11u x 11u cmim (1.52 fF/um2) = 0.183 pF, kept from the
+  first cut. RZ ~40 k (> 1/gm6 = 6.7 k): a left-half-plane zero near 26 MHz,
+  lead at the stage crossover; rppd 0.5u x 78u, drawn as 8 units of 9.75u
+  under CC.
+
+### pw_bbamp (spice/pw_bbamp.spice)
+
+Ports: pw_bbamp_fb1 and _fb2 OUT, INN, VDD, VSS; pw_bbamp_cpl OUT1, P2,
+VREF, IB (the OTA's IB: MP1, MP2 mirror its MB), VDD, VSS.
+
+- **Stage 1 feedback.** Rg 24.6 k (<= 25 k for noise), rppd 1u x 95.9u (1u
+  wide: ratio accuracy, low 1/f); Rf 221 k, 9 units of Rg in series (ratio
+  by matched units); Cg 16 cmim units 64.6u square (4 x 4) = 100.3 pF,
+  Rg Cg 2.47 us.
+- **Stage 2 feedback.** Rg 98.5 k, rppd 0.5u x 196.6u (2 x 70 ohm of heads on
+  0.5u; 0.5u wide for the least parasitic C; Rg's noise matters only in
+  stage 1, DR10); Cg 4 units = 25.1 pF, 2.47 us; Rf 886 k in 9 units, which
+  spread its ~170 fF to the substrate along it. That C makes Rf an RC line
+  (R C / 6 ~25 ns): without Cf stage 2's loop had PM 48 deg and 2.8 dB of
+  peaking (pm, tt). Cf, 4.7u square = 34 fF, feeds the edge past the line:
+  PM 82 deg at tt, 77 at ff_hot; its pole Rf Cf ~5 MHz keeps the closed-loop
+  bandwidth at ~4 MHz.
+- **Clamps.** Anti-parallel diode-connected PMOS with the body at VDD (the
+  body effect lifts the knee): out of the signal at -40 dBm, holding the loop
+  when a large carrier drives OUT1 away from INN. Stage 1, 0.3u x 0.5u: knee
+  ~0.45 V, < 0.1 nA at 0.2 V (tt) against 0.9 uA in Rf (tt table at VSG
+  0.2 V, L 0.5u: gm/ID 31, 1.5 mA/m, 0.44 nA in 0.3u before the body
+  effect). Stage 2, 0.15u x 1u: BB swings +-0.3 V at -40 dBm, where they
+  leak 0.4 nA (tt), 9 nA (ff, 85 C) against 0.33 uA in Rf; knee ~0.5 V (tt
+  table at VSG 0.3 V, L 1u: gm/ID 29, 21 mA/m, 3.2 nA in 0.15u).
+- **Coupling: C_c and Rb.** C_c 4 pF from OUT1 to P2 (51.4u square), Rb from
+  P2 to VREF. Rb is a replica-biased pseudo-resistor, not a bare diode
+  pair: the OTA's gate leaks ~5 pA (tt) to ~55 pA (ff, 85 C) into P2, which
+  a 1e11 ohm pair would turn into a large offset. An NMOS (MNR) and a PMOS
+  (MPR) sit in parallel from P2 to VREF, each gate set by a replica diode
+  whose source is VREF and which carries I_rep ~20 nA; each conducts
+  g = I_F / UT with I_F set by the W/L ratio to its replica (1/160 drawn;
+  the long narrow devices conduct ~3x more). Measured Rb: 26 Mohm tt,
+  38 Mohm ss_cold, 15.5 Mohm ff_hot, so Rb C_c = 102 / 152 / 61 us (>= 50
+  us), while the gate leakage shifts P2 by 0.13 mV (tt) to 0.9 mV (ff_hot)
+  at most. The NMOS takes large dips of P2 and the PMOS large rises, so both
+  directions recover fast; the two replica currents cancel at VREF (0.7 nA
+  net, tt). P2 carries ~60 fF (OTA gate, Rb): stage 2 sees 99.6 % of OUT1
+  (-0.03 dB, pm bench) and stage 1 is loaded by ~60 fF only. C_c's top plate
+  is on P2, its Metal5 plate (more C to the substrate) on the driven OUT1.
+- **Coupling sizes (tt table).** MP1, MP2: 1/50 of the OTA's MB (gate at
+  IB), W/L 0.075: gm/ID 18 at L 2u, 0.135 A/m, 20 nA in 0.15u at VSG 0.40 V
+  (MB's 0.405 V at L 1u). MNQ: source at VREF, W/L 4, gm/ID 32 at L 1u,
+  5.0 mA/m, 20 nA in 4u (the table has VSB 0). MND, MNS: the 1:1 sink for
+  the PMOS replica, gm/ID 31 at L 2u, 0.019 A/m, 19 nA in 1u. MPQ: source and
+  n-well at VREF, W/L 4, gm/ID 31 at L 1u, 5.4 mA/m, 22 nA in 4u. MNR, MPR:
+  W/L 0.025 (l 6u gave 17 Mohm at tt and 9 Mohm at ff_hot, too low for
+  Rb C_c >= 50 us); I_F ~3 x 20 nA / 160 ~0.4 nA in 0.3u (1.3 mA/m), gm/ID
+  32 (NMOS), 31.5 (PMOS) at L 4u, the nearest to 12u: sized for resistance.
+
+### pw_bias (spice/pw_bias.spice)
+
+Ports: VDD, VSS; sinks IBD 0.5 uA (pw_det's diode), IB1 and IB2 1 uA (the
+OTAs), IBC 0.5 uA (spare); VCT, the detector's centre tap (sets DET); VREF
+0.45 V, stage 2's DC level and the comparator's threshold.
+
+- **Core.** NMOS MN1 (diode) and MN2 (4 x MN1) in weak inversion, RB in
+  MN2's source, a PMOS 1:1 mirror MP3/MP4 on top: I = n UT ln 4 / RB (~47 mV
+  / RB; gm of MN1 = ln 4 / RB), so every I x R product below is n UT ln 4
+  times a resistor ratio: PTAT, free of the thresholds, all resistors rppd
+  (DR8). MN1: gm/ID 25 at L 2u (0.156 A/m, W 3.2u for the first cut's
+  0.5 uA); W 3u now carries 0.37 uA (gm/ID ~26). MN2: 4 units (ln K 1.39),
+  gm/ID ~30 (0.029 A/m, 0.35 uA in 12u). L 2u for matching (the K ratio's
+  error is dVT / (n UT) in I) and gds. RB: 93 k by the weak-inversion law
+  for 0.5 uA, but MN2's body effect and the two VDS lift I (91 k gave
+  0.86 uA, startup bench): RB ~156 k (w 0.5u, 600 sq, l 300u). MP3/MP4:
+  gm/ID ~11 at L 2u (0.68 A/m at gm/ID 10, 0.74u; W 1u).
+- **Start-up.** At the zero state VGN = 0: MSD is off, MSU (a weak long
+  PMOS, ~50 nA) pulls SU up, MSK pulls VGP down and the core runs; running,
+  MSD (an MN1 copy, 0.5 uA capability) holds SU low and only MSU's trickle
+  remains. In simulation the core also leaves the zero state by itself (loop
+  gain 4 at near-zero current); MSK is the guaranteed path for slow, cold,
+  low-leakage parts. Not sized by gm/ID: MSU (tt table at L 4u, VSG 1.2 V:
+  gm/ID 1.8, 6.4 A/m; ~50 nA at L 30u), MSD (MN1's point, 0.47 uA in 3u),
+  MSK (L 0.5u: 118 uA in 0.5u at VGS 1.2 V, 0.23 nA at 0 V).
+- **CTAT share.** MC1 (gate CA) sinks MPX's PTAT copy (W/2 of MP4, ~0.2 uA
+  at tt); the follower MC2 supplies what RC needs to hold CA at MC1's VGS,
+  so MC2 carries I_C = VGS1 / RC. MC1 is wide for its current (0.025 A/m,
+  gm/ID 30, deep weak inversion): its VGS is small and strongly CTAT, 0.20 /
+  0.14 / 0.06 V (ss_cold / tt / ff_hot), so I_C 0.34 / 0.25 / 0.13 uA
+  against the core's 0.25 / 0.37 / 0.54 uA. The local loop CA -> MC1 -> CX
+  -> MC2 -> CA is negative and cannot rest at zero. RC 560 k (w 0.5u, 2154
+  sq, l 1077u). MPX: gm/ID 12 at L 2u, 0.21 uA in 0.5u. MC2: gm/ID 28 at L
+  1u, 0.25 uA in 2u. MPC: MP4's density, gm/ID 11.4 at L 2u.
+- **Sum and sinks.** MNO (an MN1 copy) takes 0.66 of the PTAT current (MPP,
+  0.33u of MP4's 1u) plus 0.93 of I_C (MPS, 0.46u of MPC's 0.5u); the sinks
+  copy MNO. The sinks sit at the consumers' VDS (~0.55..0.9 V), MNO at its
+  VGS (~0.15..0.3 V), and the kit's L 2u NMOS conducts 1.19 / 1.37 / 1.53x
+  more at the former (DIBL of the halo implants), so the weights lean
+  towards CTAT; they were solved from each share's corner currents (scratch
+  .op). Startup bench: IBD 0.488 / 0.519 / 0.547 uA, IB1 and IB2 0.972 /
+  1.035 / 1.090 uA (ss_cold / tt / ff_hot), -2.8 %..+9.4 % of nominal. VREF
+  and VCT rest on the PTAT core alone. The mirror error, gm/ID x dVT ~25 x ~1 mV (WL
+  6 um2), is ~3 % a unit. Sinks: gm/ID 24 at L 2u (|VDS| 0.6 V), 0.53 uA in
+  3u (MOD, MOC), 1.05 uA in 6u (MO1, MO2).
+- **VREF and AP.** MP6 (4 x MP4, ~1.6 uA at tt) feeds VREF -R1- AP -R2- VSS;
+  the replica draws ~0.7 uA from AP, so R2 carries ~0.93 uA. R2: 375 k (w
+  0.5u, l 721u) plus the first cut's 98 k R1 kept in series (l 188u): AP
+  0.438 V at tt. R1 = (0.45 - 0.438) V / 1.6 uA ~7.4 k (l 14.2u): VREF = AP
+  + 12 mV = 0.45 V at tt. CREF 2 pF, with ~0.4 M at VREF: tau ~0.8 us.
+- **VCT.** From AP a replica of a detector device (MPR, body at its source)
+  drops to VCTI, sunk by 0.5 uA (MOR), and VCT is the fraction r = 0.27 of
+  VCTI (RT 584 k, l 1123u; RBT 216 k, l 415u): VCT = r (AP - VSG_rep), so
+  DET = VCT + VSG_det ~ r AP + (1 - r) VSG. VCT = AP - VSG (DET = AP) fails:
+  VCT cannot go below ~0 V, and the pair's VSG is 0.405 V at ss_cold (DET <=
+  0.45 leaves VCT 0..0.045 V) but 0.195 V at ff_hot (DET >= 0.25 needs
+  VCT >= 0.055 V); VCT must rise ~6x from ss_cold to ff_hot, where a fixed
+  or PTAT VCT gives 1.4x. With AP ~0.44 V and r ~0.27, DET reads 0.416 /
+  0.351 / 0.277 V (ss_cold / tt / ff_hot) at the tail's nominal current
+  (settled, 5 ms run of the startup bench's circuit); with the first cut's
+  PTAT sinks 0.404 / 0.349 / 0.292 V. MPR: the pair's 1.5 uA in 30u at L
+  0.2u is 0.05 A/m; MPR carries the 0.5 uA sink and the divider's ~0.3 uA in
+  16u (gm/ID 28, 0.78 uA). MOR: an MN1 copy, saturated from VDS ~4 UT.
+- **VCT filter.** RF, a replica-biased NMOS pseudo-resistor from VCTF to
+  VCT, into CCT (2 pF). VCT draws no DC current, so RF can be ~1e8 ohm: the
+  pole moves from ~0.5 MHz (first cut: RT || RBT with 2 pF) to ~0.5 kHz,
+  below the chain's band (shelf zeros ~6 kHz, x100 from ~64 kHz); RF's own
+  kT/C noise is ~3 uV at DET in 64 kHz..1 MHz at tt. MNQ (3 fingers of 0.5u
+  x 2u, source at VCTF) carries I_rep ~2.1 nA at tt from MPQ (a long narrow
+  copy of MP4, ~1/170); RF is 4 fingers of the same 0.5u x 2u in series,
+  gates at MNQ's gate, so each conducts g = I_F / UT with I_F = I_rep / 3 and
+  the string I_F / 12 (same finger and L: the short/long-channel and
+  narrow-width shifts cancel; L 5u..30u against an L 1u replica conducted
+  3x..14x its W/L, and 0.5u fingers against a 6u replica moved 9x over the
+  corners). RF (scratch .op/.ac): 3.0e8 / 1.7e8 / 4.3e7 ohm (I_rep 1.1 /
+  2.1 / 3.9 nA), pole 270 Hz / 480 Hz / 1.9 kHz. Large signal: below VCTF
+  (the start from 0 V) RF conducts I_F exp(dV / n UT) and VCT catches up;
+  above VCTF it saturates at I_F ~ UT / RF (~150 pA at tt), which bounds the
+  gate leakage VCT can take: ~3.5 pA (ss_cold) to ~7.5 pA (tt) a detector.
+  VCT sits 0.7 / 1.2 / 0.65 mV above VCTF and I_rep into VCTF (RT || RBT
+  ~158 k) adds 0.2 / 0.3 / 0.5 mV: DET ~1..1.6 mV higher than with a plain
+  RC, left so (a ratio trim of RBT would move DET ~-3 mV at ff_hot, where
+  its margin is smallest). From 0 V VCT and DET are within 1 mV of their
+  final values after 0.78 / 0.95 / 0.26 ms (scratch 5 ms transient). Not
+  sized by gm/ID: MPQ (2.1 nA in 0.15u x 60u; tt table at L 4u gm/ID 26.5),
+  MNQ and MF1..MF4 (gm/ID 32 at L 2u, 1.5 mA/m; 0.7 nA a 0.5u finger).
+- **Supply.** Bias itself at tt: core 2 x 0.37 uA, stack ~1.5 uA, CTAT
+  generator and sum ~0.8 uA, start-up trickle (ibias_ua, startup bench,
+  <= 5 uA); the sunk currents are counted at the consumers.
+
+### pw_cmp (spice/pw_cmp.spice)
+
+Ports: INP, INN, CLK, OUT, VDD, VSS. A StrongARM latch with a PMOS pair, then
+a NOR SR latch that holds each decision until the next. It resets while CLK
+is low and decides on CLK rising; OUT = 1 when V(INP) > V(INN). No static
+bias.
+
+- **Budget (typical).** Offset 3 sigma <= 11 mV; <= 1 uA at 8 MHz, ~100 fF
+  switched in all (1 uA / (1.2 V x 8 MHz)); kickback <= 2 mV at INP (VREF,
+  5 pF) and at INN (BB, driven by stage 2). Mismatch (sg13g2_moslv_mismatch
+  .lib): sigma(Vt) = 2.2 mV um / sqrt(WL) PMOS, 3.9 mV um / sqrt(WL) NMOS; each
+  matched device is its own instance.
+- **Operation.** Evaluation (CLK high): the tail feeds the pair; P and Q
+  charge from 0 V, the side with the lower input faster; past |Vtp| M3/M4
+  pass it to X/Y and M5/M6 regenerate. INP > INN: M2 carries more, Q and Y
+  rise first, Y = 1. Reset (CLK low): MR1..MR4 pull P, Q, X, Y to 0 V; X = Y
+  = 0 is the latch's hold state. Latch: S = Y, R = X; Y = 1 sets QL = 1; each
+  of X, Y drives one NOR input, so the loads are equal.
+- **Input RC.** The input gates take ~5 fC each when the tail and P/Q jump
+  at CLK rising. Straight onto BB (a few 100 fF, loop gain < 1 above
+  ~3 MHz) that was a 21 mV kick at INN against 1.2 mV at INP, an 18 mV
+  systematic offset (offset, tt). The same RC on each input puts the kick
+  on CIP/CIN alike (common mode at the decision); BB and VREF see only its
+  slow return. No DC flows, so R and C mismatch add no offset. tau sets the
+  kick at BB (return ~Q / tau into stage 2's ~10 k at 4 MHz): 20 ns gave
+  3.0 mV, 40 ns 1.8-1.9 mV (offset, tt). R 40 k: rppd 0.5u (508 ohm/um) x
+  79u; C 1 pF: 25.8u square; CM kick on CIP/CIN ~5 mV; pole 4 MHz (the
+  stages close at 2-4 MHz, the decision comes 250-495 ns into a chip);
+  kT/C 64 uV rms.
+- **Tail.** VSG 1.2 V, L 1u limits the integration current: 24.5 A/m, ~7 uA
+  in 0.3u (tt table, L 1u); TAIL sits near 1.0 V while P and Q integrate.
+  A small tail keeps the pair near gm/ID 9 (more gain ahead of the latch
+  pairs) and costs no average power (the charge is set by the nodes).
+- **Pair.** Pelgrom: WL 2 um2 each gives sigma(dVt) = 1.41 x 2.2 mV /
+  sqrt(2) = 2.2 mV; the beta term (0.33 % / sqrt(WL) at gm/ID ~9) adds
+  0.2 mV. VSG ~0.55 V: 1.7 A/m, ~3.4 uA a side, gm/ID 9. Gate 2 um2 x
+  8 fF/um2 = 16 fF, whose channel charge (~5 fC) is the kick. L 1u rather
+  than 0.5u at the same area: less overlap C and less DIBL imbalance.
+- **Latch pairs.** PMOS M3/M4 turn on past |Vtp| ~0.4 V, when the pair has
+  amplified the input ~(gm/ID) x |Vtp| ~4: their 4.4 mV (1.41 x 2.2 mV /
+  sqrt(0.5)) refers as ~1.1 mV; gm/ID 8.8 at L 0.5u, 3.4 A/m in 1u. NMOS
+  M5/M6: 7.8 mV referred through both phases' gain (~8) as ~1 mV; L 0.5u for
+  area at little C; 39 uA at W 1u once regenerating (VGS 0.6 V), tau ~ C_X /
+  gm ~0.1 ns.
+- **Switches and logic.** Minimum devices (0.3u / 0.6u at L 0.13u: 128 uA
+  and 99 uA at VGS 1.2 V): the clock inverter (CLKB drives ~3 fF; short
+  crowbar on 1 ns edges), the resets (~15 fF to 0 V well within the 62 ns
+  half period), the NOR latch and the output inverter (OUT = QL from QB,
+  the correlator's input off the latch).
+- **Junctions.** Single-finger devices take as = ad = W x 0.34u and ps = pd
+  = 2 (W + 0.34u) (the kit's end diffusion z1); where a drain abuts the
+  next device's source (P, Q) the shared diffusion is W x 0.38u (z2),
+  counted half on each side.
+
+### pw_core, pw_rx (spice/pw_core.spice, pw_rx.spice)
+
+pw_core (RFP, RFN, VCT, BB, VREF, IBD, IB1, IB2, VDD, VSS) includes its
+children from their files for LVS and extraction; a deck that lists them as
+cells keeps its own. pw_rx (RFP, RFN, VCT, CLK, DOUT, VDD, VSS) wires
+pw_core, pw_cmp and pw_bias: INP = VREF, INN = BB, so that DOUT is 1 while
+the carrier is on (block interfaces); IBC is left open; VREF is decoupled
+at the comparator by 5.05 pF (58u square), >= 5 pF so that the kick on
+VREF stays under 2 mV.
+
+### Benches
+
+- **det** (benches/det.sp). The carrier from a 50 ohm source through pw_xfmr
+  (k = {k}) with 10 ns envelope edges into pw_core, its real stage 1 on DET,
+  biased by pw_bias (wired as pw_rx, 5 pF on VREF); 29 fF from DET to ground
+  for the well (ddnwpsub, 10.6u x 7.9u: 22 fF at 0.8 V, 29 fF at 0 V). One
+  core for every analysis: Z_L from 1 A (ac) across RFP-RFN less the
+  admittance of a passive pw_xfmr copy on 50 ohm; C at DET from 1 A (ac)
+  into DET; one source on at a time. Prints zl_re_ohm, zl_im_ohm, cin_ff,
+  rp_ohm (2.45 GHz), cdet_ff (50 MHz, DR3), det_q_mv, ddet_m50_mv,
+  ddet_m40_mv (DET's mean over 80..120 ns against 4..16 ns),
+  det_step_m10_mv, det_fall_ns (10-90 % after 100 ns of -10 dBm), det_rec_ns
+  (carrier off to 90 %), a_est_mv (100 x dV_DET at -40 dBm); no figure when
+  the operating point is off (DR6; nominal supply 46.7 uA: core 43.5, bias
+  ~3.2 at tt).
+- **noise** (benches/noise.sp). The chain as in the product: 50 ohm source,
+  pw_xfmr, pw_rx with the comparator held in reset (CLK = 0) loading BB.
+  (a) .noise with output BB - VREF and input IINJ, a noiseless AC current
+  into VCT (VCT reaches BB only through DET, DET = VCT + VSG): vn_bb_uv over
+  1 kHz..1 MHz, the specification's 1 MHz (the chain is flat x100 from
+  ~64 kHz to its 2-4 MHz roll-off, its lowest corners are Rb C_c ~1.5 kHz
+  and the shelf zeros ~6 kHz); vn_bb_full_uv over 1 kHz..10 MHz, for the
+  burst and model benches. (b) The detector's step: a transient with the
+  carrier (pin_dbm = -50, open-circuit peak sqrt(8 R P)) after 40 cycles,
+  DET's mean 60..100 ns against 4..16 ns; 10 dB higher for sq_ratio ~10.
+  (c) .ac from IINJ: the gain from DET to BB - VREF at 500 kHz, g_bb_db.
+  With step_BB(P) = G k_det P, k_det = step_DET / P and 12 dB SNR an
+  amplitude ratio of 4: P_sens = 4 vn_bb / (G k_det) = 4 vn_det / k_det,
+  sens_dbm = 10 log10(P_sens / 1 mW); sens_full_dbm the same with
+  vn_bb_full. Shares: each part's output spectrum squared, integrated over
+  the band and summed over its devices, as % of the output noise power;
+  source, coil R, pw_bias and pw_cmp always, the core's devices only with
+  shares = 1 on the schematic (`--at shares=1`; extracted devices are
+  renumbered). Not in .noise: noise near 2.45 GHz mixed down by the carrier,
+  ~60 dB below at -50 dBm. Checks (DR6): sinks within 30 %; BB - VREF,
+  OUT1 - DET, P2 - VREF within 2 mV; a lone rppd of Rg's size (XRT, 1 uA)
+  within 20 % of 4 k T R at 1 MHz; sq_ratio 8..12; DET before the carrier
+  within 2 mV of the point.
+- **pm** (benches/pm.sp). Each loop broken at its OTA's output by Tian's
+  probe (series Vi, shunt Ii: DC stays closed, both directions count), in
+  chains of the product's subcircuits wired as pw_core: stage 1 loaded by
+  C_c, Rb and the whole stage 2; stage 2 by pw_cmp at INN = BB, held in
+  reset (in evaluate, PM2 moved 81.6 -> 81.2 deg, tt). Each chain has its own
+  pw_bias (5 pF on VREF) and pw_det with idle RF inputs. Four chains carry
+  the injections, a fifth with AC on VCT gives the closed-loop gains and
+  bandwidths, a sixth the shelf fixtures' levels. Tv = -v(a) / v(b); Ti =
+  i_a / i_b with i_b = -i(Vi), i_a = 1 + i(Vi); T = (Tv Ti - 1) / (Tv + Ti +
+  2); PM = 180 + phase(T) at |T| = 1. Shelf fixtures: OUT tied to INN takes
+  Rf out, the node sees Rg + 1/sCg (and ~0.1 pF), 45 deg at 1 / (2 pi Rg
+  Cg). Gains at 500 kHz, -3 dB above. Prints pm1_deg pm2_deg ugf1_mhz
+  ugf2_mhz g1_db g2_db bw1_mhz bw2_mhz tau1_us tau2_us when the point checks
+  out (OTA currents within 30 %, outputs within 2 mV of their references).
+- **power** (benches/power.sp). pw_rx at idle, the RF input on the 50 ohm
+  source at 0 V through pw_xfmr, CLK 8 MHz (1 ns edges) from the bench, DOUT
+  on 5 fF. The transient starts from the settled point (CLK low), never
+  from a supply ramp; analog_uw is VDD's mean current over 1..3 us (16
+  periods) times VDD (idle power never from an operating point). i_bias_ua:
+  pw_bias's PMOS on VDD at the point, checked against a copy of pw_bias on
+  its own supply (XBR, sinks on diode loads from VLB) within 0.02 % (the
+  list and the copy differ by 0.003 %; leaving out the ~2 nA MPQ is 0.07 %
+  at tt); i_core_ua the static current less the bias's; i_cmp_ua the
+  transient's mean less the static current; clk_uw from the CLK source,
+  not in analog_uw. The sinks are read on pw_bias's devices (a leaf cell,
+  never drawn: the names hold on the extracted core). bb_drift_mv: BB - VREF over the last period against the
+  point; CLK's start lifts VREF ~0.4 mV, ~1/5 of it reaches DET and the x100
+  chain shows +5.7 mV at 0.6 us (tt); the 10 mV bound catches a transient
+  that did not start from the point. Checks: sinks within 30 %; BB - VREF,
+  OUT1 - DET, P2 - VREF within 2 mV; comparator static < 50 nA.
+- **s11, s11_sweep** (benches/s11.sp, s11_sweep.sp). A 50 ohm port into
+  pw_xfmr (designed at k 0.8, coil Q 10) at coupling {k}, pw_core and
+  pw_bias on its secondary: Z_in = V(rfin) / I(port), S11 = (Z_in - 50) /
+  (Z_in + 50); s11_db, zin_re_ohm, zin_im_ohm. The sweep writes 2.2..2.7 GHz
+  in 2 MHz steps (s11_sweep.txt) and the 2.45 GHz figure. Checks (DR6):
+  supply within 30 % of 48.5 uA (det 3.5 + bbamp 41.8 + bias 3.2, s11, tt),
+  DET 0.25..0.45 V, BB - VREF within 2 mV.
+- **startup** (benches/startup.sp). Two copies of pw_bias from 0 V on every
+  node (uic): S, supply stepped in 1 ns at 0.1 us; R, ramped over 1 us.
+  Loads: pw_det on IBD and VCT, 2u x 2u diode PMOS on IB1, IB2, one on IBC,
+  5 pF on VREF; currents through 0 V sources. The short run (25 us, steps
+  <= 10 ns) gives the currents, VREF and ibias_ua over 23..25 us, and
+  start_ok = 1 when every current is within 30 % in both starts. The long
+  run (4 ms, steps <= 1 us) gives vct_v and det_v over 3.9..4 ms, printed
+  only if each moved < 50 uV from 3.5 ms (VCT's filter settles in
+  ~0.3..1 ms; at 25 us DET still reads ~70 mV low at tt). Steps up to 1 us
+  read VCT and DET within 1 uV of steps up to 10 ns (5 ms scratch run, tt,
+  340 s against 4 s); both runs take ~6 s a corner.
+- **pw_corr_tb** (tb/pw_corr_tb.sv). Frames on a continuous comparator
+  stream, sampled by the correlator on CLK falling; one line a case group,
+  last "failures = N" (frames wrong or missed, wakes that should not be).
+  d changes at chip boundaries at a phase PH against CLK; on -> off edges
+  may come late by FALL_NS (DET's recovery, DR3). Idle before a frame is all
+  0, all 1 or seeded random; after a frame d reads 0 for one bit time before
+  the idle resumes.
+
+### pw_corr (rtl/pw_corr.sv)
+
+Ports: clk (8 MHz), rst_n, d (the decision, 1 = carrier on), addr; wake,
+bit_o, bit_valid, sync. ("bit" is a keyword, hence bit_o.)
+
+- **Frame.** Idle, a 2 us preamble of chips 1010 (carrier on first), 16
+  address bits MSB first, Manchester as IEEE 802.3 (0 = chips 10, 1 = 01),
+  500 ns a chip; d sampled on CLK falling (DR7: the StrongARM decides on
+  CLK rising), 4 samples a chip.
+- **Framing** (DR1). The last 16 samples against 1111 0000 1111 0000 at
+  every sample; <= 2 disagreements frame a path. No idle level frames.
+- **Paths.** NP = 3 candidate paths decode side by side (second review,
+  case 3). A match one or two samples after a live path started is the same
+  preamble; a live path is never evicted. A path re-centres its chip grid on
+  transitions a sample early or late, decides a chip from samples 1..3,
+  decodes a bit from two chips and ends on a violation (00 or 11).
+- **Wake.** A violation after 16 or more valid bits whose last 16 equal
+  addr: the address is the 16 bits before the frame ends (the carrier stays
+  off after it). A path framed one bit early on idle (second review, case 2)
+  sees one more valid bit, so a neighbour's address shifted by one bit never
+  wakes. wake is high for one bit time; bit_o/bit_valid give the primary
+  path's bits (the path framed while none was primary; then the lowest
+  live path); sync while a primary path is live.
+
+### Drawn core (layout/)
+
+pw_core.py floorplan: fb2 | channel A | det, OTA1, cpl, OTA2 (bottom up) |
+channel B | fb1; verticals on Metal3 in the channels, horizontals on
+Metal4; OTA2 as high as fb2's resistor array needs, the slack on OUT1 (a
+driven node). klib.guard_ring: ntap rings with NWell 0.24 um beyond the
+ring. draw_fb: ry is the bottom of the resistor bodies.
+
+### Tools (puffwake/)
+
+- **xfmr.** After E. Bloch and E. Socher, "Beyond the Smith Chart", IEEE
+  Microwave Magazine, Nov./Dec. 2014. The transformer (L1, L2, k) as a
+  series leakage a L, a shunt k^2 L1 and an ideal N:1, N = k sqrt(L1/L2),
+  a = (1 - k^2)/k^2; Z = R (1 - jQ) (capacitive Q positive). Matching Z_S*
+  gives, in t = w a L / R_S, (1 + a) t^2 - (Q_L + Q_S (1 + 2a)) t + a (1 +
+  Q_S^2) = 0, and with Q_i = Q_S - t, Q_XL1 = t / (1 - k^2), Q_XL2 = (t / a)
+  (1 + Q_L^2) / (1 + Q_i^2). Finite coil Q: R_n = w L_n / Q_coil; R_1 comes
+  off the source's resistance (the ideal part presents Z_S* - R_1, so that
+  the lossy network presents Z_S*), R_2 adds to the load's, and the solve
+  repeats until L1 and L2 move by < 1e-9. Equalisation (L1 = L2): a series C
+  at the load (raises Q_L) or a series L at the source (lowers Q_S), found by
+  bisection on root 1. The netlist's secondary is two halves coupled by
+  k_ab, each L2 / (2 (1 + k_ab)), coupled to the primary by k sqrt((1 +
+  k_ab)/2), so the winding is L2 at k; coil_c puts CSELF across RFP-RFN.
+- **gmid.** For each device and L (0.13..4 um), VGS swept at |VDS| = VDD/2,
+  VSB = 0, on a W 10 um one-finger device with the kit's cornerMOSlv.lib:
+  gm/ID, ID/W, gm/gds, fT = gm / (2 pi Cgg), Cgg/W in a CSV read by
+  (gm/ID, L); ngspice on one thread in a temporary folder.
