@@ -1,31 +1,4 @@
-burst: the whole receiver on transistors recovers a 4 us OOK burst
-*
-* A 50 ohm source of available power {pin_dbm} sends a 2.45 GHz carrier,
-* on-off keyed with 10 ns envelope edges: idle, a 2 us preamble of chips
-* 1010 (carrier on first), then the address bits 1 and 0 (chips 01 10),
-* 500 ns a chip, then idle. The chain: pw_xfmr (k = {k}) -> pw_core ->
-* StrongARM pw_cmp clocked at 8 MHz (phase {clk_ns}) -> the correlator
-* pw_corr, co-simulated in Icarus through d_cosim (tb/pw_corr_cosim.sv,
-* compiled here from the committed RTL). The comparator is wired as in
-* pw_rx (INP = VREF with 5 pF at the comparator, INN = BB), with {vos_mv}
-* in series with INN (design review DR1). pw_rx itself is not used because
-* that source must sit inside it.
-*
-* Writes (figures by its post, puffwake/burstpost.py; design review DR2,
-* DR3, DR6, DR12):
-*   burst:   the transmitted timing and chips, and the expected bits
-*   check:   the first point (the operating point): supply current, DET,
-*            BB - VREF, OUT1 - DET
-*   settle:  BB - VREF and OUT1 - DET 1 ns before the last CLK rising edge
-*            before the burst
-*   sample:  INN and VREF at every CLK rising edge (ns, V, V)
-*   bb:      BB idle before the burst, and at 150 and 450 ns into the first
-*            on chip
-*   decoded, runs:  the co-simulated correlator's captures
-*   corr sample:    DOUT at each falling edge of the correlator's clock
-*            (from the RTL, ps)
-*   wave.dat (run folder): BB, VREF, DOUT, CLK on ~2500 points, for plots
-* {corr_dly_ns} delays the correlator's clock only (design review DR7).
+burst: the receiver recovers a 4 us burst
 
 .param pin_dbm = -40
 .param vos_mv = 0

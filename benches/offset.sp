@@ -1,39 +1,4 @@
-puffwake offset: stage 2 + comparator offset at the comparator input
-* Figures (mV):
-*   vos_st2_mv  stage 2's share: BB - VREF at the operating point (stage 2
-*               has DC gain 1 through Cg, and stage 1's offset is blocked
-*               by C_c, so this is stage 2's offset exactly).
-*   kick_mv     the largest kickback step at INP over a decision: the
-*               largest |V(INP) - its value just before CLK rises| from
-*               the edge to the reset (VREF decoupled by CREF there).
-*   kick_inn_mv the same at INN (BB, driven by stage 2).
-*   icmp_ua     the comparator's average supply current over two decisions
-*               at 8 MHz (no output toggling: a lower bound).
-* and from its post (puffwake/offsetpost.py), which reads the "search:" and
-* "trial:" lines (VX, OUT after the second decision, VDD):
-*   vos_mv      the DC source VX in series with VREF at the comparator's
-*               INP (INP = VREF + VX) at which OUT flips: the midpoint of
-*               the bisection's final bracket. Equivalently: a part with
-*               vos_mv acts as an ideal chain with +vos_mv in series with
-*               INN (on the BB side), which is how the burst bench applies
-*               {vos_mv}.
-*   vos_cmp_mv  the comparator's share: vos_mv - vos_st2_mv.
-* Each bisection step is a fresh transient of two CLK cycles from the
-* operating point (VX is a DC source: the point stays settled, and stage 2
-* never sees a ramp, design review DR4); OUT is read after the second
-* decision. The deck prints no figure when the operating point is off
-* (DR6); the post none when the trip lies outside the search range.
-*
-* The chain as in pw_rx: pw_bias gives VREF and the bias currents, pw_core
-* (RF inputs idle) drives BB into INN; VREF, decoupled by CREF at the
-* comparator, goes to INP through the bisected source VX. Each bias current
-* passes a 0 V source so the operating point can be checked.
-* vt2 (default 0) is a DC source in series with pw_core's VREF pin, i.e.
-* with stage 2's input through Rb: +10 mV there must read +10 mV more in
-* vos_st2_mv and vos_mv (design review DR4's check).
-* The SR latch starts from .ic in every transient; the operating point
-* (.op, where .ic does not act) may leave it between its states, so the
-* comparator's static current is read at the first transient point.
+offset: stage 2 and comparator offset
 
 .param vt2 = 0
 * ideal_vref = 1: INP takes an ideal source at VREF's settled level (DR4)

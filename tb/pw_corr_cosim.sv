@@ -1,20 +1,4 @@
-// pw_corr_cosim: the correlator inside ngspice's d_cosim (Icarus), for the
-// burst bench. One input vector and one output vector. d_cosim hands the
-// vectors over as written in Verilog (most significant first), so the ranges
-// ascend: index 0 is the first node in the deck's list.
-//   din[0] CLK, din[1] DOUT (the comparator's decision), din[2] rst_n
-//   dout[0] wake, dout[1] bit_o, dout[2] bit_valid, dout[3] sync,
-//   dout[4] first decoded bit, dout[5] second decoded bit,
-//   dout[6..7] decoded bits so far (saturating at 3), least significant first,
-//   dout[8..11] shortest run of 0 samples between 1 samples (saturating at
-//   15; 0 when no such run was seen), least significant first,
-//   dout[12..15] shortest run of 1 samples between 0 samples (the same),
-//   dout[16] constant 1: the bench reads it to know that the co-simulation ran.
-// Each sample of DOUT out of reset is printed as "corr sample: <ps> <d>".
-// d_cosim keeps time in this module's unit: 1 ps, so that a clock moved by
-// 0.5 ns (design review DR7) moves the samples.
-// The captures and run lengths are the bench's measurements, not part of the
-// product: pw_corr is instantiated as it is.
+// pw_corr in d_cosim, for the burst bench
 `timescale 1ps / 1ps
 
 module pw_corr_cosim (

@@ -744,6 +744,99 @@ VREF stays under 2 mV.
   0, all 1 or seeded random; after a frame d reads 0 for one bit time before
   the idle resumes.
 
+#### burst (benches/burst.sp)
+
+```
+A 50 ohm source of available power {pin_dbm} sends a 2.45 GHz carrier,
+on-off keyed with 10 ns envelope edges: idle, a 2 us preamble of chips
+1010 (carrier on first), then the address bits 1 and 0 (chips 01 10),
+500 ns a chip, then idle. The chain: pw_xfmr (k = {k}) -> pw_core ->
+StrongARM pw_cmp clocked at 8 MHz (phase {clk_ns}) -> the correlator
+pw_corr, co-simulated in Icarus through d_cosim (tb/pw_corr_cosim.sv,
+compiled here from the committed RTL). The comparator is wired as in
+pw_rx (INP = VREF with 5 pF at the comparator, INN = BB), with {vos_mv}
+in series with INN (design review DR1). pw_rx itself is not used because
+that source must sit inside it.
+
+Writes (figures by its post, puffwake/burstpost.py; design review DR2,
+DR3, DR6, DR12):
+  burst:   the transmitted timing and chips, and the expected bits
+  check:   the first point (the operating point): supply current, DET,
+           BB - VREF, OUT1 - DET
+  settle:  BB - VREF and OUT1 - DET 1 ns before the last CLK rising edge
+           before the burst
+  sample:  INN and VREF at every CLK rising edge (ns, V, V)
+  bb:      BB idle before the burst, and at 150 and 450 ns into the first
+           on chip
+  decoded, runs:  the co-simulated correlator's captures
+  corr sample:    DOUT at each falling edge of the correlator's clock
+           (from the RTL, ps)
+  wave.dat (run folder): BB, VREF, DOUT, CLK on ~2500 points, for plots
+{corr_dly_ns} delays the correlator's clock only (design review DR7).
+```
+
+#### offset (benches/offset.sp)
+
+```
+Figures (mV):
+  vos_st2_mv  stage 2's share: BB - VREF at the operating point (stage 2
+              has DC gain 1 through Cg, and stage 1's offset is blocked
+              by C_c, so this is stage 2's offset exactly).
+  kick_mv     the largest kickback step at INP over a decision: the
+              largest |V(INP) - its value just before CLK rises| from
+              the edge to the reset (VREF decoupled by CREF there).
+  kick_inn_mv the same at INN (BB, driven by stage 2).
+  icmp_ua     the comparator's average supply current over two decisions
+              at 8 MHz (no output toggling: a lower bound).
+and from its post (puffwake/offsetpost.py), which reads the "search:" and
+"trial:" lines (VX, OUT after the second decision, VDD):
+  vos_mv      the DC source VX in series with VREF at the comparator's
+              INP (INP = VREF + VX) at which OUT flips: the midpoint of
+              the bisection's final bracket. Equivalently: a part with
+              vos_mv acts as an ideal chain with +vos_mv in series with
+              INN (on the BB side), which is how the burst bench applies
+              {vos_mv}.
+  vos_cmp_mv  the comparator's share: vos_mv - vos_st2_mv.
+Each bisection step is a fresh transient of two CLK cycles from the
+operating point (VX is a DC source: the point stays settled, and stage 2
+never sees a ramp, design review DR4); OUT is read after the second
+decision. The deck prints no figure when the operating point is off
+(DR6); the post none when the trip lies outside the search range.
+
+The chain as in pw_rx: pw_bias gives VREF and the bias currents, pw_core
+(RF inputs idle) drives BB into INN; VREF, decoupled by CREF at the
+comparator, goes to INP through the bisected source VX. Each bias current
+passes a 0 V source so the operating point can be checked.
+vt2 (default 0) is a DC source in series with pw_core's VREF pin, i.e.
+with stage 2's input through Rb: +10 mV there must read +10 mV more in
+vos_st2_mv and vos_mv (design review DR4's check).
+The SR latch starts from .ic in every transient; the operating point
+(.op, where .ic does not act) may leave it between its states, so the
+comparator's static current is read at the first transient point.
+```
+
+#### The correlator in d_cosim (tb/pw_corr_cosim.sv)
+
+```
+pw_corr_cosim: the correlator inside ngspice's d_cosim (Icarus), for the
+burst bench. One input vector and one output vector. d_cosim hands the
+vectors over as written in Verilog (most significant first), so the ranges
+ascend: index 0 is the first node in the deck's list.
+  din[0] CLK, din[1] DOUT (the comparator's decision), din[2] rst_n
+  dout[0] wake, dout[1] bit_o, dout[2] bit_valid, dout[3] sync,
+  dout[4] first decoded bit, dout[5] second decoded bit,
+  dout[6..7] decoded bits so far (saturating at 3), least significant first,
+  dout[8..11] shortest run of 0 samples between 1 samples (saturating at
+  15; 0 when no such run was seen), least significant first,
+  dout[12..15] shortest run of 1 samples between 0 samples (the same),
+  dout[16] constant 1: the bench reads it to know that the co-simulation ran.
+Each sample of DOUT out of reset is printed as "corr sample: <ps> <d>".
+d_cosim keeps time in this module's unit: 1 ps, so that a clock moved by
+0.5 ns (design review DR7) moves the samples.
+The captures and run lengths are the bench's measurements, not part of the
+product: pw_corr is instantiated as it is.
+```
+
 ### pw_corr (rtl/pw_corr.sv)
 
 Ports: clk (8 MHz), rst_n, d (the decision, 1 = carrier on), addr; wake,
