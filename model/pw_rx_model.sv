@@ -68,6 +68,7 @@ module pw_stage_m #(
     parameter real LO   = 0.02,
     parameter real SRR  = 20e6,             // slew, V/s
     parameter real SRF  = -20e6,
+    parameter real TREC = 0.0,              // held at a rail after release, s
     parameter real V0   = 0.35,             // rest level
     parameter real DT   = 2.5e-9
 ) (
@@ -75,10 +76,16 @@ module pw_stage_m #(
     input  real  vin,
     output real  vout
 );
-    real vg = V0, y = V0, yd = 0.0, tgt, yn, ydn;
+    localparam real EPS = 1e-3;             // at a rail within 1 mV
+    real vg = V0, y = V0, yd = 0.0, tgt, yn, ydn, held = 0.0, inn;
+    logic railed;
 
     always @(posedge step) begin
-        vg  = vg + (vin - vg) * (1.0 - $exp(-DT / TAU));   // Cg through Rg
+        // Cg through Rg from INN: INN = vin in closed loop; a railed output
+        // opens the loop and INN sits on the Rf-Rg divider
+        railed = (y <= LO + EPS) || (y >= HI - EPS);
+        inn = railed ? vg + (y - vg) / G : vin;
+        vg  = vg + (inn - vg) * (1.0 - $exp(-DT / TAU));
         tgt = vin + (G - 1.0) * (vin - vg);
         if (tgt > vin + VCLP) tgt = vin + VCLP;
         if (tgt < vin + VCLN) tgt = vin + VCLN;
@@ -90,6 +97,13 @@ module pw_stage_m #(
         if (yn - y < SRF * DT) begin yn = y + SRF * DT; ydn = SRF; end
         if (yn > HI) begin yn = HI; ydn = 0.0; end
         if (yn < LO) begin yn = LO; ydn = 0.0; end
+        // a railed OTA recovers TREC after its target leaves the rail
+        if (railed && ((y <= LO + EPS && yn > y) || (y >= HI - EPS && yn < y))) begin
+            if (held < TREC) begin
+                held = held + DT;
+                yn = y; ydn = 0.0;
+            end
+        end else if (!railed) held = 0.0;
         y = yn; yd = ydn;
         vout = y;
     end
@@ -155,13 +169,13 @@ module pw_rx_model
         det_i (.step, .a, .noise_on, .det);
     pw_stage_m #(.G(G1), .TAU(TAU1), .A11(A11_1), .A12(A12_1), .A21(A21_1), .A22(A22_1), .B1(B1_1), .B2(B2_1),
                  .VCLP(VCLP1), .VCLN(VCLN1),
-                 .HI(HI1), .LO(LO1), .SRR(SRR1), .SRF(SRF1), .V0(DET0), .DT(DT))
+                 .HI(HI1), .LO(LO1), .SRR(SRR1), .SRF(SRF1), .TREC(TREC1), .V0(DET0), .DT(DT))
         st1 (.step, .vin(det), .vout(out1));
     pw_cpl_m #(.HC(HC), .TAU(TAUC), .V1(DET0), .VREF(VREF), .DT(DT))
         cpl (.step, .vin(out1), .vout(p2));
     pw_stage_m #(.G(G2), .TAU(TAU2), .A11(A11_2), .A12(A12_2), .A21(A21_2), .A22(A22_2), .B1(B1_2), .B2(B2_2),
                  .VCLP(VCLP2), .VCLN(VCLN2),
-                 .HI(HI2), .LO(LO2), .SRR(SRR2), .SRF(SRF2), .V0(VREF), .DT(DT))
+                 .HI(HI2), .LO(LO2), .SRR(SRR2), .SRF(SRF2), .TREC(TREC2), .V0(VREF), .DT(DT))
         st2 (.step, .vin(p2 + VOS2), .vout(bb));
     pw_cmp_m #(.TRIP(TRIP), .TCQ(TCQ_NS)) cmp (.clk, .inp(vref_n), .inn(bb + vos), .out(dout));
 endmodule

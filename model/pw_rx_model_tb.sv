@@ -22,6 +22,7 @@ module pw_rx_model_tb;
     int    seed = 1;
     int    edges = 0;                       // one -10 dBm burst, DOUT edges
     int    noise = 1;                       // noise samples on
+    real   edge_ns = 0.0;                   // CLK phase of the -10 dBm burst
     int    dump = 0;                        // VCD of the chain
     int    verbose = 0;                     // a line a frame
 
@@ -165,6 +166,7 @@ module pw_rx_model_tb;
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("edges=%d", edges));
         void'($value$plusargs("noise=%d", noise));
+        void'($value$plusargs("edge_ns=%f", edge_ns));
         void'($value$plusargs("dump=%d", dump));
         void'($value$plusargs("verbose=%d", verbose));
         if (dump) begin
@@ -184,10 +186,14 @@ module pw_rx_model_tb;
             noise_on = 1'b0;
             rst_n = 1'b1;
             #(TCHIP - ($realtime - TCHIP * $floor($realtime / TCHIP)));
-            t_edge = $realtime;                 // chips start on a CLK rising edge
+            // chips start on a CLK rising edge, or edge_ns before one
+            // (the transistor burst's clk_ns)
+            if (edge_ns > 0.0) #(TCLK - edge_ns);
+            t_edge = $realtime;
             chip(1); chip(0); chip(1); chip(0); chip(0); chip(1); chip(1); chip(0);
             env_tgt = 0.0;
             #(2000.0);
+            $display("done");
             $finish;
         end
         noise_on = noise != 0;

@@ -22,6 +22,7 @@ from scipy.optimize import brentq, least_squares
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ["lin", "big", "cmp", "rf"]
 DT = 2.5e-9                     # model step, s
+EPS = 1e-3                      # a stage output within 1 mV of a rail is railed
 K_B, Q_E = 1.380649e-23, 1.602176634e-19
 V40 = 2.0 * math.sqrt(2.0 * 50.0 * 1e-7)     # source open-circuit peak, -40 dBm
 NOISE_BAND = (1e3, 1e8)         # the lin deck's .noise band
@@ -248,7 +249,7 @@ def parameters(work: Path, logs: dict[str, str], temp_c: float, seed: int) -> di
     sr = fit_sr(rf["t90_s"] - rf["t10_s"], n, ut, rf["det10_v"], rf["det0_v"])
     s_det, sigma = noise_sigma(lin["vn_bb_vrms"], s1, hcg, tauc, s2)
     disc = {f"{k}_{i}": v for i, s in ((1, s1), (2, s2)) for k, v in pole_pair(s.f0, s.q).items()}
-    return disc | {
+    p = disc | {
         "GX": 2 * a40 / V40, "N_DET": n, "UT": ut, "DET0": rf["det0_v"],
         "DET_FLOOR": rf["det10_v"], "SR_DET": sr, "SIGMA_DET": sigma,
         "S_DET": s_det, "VN_BB": lin["vn_bb_vrms"],
@@ -264,6 +265,13 @@ def parameters(work: Path, logs: dict[str, str], temp_c: float, seed: int) -> di
         "DT": DT, "SEED": float(seed), "A_TR_MV": rf["a_tr_mv"],
         "FIT1_DB": s1.rms_db, "FIT2_DB": s2.rms_db,
     }
+    # clip recovery: DET forced 0.45 V down for 1 us, released at 37 us
+    w = read_wave(work / "big_wave.txt")
+    t, det, out1, p2, bb = w[:, 0], w[:, 1], w[:, 3], w[:, 5], w[:, 7]
+    m = (t >= 35.5e-6) & (t <= 37.6e-6)
+    p["TREC1"] = fit_trec(t[m], det[m], out1[m], p, 1, 37e-6)
+    p["TREC2"] = fit_trec(t[m], p2[m] + p["VOS2"], bb[m], p, 2, 37e-6)
+    return p
 
 
 def pole_pair(f0: float, q: float, dt: float = DT) -> dict[str, float]:
@@ -275,6 +283,79 @@ def pole_pair(f0: float, q: float, dt: float = DT) -> dict[str, float]:
     bd = np.linalg.solve(a, (ad - np.eye(2)) @ b)
     return {"A11": ad[0, 0], "A12": ad[0, 1], "A21": ad[1, 0], "A22": ad[1, 1],
             "B1": bd[0], "B2": bd[1]}
+
+
+def stage_run(vin: np.ndarray, p: dict, k: int, trec: float, dt: float = DT) -> np.ndarray:
+    """pw_stage_m's equations over vin (one value a step); p holds stage k's parameters."""
+    g, tau, lo, hi = p[f"G{k}"], p[f"TAU{k}"], p[f"LO{k}"], p[f"HI{k}"]
+    a11, a12, a21, a22 = (p[f"A{i}_{k}"] for i in ("11", "12", "21", "22"))
+    b1, b2 = p[f"B1_{k}"], p[f"B2_{k}"]
+    ag = 1 - math.exp(-dt / tau)
+    vg = vin[0]
+    y, yd, held = vin[0], 0.0, 0.0
+    out = np.empty_like(vin)
+    for i, v in enumerate(vin):
+        railed = y <= lo + EPS or y >= hi - EPS
+        inn = vg + (y - vg) / g if railed else v
+        vg += (inn - vg) * ag
+        tgt = v + (g - 1) * (v - vg)
+        tgt = min(max(tgt, v + p[f"VCLN{k}"]), v + p[f"VCLP{k}"])
+        tgt = min(max(tgt, lo), hi)
+        yn = a11 * y + a12 * yd + b1 * tgt
+        ydn = a21 * y + a22 * yd + b2 * tgt
+        if yn - y > p[f"SRR{k}"] * dt:
+            yn, ydn = y + p[f"SRR{k}"] * dt, p[f"SRR{k}"]
+        if yn - y < p[f"SRF{k}"] * dt:
+            yn, ydn = y + p[f"SRF{k}"] * dt, p[f"SRF{k}"]
+        if yn > hi:
+            yn, ydn = hi, 0.0
+        if yn < lo:
+            yn, ydn = lo, 0.0
+        if railed and ((y <= lo + EPS and yn > y) or (y >= hi - EPS and yn < y)):
+            if held < trec:
+                held += dt
+                yn, ydn = y, 0.0
+        elif not railed:
+            held = 0.0
+        y, yd = yn, ydn
+        out[i] = y
+    return out
+
+
+def leave_time(t: np.ndarray, y: np.ndarray, lo: float, after: float) -> float:
+    """First time after `after` that y is 50 mV above lo."""
+    i = np.nonzero((t > after) & (y > lo + 0.05))[0]
+    if not len(i):
+        raise BenchError("recovery fit: the output never leaves its rail")
+    return float(t[i[0]])
+
+
+def fit_trec(t: np.ndarray, vin: np.ndarray, vout: np.ndarray, p: dict, k: int,
+             release: float, dt: float = DT) -> float:
+    """TREC of stage k: its model leaves the low rail when the transistors do."""
+    grid = np.arange(t[0], t[-1], dt)
+    vi = np.interp(grid, t, vin)
+    target = leave_time(t, vout, p[f"LO{k}"], release)
+
+    def err(trec):
+        return leave_time(grid, stage_run(vi, p, k, trec, dt), p[f"LO{k}"], release) - target
+
+    if err(0.0) >= 0:
+        return 0.0                      # the model is already as slow
+    if err(400e-9) < 0:
+        raise BenchError(f"recovery fit: stage {k} needs more than 400 ns")
+    return brentq(err, 0.0, 400e-9, xtol=dt / 4)
+
+
+def read_wave(path: Path) -> np.ndarray:
+    """big_wave.txt: t and DET, OUT1, P2, BB, VREF."""
+    try:
+        d = np.loadtxt(path)
+    except (OSError, ValueError) as e:
+        raise BenchError(f"{path.name}: {e}") from None
+    if d.ndim != 2 or d.shape[1] != 10 or d.shape[0] < 1000:
+        raise BenchError(f"{path.name}: expected 10 columns and >= 1000 rows, got {d.shape}")
+    return d
 
 
 def write_params(p: dict[str, float], path: Path, corner: str) -> None:
@@ -364,8 +445,8 @@ def bench() -> int:
     logs = run_decks(work, dict(os.environ))
     p = parameters(work, logs, temp, seed)
     write_params(p, work / "pw_params.sv", corner)
-    for k in ("GX", "N_DET", "SR_DET", "G1", "TAU1", "F01", "Q1", "G2", "TAU2", "F02", "Q2",
-              "TAUC", "SIGMA_DET", "TRIP", "TCQ_NS"):
+    for k in ("GX", "N_DET", "SR_DET", "G1", "TAU1", "F01", "Q1", "TREC1", "G2", "TAU2", "F02",
+              "Q2", "TREC2", "TAUC", "SIGMA_DET", "TRIP", "TCQ_NS"):
         print(f"param {k} {p[k]:.5g}")
     out = simulate(work, work / "pw_params.sv",
                    [f"frames={ROW_FRAMES}", "lo=-40", "hi=-10", "lstep=5",

@@ -81,9 +81,17 @@ def tr_edges(burst_out: Path) -> list[tuple[float, int]]:
     return out
 
 
+def from_first_fall(edges: list[tuple[float, int]]) -> list[tuple[float, int]]:
+    """Edges from the first falling one on: before it, DOUT's idle level
+    follows the offset (DR1), so the first rising edge may or may not exist."""
+    i = next((k for k, e in enumerate(edges) if e[0] >= 0 and e[1] == 0), len(edges))
+    return edges[i:]
+
+
 def dr11(model_text: str, tr: list[tuple[float, int]]) -> str:
     """Pairs the model's DOUT edges with the transistors' in order."""
     m = [(float(t), int(v)) for t, v in re.findall(r"^dout_edge (\S+) (\d)$", model_text, flags=re.M)]
+    m, tr = from_first_fall(m), from_first_fall(tr)
     if len(m) != len(tr) or any(a[1] != b[1] for a, b in zip(m, tr)):
         return (f"edges differ: model {len(m)} "
                 f"({' '.join(f'{t:.0f}' for t, _ in m)}), transistors {len(tr)} "

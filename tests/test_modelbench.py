@@ -189,3 +189,41 @@ def test_amp_err_both_orders():
     assert mb.amp_err_pct(400.0, 200.0) == pytest.approx(100.0)   # a factor of 2
     with pytest.raises(mb.BenchError):
         mb.amp_err_pct(300.0, 0.0)
+
+
+def _stage_params():
+    p = {"G1": 9.9, "TAU1": 2.5e-6, "LO1": 0.014, "HI1": 1.16, "VCLP1": 0.6, "VCLN1": -0.24,
+         "SRR1": 19e6, "SRF1": -47e6}
+    p.update({f"{k}_1": v for k, v in mb.pole_pair(12e6, 0.5).items()})
+    return p
+
+
+def test_trec_fit_known():
+    """A stage run with a known hold is fitted back; none gives zero."""
+    p = _stage_params()
+    t = np.arange(0, 2e-6, mb.DT)
+    vin = np.where((t > 0.3e-6) & (t < 1.3e-6), 0.005, 0.35)
+    for trec in (20e-9, 60e-9):
+        vout = mb.stage_run(vin, p, 1, trec)
+        assert mb.fit_trec(t, vin, vout, p, 1, 1.3e-6) == pytest.approx(trec, abs=mb.DT)
+    assert mb.fit_trec(t, vin, mb.stage_run(vin, p, 1, 0.0), p, 1, 1.3e-6) == 0.0
+
+
+def test_stage_run_railed_shelf_holds():
+    """A railed output opens the loop: Cg moves by (out - vg)/G, not by the input step."""
+    p = _stage_params()
+    t = np.arange(0, 2e-6, mb.DT)
+    vin = np.where((t > 0.3e-6) & (t < 0.8e-6), 0.005, 0.35)
+    y = mb.stage_run(vin, p, 1, 0.0)
+    assert y[np.searchsorted(t, 0.7e-6)] == pytest.approx(p["LO1"], abs=2e-3)
+    # after release: ~0.17 V over rest (Cg kept its charge), against the
+    # clamp's 0.6 V had the loop stayed closed
+    assert 0.35 + 0.1 < y[t > 0.8e-6].max() < 0.35 + 0.25
+
+
+def test_trec_fit_rejects_stuck_output():
+    p = _stage_params()
+    t = np.arange(0, 2e-6, mb.DT)
+    vin = np.full_like(t, 0.35)
+    with pytest.raises(mb.BenchError):
+        mb.fit_trec(t, vin, np.full_like(t, p["LO1"]), p, 1, 1.0e-6)

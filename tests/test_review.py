@@ -6,24 +6,26 @@ from puffwake import datasheet, modelreview, plot_model
 MODEL = """dout_edge 40.0 1
 dout_edge 540.0 0
 dout_edge 1040.0 1
+dout_edge 1540.0 0
 done
 """
 
 
 def test_dr11_within():
-    tr = [(10.0, 1), (560.0, 0), (1030.0, 1)]
-    assert "largest difference 30.0 ns" in modelreview.dr11(MODEL, tr)
+    # the idle level differs (no first rising edge): compared from the first fall
+    tr = [(560.0, 0), (1030.0, 1), (1520.0, 0)]
+    assert "3 edges each, largest difference 20.0 ns" in modelreview.dr11(MODEL, tr)
 
 
 def test_dr11_worst_either_order():
-    a = modelreview.dr11(MODEL, [(-40.0, 1), (540.0, 0), (1040.0, 1)])
-    b = modelreview.dr11(MODEL, [(40.0, 1), (540.0, 0), (1120.0, 1)])
+    a = modelreview.dr11(MODEL, [(620.0, 0), (1040.0, 1), (1540.0, 0)])
+    b = modelreview.dr11(MODEL, [(540.0, 0), (1040.0, 1), (1460.0, 0)])
     assert "80.0 ns" in a and "80.0 ns" in b
 
 
 def test_dr11_missing_or_swapped_edge():
-    assert modelreview.dr11(MODEL, [(40.0, 1), (540.0, 0)]).startswith("edges differ")
-    assert modelreview.dr11(MODEL, [(40.0, 0), (540.0, 1), (1040.0, 0)]).startswith("edges differ")
+    assert modelreview.dr11(MODEL, [(540.0, 0), (1040.0, 1)]).startswith("edges differ")
+    assert modelreview.dr11(MODEL, [(540.0, 0), (1040.0, 0), (1540.0, 1)]).startswith("edges differ")
 
 
 def test_summary_counts():
