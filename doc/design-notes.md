@@ -189,6 +189,14 @@ with a figure (the 50-sample row in CI: -12.22 to +8.33 mV at tt).
 
 The aim (3 sigma <= 14 mV, abs(mean) <= 2 mV) holds at all three.
 
+A second 200-sample run at tt (`make plot-offset`, doc/img/offset_hist.png,
+the decks of commit 91fe070) gave 198 of 200 samples with a figure: mean
+-0.75 mV, sigma 3.22 mV, mean +- 3 sigma -10.40 to +8.90 mV. Sample 134
+stopped on "timestep too small" (node ib2_b) and signoff voided it;
+sample 174's operating point was off (BB - VREF 0.559 V) and the deck
+printed no figure. Both stay misses (review table, F3); the CI row's 50
+samples do not include them.
+
 **DR4** (`make review-dr4`): the nominal part at tt, INP on the real VREF
 against an ideal source at VREF's settled level.
 
@@ -221,14 +229,15 @@ the burst at -40 dBm at ff_hot with mismatch in every device of the chain,
 | sample | bits_ok | worst on | worst off | A | shortest off run |
 |---|---|---|---|---|---|
 | 1 | 2 | 84.4 | 65.7 | 283.1 | 4 |
-| 2 | no figure | no figure | no figure | no figure | no figure |
+| 2 | 2 | 85.9 | 63.5 | 280.8 | 4 |
 | 3 | 2 | 84.5 | 65.1 | 281.4 | 1 |
 | 4 | 2 | 83.6 | 67.4 | 283.8 | 1 |
 
-Sample 2 printed no figure: the deck's operating-point check holds BB - VREF
-within 2 mV, and stage 2's own mismatch offset put it at -2.02 mV (a settled
-point; the check was written for the nominal part). It stays a miss here and
-on the open list. The shortest off runs of 1 sample in samples 3 and 4 are
+Sample 2 printed no figure in the first run: the deck's operating-point
+check held BB - VREF within 2 mV, and stage 2's own mismatch offset put it
+at -2.02 mV (a settled point). With the check on settling (see "Posts, the
+operating-point check, DR7") the same sample reads the row above (run with
+the burst's post, commit 059332d's deck). The shortest off runs of 1 sample in samples 3 and 4 are
 idle chatter before the burst (the run counts the whole transient; at
 -40 dBm no row reads it).
 
@@ -320,6 +329,114 @@ passes; the phase dependence is open (pending `m10-phase`).
   core copy to the digit, det at tt). The three-copy bench took 441 s at tt
   in the CI run (load ~13 on 8 cores); the one-copy bench 98 s (det, tt,
   load ~8).
+
+## Model (model/, benches/model/, puffwake/modelbench.py)
+
+The `model` bench runs four block decks at its corner through signoff's
+header and netlist (pw_core extracted, pw_bias, pw_cmp, pw_xfmr from SPICE),
+fits the model's parameters, writes them as the package `pw_params.sv` in its
+run folder, and runs the model with rtl/pw_corr.sv in Icarus.
+
+| deck | what it runs | parameters |
+|---|---|---|
+| lin | .op, .ac from a test current into DET, .noise at BB (1 kHz to 100 MHz) | each stage's G, Rg Cg, closed-loop pole pair (f0, Q; fitted to 10 MHz); C_c-Rb's gain and time constant; stage 2's offset; BB's noise |
+| big | DET forced 0.1 V up, 0.1 V and 0.45 V down, 0.3 V up, and P2 likewise, 1 us each through 1 kohm, no carrier | clamps, rails, slew rates; the clip's recovery (TREC, below) |
+| cmp | pw_cmp on pw_bias's VREF, INN ramped in three passes (+-400, +-16, +-1 mV) | trip point and decision delay |
+| rf | the carrier through pw_xfmr: -40 dBm at 0.25 us, -10 dBm at 0.85 us, off at 1.05 us (trap, 40 ps) | transformer gain, the detector's n (from the -40 dBm step and gate swing), DET's floor and recovery slew; the transistors' A at -40 dBm |
+
+Noise: the white density at DET that gives BB's `.noise` figure through the
+fitted chain, drawn as seeded Gaussian samples each 2.5 ns step. The rows
+use 12 frames at each of -40, -35, ..., -10 dBm (half of them for other
+addresses) and 100 frames at -45 dBm for the BER, which counts the bit
+decisions of a reader aligned to the transmitted chips, each chip from its
+late samples 1..3 as pw_corr decides, at the best of five delays of 0 to
+250 ns.
+
+Failures met while building it:
+
+- **The pole pair went unstable.** Stage 1's fitted pair (f0 38 MHz, Q
+  0.29) has w0 dt / Q = 2.1 at 2.5 ns, past explicit Euler's limit: OUT1 rang
+  and moved 86 mV for a 3.1 mV step. Fix: the pair is stepped exactly
+  (matrix exponential over one step, computed by the bench).
+- **Icarus read a package constant on a real port as 0.** The comparator's
+  INP, bound to VREF from pw_params, read 0 V and DOUT never rose. Fix:
+  VREF through a real variable in pw_rx_model.
+- **Icarus's $countones gave 10 for a zero vector** (`$countones(x ^ A)`
+  with x = A, Icarus 13), so every woken frame counted bit errors. Fix: a
+  counting loop; $countones is not used.
+- **Gear at 40 ps damps the carrier.** The rf deck first read DET's step at
+  -40 dBm as 2.39 mV and A as 274 mV at tt; the det deck at 40 ps and gear
+  read 2.40 mV against 3.18 mV at 20 ps and 3.19 mV at 10 ps. Trap at 40 ps
+  reads 3.12 mV (det deck, tt). Fix: the rf deck uses trap at 40 ps: 3.11 mV,
+  A 355 mV against the burst's 358 mV at tt (the burst keeps gear; its A
+  agrees).
+- **The rf deck's settling check read the comparator's kick** (BB moved
+  2.7 mV between 10 ns and the mean of 50 to 140 ns at ff_hot). Fix: BB's
+  mean over the same phase of two CLK cycles.
+- **The cmp deck's +-4 mV ramp could not find a faulty trip** (the planted
+  fault's 113 mV). Fix: three passes of 64 decisions at +-400, +-16 and
+  +-1 mV about the last trip.
+- **Stage 2's pole-pair fit to 30 MHz missed its 1 dB of peaking** (0.71 dB
+  rms residue, tt). Fix: fit to 10 MHz, the chain's band: 0.17 dB.
+- **The model came out of the -10 dBm clip about 85 ns early.** With the
+  shelf charging from the input while the output sat on its rail, OUT1
+  overshot to the clamp (0.9 V) and DOUT fell one CLK period (126 ns) before
+  the transistors' (DR11, tt). On transistors a railed OTA opens the loop, so
+  Cg charges from the Rf-Rg divider and keeps its charge, and the OTA leaves
+  its rail some tens of ns after its input returns. Fix: a railed stage
+  charges Cg from the divider, and holds for TREC after its target leaves
+  the rail; TREC is fitted per stage from the big deck's 0.45 V episode
+  (40 to 47 ns for stage 1, 27 to 30 ns for stage 2 over the corners).
+  DOUT's edges at -10 dBm then agree within 1.7 ns (DR11, tt, phase 0).
+- **The first circuit fault moved a figure but failed no row.** pw_bias's
+  OTA mirrors at half width moved amp_err_pct from 0.1-3.6 % to 7.8-9.6 %
+  and left every frame decoded (model, three corners). The fault in the
+  configuration is the comparator's INP device at a quarter width: trip
+  113 mV at ff_hot, 8 / 3 / 8 frames wrong or missed at tt / ss_cold /
+  ff_hot; amp_err_pct unchanged (0.14 / 0.25 / 3.5 %), as a comparator
+  fault should leave it.
+
+## Correlator flow (flow/, puffwake/flowbench.py)
+
+- SDC: CLK 125 ns, uncertainty 0.5 ns (setup) and 0.1 ns (hold), derate
+  -early 0.95 -late 1.05. DOUT (`d`) has its input delay from CLK rising
+  (DR7): -max 20 ns, -min 2 ns, from a scratch run of pw_cmp (10.45 ns at
+  ss, 1.08 V, 85 C; 2.27 ns at ff, 1.32 V, -20 C). rst_n 0 to 50 ns after
+  CLK rises (no synchroniser inside; the integrator meets it); addr is a
+  strap (false path).
+- Die 192.9 x 192.9 um, 132 flip-flops. Slack per corner from
+  `report_checks -scenes` (OpenROAD 26Q2 has no corner option on
+  report_worst_slack).
+- HOLD_SLACK_MARGIN 0.2 stopped CTS at the buffer limit (RSZ-0060); 0.1
+  inserts 41 hold buffers. CTS_BUF_DISTANCE 100 left the root at fanout 16
+  (limit 8); 50 fixes it. The default clock buffers drew 53 of 134 uW;
+  CTS_BUF_LIST sg13g2_buf_2 gives 98.6 uW at the same slack.
+- DRC: routing DRC 0 and the kit's KLayout deck (main and extra rules, one
+  thread, 106 s) 0 markers.
+- Power: the routed netlist in Icarus with the kit's cell models and the
+  corr bench's stimulus (64 own frames after random idle, 1.64 ms), read by
+  OpenROAD (read_vcd, report_power) at the typical Liberty, 1.2 V: 98.6 uW
+  (registers 64.2, clock 26.8, logic 7.6). Zero-delay simulation: glitches
+  are not counted.
+
+## Posts, the operating-point check, DR7
+
+- The burst and offset decks write raw lines (INN and VREF at every CLK
+  rising edge, BB's step points, the operating and settled points, the RTL's
+  captures; each bisection trial); puffwake/burstpost.py and
+  puffwake/offsetpost.py compute the figures, tested, and print none when
+  their input is missing, short or not a consistent bisection. The figures
+  did not change (burst, tt, -40 dBm: 2 bits, worst on 124.816, off 74.721,
+  A 357.882 mV; offset, tt: -0.8125 mV, 9.1875 mV at vt2 = 10 mV).
+- The burst's operating-point check now judges settling: BB - VREF and
+  OUT1 - DET move <= 2 mV from t = 0 to 1 ns before the last CLK rising edge
+  before the burst (and stay within 30 mV). review_chain's sample 2 (BB -
+  VREF -2.02 mV, settled) now reads 2 bits, worst on 85.9, off 63.5, A
+  280.8 mV.
+- DR7 (`make review-dr7`): the correlator's clock alone delayed 0, 0.5 and
+  2 ns (corr_dly_ns; the co-simulation at 1 ps, since at 1 ns d_cosim
+  rounded the delay away) gives one sample stream at tt, -40 dBm:
+  11111110000111100000000111111110000000 (38 samples), 2 bits in all three.
 
 ## Run time
 
