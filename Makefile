@@ -14,8 +14,10 @@ ZL       := 710.02-3295.8j
 .PHONY: setup run test pytest signoff xfmr gmid charts layout clean review-dr2 review-m10-phase review-dr4 review-dr5 review-chain cross-bursts plot-s11 plot-offset review-dr7 review-model flow plot-burst plot-model
 
 setup:
-	@for t in ngspice iverilog vvp signoff; do \
+	@for t in ngspice iverilog vvp signoff openroad yosys klayout magic netgen; do \
 	  command -v $$t >/dev/null || { echo "setup: $$t is not on PATH (the project needs it)"; exit 1; }; done
+	@[ -d "$${FLOW_HOME:-}" ] || { echo "setup: FLOW_HOME (OpenROAD-flow-scripts) is not set"; exit 1; }
+	@[ -d "$${PDK_ROOT:-}/ihp-sg13g2" ] || { echo "setup: the IHP SG13G2 kit is not under PDK_ROOT"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 run: setup layout
