@@ -109,7 +109,8 @@ review-dr7: setup layout
 review-model: setup layout
 	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out $(REVIEW)/model/bench
 	-signoff sim $(CONFIG) burst --corner tt --at pin_dbm=-10 --at vos_mv=0 -j 1 --out $(REVIEW)/model/burst_m10
-	$(PYTHON) -m puffwake.modelreview $(REVIEW)/model -j 6 --tr $(REVIEW)/model/burst_m10
+	-signoff sim $(CONFIG) burst --corner tt --at pin_dbm=-10 --at vos_mv=0 --at clk_ns=62 -j 1 --out $(REVIEW)/model/burst_m10_p62
+	$(PYTHON) -m puffwake.modelreview $(REVIEW)/model -j 6 --tr $(REVIEW)/model/burst_m10 --tr62 $(REVIEW)/model/burst_m10_p62
 
 # the correlator through ORFS on sg13g2 (about 5 min; reports in build/flow)
 flow: setup

@@ -68,7 +68,7 @@ module pw_stage_m #(
     parameter real LO   = 0.02,
     parameter real SRR  = 20e6,             // slew, V/s
     parameter real SRF  = -20e6,
-    parameter real TREC = 0.0,              // held at a rail after release, s
+    parameter real TREC = 0.0,              // held at the low rail after release, s
     parameter real V0   = 0.35,             // rest level
     parameter real DT   = 2.5e-9
 ) (
@@ -97,8 +97,8 @@ module pw_stage_m #(
         if (yn - y < SRF * DT) begin yn = y + SRF * DT; ydn = SRF; end
         if (yn > HI) begin yn = HI; ydn = 0.0; end
         if (yn < LO) begin yn = LO; ydn = 0.0; end
-        // a railed OTA recovers TREC after its target leaves the rail
-        if (railed && ((y <= LO + EPS && yn > y) || (y >= HI - EPS && yn < y))) begin
+        // an OTA on its low rail recovers TREC after its target leaves it
+        if (y <= LO + EPS && yn > y) begin
             if (held < TREC) begin
                 held = held + DT;
                 yn = y; ydn = 0.0;
@@ -130,19 +130,28 @@ module pw_cpl_m #(
     initial vout = VREF;
 endmodule
 
-// StrongARM: decides on CLK rising, OUT after its delay
+// StrongARM: input RC, decides on CLK rising, OUT after its delay
 module pw_cmp_m #(
-    parameter real TRIP = 0.0,              // INN - INP at the trip, V
-    parameter real TCQ  = 5.0               // ns
+    parameter real TRIP   = 0.0,            // INN - INP at the trip, V
+    parameter real TCQ    = 5.0,            // ns
+    parameter real TAU_IN = 40e-9,          // input RC, s
+    parameter real DT     = 2.5e-9
 ) (
+    input  logic step,
     input  logic clk,
     input  real  inp,
     input  real  inn,
     output logic out
 );
-    logic d;
+    real gp = 0.0, gn = 0.0;                // the pair's gates
+    logic d, started = 1'b0;
+    always @(posedge step) begin
+        if (!started) begin gp = inp; gn = inn; started = 1'b1; end
+        gp = gp + (inp - gp) * (1.0 - $exp(-DT / TAU_IN));
+        gn = gn + (inn - gn) * (1.0 - $exp(-DT / TAU_IN));
+    end
     always @(posedge clk) begin
-        d = (inn - inp) < TRIP;
+        d = (gn - gp) < TRIP;
         out <= #(TCQ) d;
     end
     initial out = 1'b0;
@@ -177,5 +186,6 @@ module pw_rx_model
                  .VCLP(VCLP2), .VCLN(VCLN2),
                  .HI(HI2), .LO(LO2), .SRR(SRR2), .SRF(SRF2), .TREC(TREC2), .V0(VREF), .DT(DT))
         st2 (.step, .vin(p2 + VOS2), .vout(bb));
-    pw_cmp_m #(.TRIP(TRIP), .TCQ(TCQ_NS)) cmp (.clk, .inp(vref_n), .inn(bb + vos), .out(dout));
+    pw_cmp_m #(.TRIP(TRIP), .TCQ(TCQ_NS), .TAU_IN(TAU_IN), .DT(DT))
+        cmp (.step, .clk, .inp(vref_n), .inn(bb + vos), .out(dout));
 endmodule

@@ -237,7 +237,7 @@ def parameters(work: Path, logs: dict[str, str], temp_c: float, seed: int) -> di
     big = read_values(logs["big"], "big", ["vclp1_v", "vcln1_v", "lo1_v", "hi1_v", "srf1_vps",
                                            "srr1_vps", "vclp2_v", "vcln2_v", "hi2_v", "lo2_v",
                                            "srr2_vps", "srf2_vps"])
-    cmp_ = read_values(logs["cmp"], "cmp", ["trip_v", "tcq_rise_s", "tcq_fall_s"])
+    cmp_ = read_values(logs["cmp"], "cmp", ["trip_v", "tcq_rise_s", "tcq_fall_s", "tau_in_s"])
     rf = read_values(logs["rf"], "rf", ["det0_v", "vref_v", "gate40_vrms", "det40_v",
                                         "det10_v", "t10_s", "t90_s", "a_tr_mv"])
     ut = K_B * (temp_c + 273.15) / Q_E
@@ -262,15 +262,19 @@ def parameters(work: Path, logs: dict[str, str], temp_c: float, seed: int) -> di
         "LO2": big["lo2_v"], "SRR2": big["srr2_vps"], "SRF2": big["srf2_vps"],
         "TRIP": cmp_["trip_v"],
         "TCQ_NS": 1e9 * max(cmp_["tcq_rise_s"], cmp_["tcq_fall_s"]),
+        "TAU_IN": cmp_["tau_in_s"],
         "DT": DT, "SEED": float(seed), "A_TR_MV": rf["a_tr_mv"],
         "FIT1_DB": s1.rms_db, "FIT2_DB": s2.rms_db,
     }
-    # clip recovery: DET forced 0.45 V down for 1 us, released at 37 us
-    w = read_wave(work / "big_wave.txt")
+    # clip recovery: the rf deck's -10 dBm carrier, off at 1.05 us
+    w = read_wave(work / "rf_wave.txt", 8)
     t, det, out1, p2, bb = w[:, 0], w[:, 1], w[:, 3], w[:, 5], w[:, 7]
-    m = (t >= 35.5e-6) & (t <= 37.6e-6)
-    p["TREC1"] = fit_trec(t[m], det[m], out1[m], p, 1, 37e-6)
-    p["TREC2"] = fit_trec(t[m], p2[m] + p["VOS2"], bb[m], p, 2, 37e-6)
+    m = (t >= 0.6e-6) & (t <= 1.35e-6)
+    r = (t >= 1.05e-6) & (t <= 1.35e-6)
+    p["SRR1"] = min(p["SRR1"], max_slope(t[r], out1[r]))
+    p["SRR2"] = min(p["SRR2"], max_slope(t[r], bb[r]))
+    p["TREC1"] = fit_trec(t[m], det[m], out1[m], p, 1, 1.05e-6, p["DET0"])
+    p["TREC2"] = fit_trec(t[m], p2[m] + p["VOS2"], bb[m], p, 2, 1.05e-6, p["VREF"])
     return p
 
 
@@ -311,7 +315,7 @@ def stage_run(vin: np.ndarray, p: dict, k: int, trec: float, dt: float = DT) -> 
             yn, ydn = hi, 0.0
         if yn < lo:
             yn, ydn = lo, 0.0
-        if railed and ((y <= lo + EPS and yn > y) or (y >= hi - EPS and yn < y)):
+        if y <= lo + EPS and yn > y:
             if held < trec:
                 held += dt
                 yn, ydn = y, 0.0
@@ -322,39 +326,55 @@ def stage_run(vin: np.ndarray, p: dict, k: int, trec: float, dt: float = DT) -> 
     return out
 
 
-def leave_time(t: np.ndarray, y: np.ndarray, lo: float, after: float) -> float:
-    """First time after `after` that y is 50 mV above lo."""
-    i = np.nonzero((t > after) & (y > lo + 0.05))[0]
+def cross_time(t: np.ndarray, y: np.ndarray, level: float, after: float) -> float:
+    """First time after `after` that y rises through level."""
+    i = np.nonzero((t > after) & (y > level))[0]
     if not len(i):
-        raise BenchError("recovery fit: the output never leaves its rail")
+        raise BenchError("recovery fit: the output never comes back from its rail")
     return float(t[i[0]])
 
 
 def fit_trec(t: np.ndarray, vin: np.ndarray, vout: np.ndarray, p: dict, k: int,
-             release: float, dt: float = DT) -> float:
-    """TREC of stage k: its model leaves the low rail when the transistors do."""
+             release: float, level: float, dt: float = DT) -> float:
+    """TREC of stage k: its model comes back through `level` (its rest) when
+    the transistors do, after the low rail."""
     grid = np.arange(t[0], t[-1], dt)
     vi = np.interp(grid, t, vin)
-    target = leave_time(t, vout, p[f"LO{k}"], release)
+    target = cross_time(t, vout, level, release)
 
     def err(trec):
-        return leave_time(grid, stage_run(vi, p, k, trec, dt), p[f"LO{k}"], release) - target
+        try:
+            return cross_time(grid, stage_run(vi, p, k, trec, dt), level, release) - target
+        except BenchError:
+            return 1.0                  # later than the window: too slow
 
     if err(0.0) >= 0:
         return 0.0                      # the model is already as slow
-    if err(400e-9) < 0:
-        raise BenchError(f"recovery fit: stage {k} needs more than 400 ns")
-    return brentq(err, 0.0, 400e-9, xtol=dt / 4)
+    if err(250e-9) < 0:
+        raise BenchError(f"recovery fit: stage {k} needs more than 250 ns")
+    return brentq(err, 0.0, 250e-9, xtol=dt / 4)
 
 
-def read_wave(path: Path) -> np.ndarray:
-    """big_wave.txt: t and DET, OUT1, P2, BB, VREF."""
+def max_slope(t: np.ndarray, y: np.ndarray) -> float:
+    """Largest rise over 10 ns, V/s."""
+    if len(t) < 10:
+        raise BenchError("slew: too few points")
+    g = np.arange(t[0], t[-1], 10e-9)
+    v = np.interp(g, t, y)
+    s = float(np.max(np.diff(v)) / 10e-9)
+    if not s > 0:
+        raise BenchError("slew: the output never rises")
+    return s
+
+
+def read_wave(path: Path, cols: int) -> np.ndarray:
+    """A deck's wrdata: t and node pairs (rf_wave.txt: DET, OUT1, P2, BB)."""
     try:
         d = np.loadtxt(path)
     except (OSError, ValueError) as e:
         raise BenchError(f"{path.name}: {e}") from None
-    if d.ndim != 2 or d.shape[1] != 10 or d.shape[0] < 1000:
-        raise BenchError(f"{path.name}: expected 10 columns and >= 1000 rows, got {d.shape}")
+    if d.ndim != 2 or d.shape[1] != cols or d.shape[0] < 1000:
+        raise BenchError(f"{path.name}: expected {cols} columns and >= 1000 rows, got {d.shape}")
     return d
 
 
@@ -371,7 +391,7 @@ def write_params(p: dict[str, float], path: Path, corner: str) -> None:
     path.write_text("\n".join(lines) + "\n")
 
 
-def simulate(work: Path, params: Path, args: list[str]) -> str:
+def simulate(work: Path, params: Path, args: list[str], timeout: float = SIM_TIMEOUT_S) -> str:
     work = work.resolve()
     vvp = work / "pw_rx_model.vvp"
     src = [params.resolve(), ROOT / "model" / "pw_rx_model.sv", ROOT / "rtl" / "pw_corr.sv",
@@ -382,7 +402,7 @@ def simulate(work: Path, params: Path, args: list[str]) -> str:
         raise BenchError(f"iverilog: {c.stdout}{c.stderr}")
     try:
         r = subprocess.run(["vvp", "-n", str(vvp), *[f"+{a}" for a in args]], cwd=work,
-                           capture_output=True, text=True, timeout=SIM_TIMEOUT_S)
+                           capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise BenchError("model: time-out") from None
     (work / "model_run.log").write_text(r.stdout + r.stderr)
@@ -446,7 +466,7 @@ def bench() -> int:
     p = parameters(work, logs, temp, seed)
     write_params(p, work / "pw_params.sv", corner)
     for k in ("GX", "N_DET", "SR_DET", "G1", "TAU1", "F01", "Q1", "TREC1", "G2", "TAU2", "F02",
-              "Q2", "TREC2", "TAUC", "SIGMA_DET", "TRIP", "TCQ_NS"):
+              "Q2", "TREC2", "SRR1", "SRR2", "TAUC", "SIGMA_DET", "TRIP", "TCQ_NS", "TAU_IN"):
         print(f"param {k} {p[k]:.5g}")
     out = simulate(work, work / "pw_params.sv",
                    [f"frames={ROW_FRAMES}", "lo=-40", "hi=-10", "lstep=5",
@@ -465,10 +485,11 @@ def frames(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="puffwake.modelbench frames")
     ap.add_argument("params", type=Path)
     ap.add_argument("--out", type=Path, required=True)
+    ap.add_argument("--timeout", type=float, default=3 * 3600, help="seconds")
     ap.add_argument("plusargs", nargs="*", help="name=value for the model bench")
     a = ap.parse_intermixed_args(argv)
     a.out.mkdir(parents=True, exist_ok=True)
-    print(simulate(a.out, a.params, a.plusargs), end="")
+    print(simulate(a.out, a.params, a.plusargs, a.timeout), end="")
     return 0
 
 

@@ -29,6 +29,7 @@ CASES = [
     ("dr2_vos_p20", "ff_hot", "frames=1000 lo=-40 hi=-40 vos_mv=20 amp=0 seed=5", "0 errors"),
     ("dr2_vos_m20", "ff_hot", "frames=1000 lo=-40 hi=-40 vos_mv=-20 amp=0 seed=6", "0 errors"),
     ("dr11_edges_m10", "tt", "frames=0 edges=1 amp=0", "edges"),
+    ("dr11_edges_m10_p62", "tt", "frames=0 edges=1 amp=0 edge_ns=62", "edges"),
 ]
 
 
@@ -106,6 +107,7 @@ def main(argv=None) -> int:
     ap.add_argument("-j", type=int, default=4)
     ap.add_argument("--only", default="", help="comma-separated case names")
     ap.add_argument("--tr", type=Path, help="--out folder of the transistor burst at -10 dBm, tt (DR11)")
+    ap.add_argument("--tr62", type=Path, help="the same at CLK phase 62 ns (finding F1)")
     a = ap.parse_args(argv)
     cases = [c for c in CASES if not a.only or c[0] in a.only.split(",")]
     with ThreadPoolExecutor(max_workers=a.j) as ex:
@@ -115,8 +117,9 @@ def main(argv=None) -> int:
     for (name, corner, _, want), (_, text) in zip(cases, results):
         body = text if text.startswith("FAILED") else summary(text)
         print(f"| {name} | {corner} | {want} | {body} |")
-        if name == "dr11_edges_m10" and a.tr and not text.startswith("FAILED"):
-            print(f"| dr11_compare | tt | within 60 ns | {dr11(text, tr_edges(a.tr))} |")
+        for case, tr in (("dr11_edges_m10", a.tr), ("dr11_edges_m10_p62", a.tr62)):
+            if name == case and tr and not text.startswith("FAILED"):
+                print(f"| {case}_compare | tt | within 60 ns | {dr11(text, tr_edges(tr))} |")
     return 0
 
 

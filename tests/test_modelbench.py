@@ -205,8 +205,8 @@ def test_trec_fit_known():
     vin = np.where((t > 0.3e-6) & (t < 1.3e-6), 0.005, 0.35)
     for trec in (20e-9, 60e-9):
         vout = mb.stage_run(vin, p, 1, trec)
-        assert mb.fit_trec(t, vin, vout, p, 1, 1.3e-6) == pytest.approx(trec, abs=mb.DT)
-    assert mb.fit_trec(t, vin, mb.stage_run(vin, p, 1, 0.0), p, 1, 1.3e-6) == 0.0
+        assert mb.fit_trec(t, vin, vout, p, 1, 1.3e-6, 0.35) == pytest.approx(trec, abs=mb.DT)
+    assert mb.fit_trec(t, vin, mb.stage_run(vin, p, 1, 0.0), p, 1, 1.3e-6, 0.35) == 0.0
 
 
 def test_stage_run_railed_shelf_holds():
@@ -226,4 +226,4 @@ def test_trec_fit_rejects_stuck_output():
     t = np.arange(0, 2e-6, mb.DT)
     vin = np.full_like(t, 0.35)
     with pytest.raises(mb.BenchError):
-        mb.fit_trec(t, vin, np.full_like(t, p["LO1"]), p, 1, 1.0e-6)
+        mb.fit_trec(t, vin, np.full_like(t, p["LO1"]), p, 1, 1.0e-6, 0.35)

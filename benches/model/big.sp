@@ -68,6 +68,5 @@ echo "big hi2_v $&hi2"
 echo "big lo2_v $&lo2"
 echo "big srr2_vps $&srr2"
 echo "big srf2_vps $&srf2"
-wrdata big_wave.txt v(xcore.det) v(xcore.out1) v(xcore.p2) v(bb) v(vref)
 .endc
 .end

@@ -16,14 +16,15 @@ VL2 vdd ib2 0
 XCVR vref 0 cap_cmim w=58u l=58u
 VR rr 0 PWL(0 -1 0.5u -1 8.5u 1 8.95u 1 8.96u -5 9.45u -5 9.46u 5)
 BR rs 0 V = v(vref) + {rc} + {span} * v(rr)
-RS rs inn 1k
+VAC rs rs2 DC 0 AC 1
+RS rs2 inn 1k
 XCMP vref inn clk dout vdd 0 pw_cmp
 .csparam vddc = {vdd}
 .nodeset v(xcmp.ql)=0 v(xcmp.qb)={vdd}
 .ic v(xcmp.ql)=0 v(xcmp.qb)={vdd}
 VCLK clk 0 PULSE(0 {vdd} 0 100p 100p 62.4n 125n)
 
-.save v(dout) v(rr)
+.save v(dout) v(rr) v(inn) v(xcmp.gn)
 .control
 set noaskquit
 let hv = vddc / 2
@@ -53,5 +54,12 @@ let dq2 = tq2 - 9.5u
 echo "cmp trip_v $&trip"
 echo "cmp tcq_rise_s $&dq1"
 echo "cmp tcq_fall_s $&dq2"
+* the input filter: INN to the pair's gate
+ac dec 40 1e5 1e9
+let hin = mag(v(xcmp.gn) / v(inn))
+let hlv = hin[0] / sqrt(2)
+meas ac fin when hin=$&hlv fall=1
+let tau_in = 1 / (2 * 3.14159265358979 * fin)
+echo "cmp tau_in_s $&tau_in"
 .endc
 .end

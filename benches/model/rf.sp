@@ -106,5 +106,8 @@ echo "rf t10_s $&t10"
 echo "rf t50_s $&t50"
 echo "rf t90_s $&t90"
 echo "rf a_tr_mv $&a_tr"
+* the -10 dBm clip and its recovery, for the stages' recovery fit
+linearize v(xcore.det) v(xcore.out1) v(xcore.p2) v(bb)
+wrdata rf_wave.txt v(xcore.det) v(xcore.out1) v(xcore.p2) v(bb)
 .endc
 .end
