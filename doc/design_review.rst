@@ -2,7 +2,7 @@ puffwake — design review table
 ==============================
 
 Each finding of "puffwake — design review of the plan" (both rounds), of
-the second review of the plan (cases SR1 to SR3) and of this work (F1), its
+the second review of the plan (cases SR1 to SR3) and of this work (F1 to F4), its
 failing case, its severity, the fix (or the reason for none), the test or run that covers it,
 and its state. Rows and benches are those of the sign-off configurations
 (``signoff/puffwake.toml``, ``signoff/puffwake_core.toml``,
@@ -77,8 +77,8 @@ a later issue; on ``signoff/pending``).
      - Flops that sample on CLK rising catch small decisions a cycle late, with hold and metastability risk once a clock tree adds delay.
      - medium
      - The correlator samples DOUT on CLK falling; the flow's SDC gives DOUT an input delay from CLK rising.
-     - static timing in the flow (rows ``flow_setup``, ``flow_hold``); bursts with the correlator's clock delayed 0, 0.5 and 2 ns.
-     - partly: falling-edge sampling in every burst; the flow and the delayed-clock bursts come with the next issue (pending ``flow``, ``review-runs``)
+     - static timing of the DOUT path in the flow (rows ``flow_setup``, ``flow_hold``: SDC input delay of DOUT from CLK rising, -max 20 ns, -min 2 ns); ``make review-dr7``: the burst with the correlator's clock alone delayed 0, 0.5 and 2 ns.
+     - shown: DOUT path slack 37.8 ns setup, 64.1 ns hold (flow, scratch run before CI; CI figures in the datasheet); one sample stream at all three delays, 38 samples, both bits (``make review-dr7``, tt, -40 dBm, design notes)
    * - DR8
      - rhigh moves everything that rests on R
      - rhigh is -25 % at bcs and -2300 ppm/K: R_p, Rg Cg and the bias current move together at ff_hot.
@@ -104,9 +104,9 @@ a later issue; on ``signoff/pending``).
      - A linear model hides the large-signal failures
      - At -10 dBm the detector peak-detects, DET slews and the stages clip; a linear model would pass.
      - high
-     - The model carries the detector's whole law, DET's slew, the rails and the clipped recovery.
-     - model against transistors at -10 dBm at tt: DOUT edges within 60 ns.
-     - not built: the model (pending ``model``)
+     - The model carries the detector's whole law (n U_T ln I0), DET's floor and slew-limited recovery, the stages' clamps, rails and slew, a railed stage's open loop (Cg from the Rf-Rg divider) and its recovery time from the low rail (fitted on the rf deck's -10 dBm carrier), and the comparator's input RC.
+     - ``make review-model``: the model's -10 dBm burst (chips 1010 0110) against the transistor burst at tt, CLK phases 0 and 62 ns: DOUT's edges within 60 ns.
+     - partly: at phase 0 the five edges agree within 1.7 ns; at phase 62 ns the falling edges agree and the two rising edges after a carrier comes on are one CLK period late in the model (its BB falls from the high rail ~20 ns slower, and the sample lands on the other side); listed miss (design notes, "Model")
    * - DR12
      - The burst's A is read after the shelves' droop
      - BB read 450 ns into the first on chip kept ~0.66 of the step at ff_hot: 174 mV against a budget set on the undrooped step.
@@ -120,14 +120,14 @@ a later issue; on ``signoff/pending``).
      - medium
      - The model bench in CI carries only its rows; the long comparisons are make targets, run once.
      - CI time on 8 cores, measured once; the make targets' tables.
-     - not built: the model (pending ``model``); CI time of this issue in the design notes
+     - shown: the model bench carries only its rows (block decks and 12 frames a level, 100 at -45 dBm), about 5 min a corner alone; the DR1, DR2, DR11 and second-review runs are ``make review-model``; CI time in the design notes
    * - DR14
      - Circuit faults can't reach rows that simulate the extracted core
      - A patch to spice/pw_det.spice changes nothing once pw_core is simulated from its layout; unlabelled probes crash under a layout fault.
      - medium
      - Faults aimed at a view that their row simulates; DET, OUT1 and P2 are nets of pw_core and labelled in its top cell.
-     - fault ``ota_miller_tenth`` (the OTA's Miller C at a tenth in the pm bench's schematic networks, row ``pm_stage1``); fault ``ota_diode_open`` (the layout script drops the OTA's reference diode strap, ``make layout``, LVS).
-     - shown: both faults caught in CI (``ota_miller_tenth``: PM1 -20 deg at tt; ``ota_diode_open``: LVS fails); the benches probe DET, OUT1, P2 by their labels
+     - faults ``ota_miller_tenth`` (pm's schematic networks, row ``pm_stage1``), ``ota_diode_open`` (the layout script, ``make layout``, LVS), ``cmp_inp_quarter`` (pw_cmp's INP device at a quarter width, undrawn block, row ``model_address``), ``corr_reset_bit_o`` (RTL, row ``corr_reset``), ``corr_one_path`` and ``corr_early_wake`` (RTL, row ``corr_bench``).
+     - shown: every fault caught in CI (datasheet's run); ``cmp_inp_quarter`` moves the model's trip to 113 mV at ff_hot and fails 8 / 3 / 8 frames at tt / ss_cold / ff_hot with amp_err_pct unchanged (model, before CI); a first try, pw_bias's OTA mirrors at half width, moved amp_err_pct to 7.8-9.6 % and failed no row (design notes)
    * - DR15
      - Recorded runs made before the sizes freeze describe an unsigned netlist
      - A resize after drawing forces a redraw, a new extraction and a new transformer.
@@ -182,3 +182,17 @@ a later issue; on ``signoff/pending``).
      - None yet: the stages' recovery from the clip leaves the first off chip 2 samples long at some phases. Recorded here, not mended in this issue.
      - ``make review-m10-phase``: -10 dBm at tt, CLK phases 0, 31, 62, 94 ns.
      - open: both bits at CLK phases 0, 31 and 94 ns, none at 62 ns (``make review-m10-phase``, extracted, tt); pending ``m10-phase``
+   * - F2
+     - Gear at 40 ps damps the 2.45 GHz carrier
+     - DET's step at -40 dBm read 2.40 mV at 40 ps (gear, reltol 1e-3) against 3.18 mV at 20 ps and 3.19 mV at 10 ps (det deck, tt): the model's first rf deck read A 274 mV.
+     - medium
+     - The model's rf deck runs trap at 40 ps (3.11 mV; A 355 mV against the burst's 358 mV at tt). The burst keeps gear: its A agrees with the trap run.
+     - the model bench's rf deck (``amp_err_pct``, every corner); design notes, "Model".
+     - shown: amp_err_pct 0.1 / 0.25 / 3.6 % at tt / ss_cold / ff_hot (model, before CI; CI figures in the datasheet)
+   * - F3
+     - The offset deck's operating point fails in 2 of 200 mismatch samples
+     - Sample 174: the DC point failed, ngspice ran its transient point, P2 and BB were off (BB - VREF 0.559 V) and the deck printed no figure; sample 134 stopped on "timestep too small" (tt, extracted, 200 samples).
+     - low
+     - None in this issue: both are runs that print no figure, as DR6 asks, not parts that fail; the CI row's 50 samples do not include them.
+     - ``make plot-offset`` (200 samples, tt).
+     - open: 198 of 200 with a figure, mean +- 3 sigma -10.40 to +8.90 mV (design notes, "Recorded runs")

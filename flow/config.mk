@@ -19,11 +19,13 @@ export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.li
 export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# fanout 8 binds the tree
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 50
-# small buffers at 8 MHz
-export CTS_BUF_LIST     = sg13g2_buf_2
+# fanout 8 binds the tree; small buffers at 8 MHz;
+# no delay buffers: hold is repaired on the data paths
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+  -sink_clustering_size 8 -distance_between_buffers 50 \
+  -buf_list sg13g2_buf_2 -no_insertion_delay
+# roots: clk_n and the gated clocks of more than 8 sinks
+export PRE_CTS_TCL = $(PW_FLOW)/cts_nets.tcl
 
 # tracks on the cells' grid
 export MAKE_TRACKS   = $(PW_FLOW)/make_tracks.tcl

@@ -15,6 +15,9 @@ module pw_corr #(
 );
     localparam logic [15:0] TEMPLATE = 16'b1111_0000_1111_0000;  // oldest sample first
 
+    logic        clk_n;                        // samples on CLK falling
+    assign clk_n = ~clk;
+
     logic [15:0] win;                          // last 16 samples, newest in bit 0
     logic [15:0] win_n;
     logic [4:0]  errs;                         // disagreements with the template
@@ -29,13 +32,14 @@ module pw_corr #(
     assign match = (errs <= 5'd2);             // framed
 
     // ---------------------------------------------------------------- paths
-    logic [NP-1:0] live, young, bv, bd, wk;
+    logic [NP-1:0] live, bv, bd, wk;
     logic [NP-1:0] start;
+    logic [1:0]    st;                         // a start one, two samples ago
 
     always_comb begin
         logic taken;
         start = '0;
-        taken = |(live & young);               // the same preamble, a sample or two later
+        taken = |st;                           // the same preamble, a sample or two later
         for (int i = 0; i < NP; i++) begin
             if (match && !taken && !live[i]) begin
                 start[i] = 1'b1;
@@ -46,8 +50,8 @@ module pw_corr #(
 
     for (genvar i = 0; i < NP; i++) begin : g_path
         pw_corr_path u_path (
-            .clk, .rst_n, .smp(d), .prev(win[0]), .start(start[i]), .addr,
-            .live(live[i]), .young(young[i]), .bit_v(bv[i]), .bit_d(bd[i]), .wake_p(wk[i])
+            .clk(clk_n), .rst_n, .smp(d), .hist(win[2:0]), .start(start[i]), .addr,
+            .live(live[i]), .bit_v(bv[i]), .bit_d(bd[i]), .wake_p(wk[i])
         );
     end
 
@@ -57,9 +61,20 @@ module pw_corr #(
     logic          prim_ok;
     logic [2:0]    wake_cnt;
 
-    always_ff @(negedge clk or negedge rst_n) begin
+    always_ff @(posedge clk_n or negedge rst_n) begin
+        if (!rst_n) win <= '0;
+        else        win <= win_n;
+    end
+
+    // clock gate: bits, hand-over, wake; all in reset
+    logic out_en, gclk_o;
+    assign out_en = !rst_n || bit_valid || wake || (|wk) || (|start) || (|st) ||
+                    (prim_ok ? (bv[prim] || !live[prim]) : |(live | start));
+    pw_corr_cg u_cg_o (.clk(clk_n), .en(out_en), .gclk(gclk_o));
+
+    always_ff @(posedge gclk_o or negedge rst_n) begin
         if (!rst_n) begin
-            win       <= '0;
+            st        <= '0;
             prim      <= '0;
             prim_ok   <= 1'b0;
             bit_o     <= 1'b0;
@@ -67,7 +82,7 @@ module pw_corr #(
             wake_cnt  <= '0;
             wake      <= 1'b0;
         end else begin
-            win  <= win_n;
+            st <= {st[0], |start};
             // bits of the primary path
             bit_valid <= prim_ok && bv[prim];
             if (prim_ok && bv[prim]) bit_o <= bd[prim];
@@ -99,84 +114,117 @@ endmodule
 
 // pw_corr_path: one candidate path
 module pw_corr_path (
-    input  logic        clk,
+    input  logic        clk,                   // CLK inverted
     input  logic        rst_n,
     input  logic        smp,                   // this sample
-    input  logic        prev,                  // the sample before
+    input  logic [2:0]  hist,                  // the three samples before, newest in bit 0
     input  logic        start,                 // framed: next sample opens a chip
     input  logic [15:0] addr,
     output logic        live,
-    output logic        young,                 // started one or two samples ago
     output logic        bit_v,                 // a bit was decoded with this sample
     output logic        bit_d,
     output logic        wake_p                 // a violation followed a 16-bit match
 );
+    (* fsm_encoding = "none" *)                // two flip-flops, not one-hot
     logic [1:0]  ph;                           // this sample's phase in its chip
-    logic [1:0]  age;
     logic        half;                         // 0: first chip of a bit, 1: second
     logic        c0;                           // the first chip of the bit
-    logic        s0, s1, s2;                   // this chip's samples at phases 0, 1, 2
-    logic [15:0] sh;                           // decoded bits, newest in bit 0
-    logic [4:0]  nb;                           // decoded bits, saturating at 16
+    logic [15:0] sh;                           // decoded bits, newest in bit 0, behind a marker 1
+    logic        full;                         // 16 or more bits: the marker has left sh
 
-    assign young = live && (age <= 2'd1);
+    // earlier samples: window taps
+    logic h0, h1, h2;
+    assign {h2, h1, h0} = hist;
 
     // chip decision
     logic t, done, chip;
     always_comb begin
-        t    = smp ^ prev;
+        t    = smp ^ h0;
         done = 1'b0;
         chip = 1'b0;
         if (ph == 2'd3 && t) begin             // boundary a sample early: samples 0..2
             done = 1'b1;
-            chip = (s0 & s1) | (s1 & s2) | (s0 & s2);
+            chip = (h2 & h1) | (h1 & h0) | (h2 & h0);
         end else if (ph == 2'd3) begin         // chip ends: samples 1..3
             done = 1'b1;
-            chip = (s1 & s2) | (s2 & smp) | (s1 & smp);
+            chip = (h1 & h0) | (h0 & smp) | (h1 & smp);
         end
     end
 
-    always_ff @(negedge clk or negedge rst_n) begin
+    // clock gates: Manchester at a chip's end, the window on a bit; all in reset
+    logic bit_ok, en_m, en_b, gclk_m, gclk_b;
+    assign bit_ok = live && done && half && (c0 != chip);
+    assign en_m   = !rst_n || start || (live && done) || bit_v || wake_p;
+    assign en_b   = !rst_n || start || bit_ok;
+    pw_corr_cg u_cg_m (.clk, .en(en_m), .gclk(gclk_m));
+    pw_corr_cg u_cg_b (.clk, .en(en_b), .gclk(gclk_b));
+
+    // chip grid
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) ph <= '0;
+        else if (start) ph <= 2'd0;
+        else if (live) begin
+            case (ph)
+                2'd0: ph <= 2'd1;
+                2'd1: ph <= t ? 2'd1 : 2'd2;                            // a sample late: restart
+                2'd2: ph <= 2'd3;
+                2'd3: ph <= t ? 2'd1 : 2'd0;                            // a sample early: next chip
+            endcase
+        end
+    end
+
+    // Manchester
+    always_ff @(posedge gclk_m or negedge rst_n) begin
         if (!rst_n) begin
-            live <= 1'b0; ph <= '0; age <= '0; half <= 1'b0; c0 <= 1'b0;
-            s0 <= 1'b0; s1 <= 1'b0; s2 <= 1'b0; sh <= '0; nb <= '0;
-            bit_v <= 1'b0; bit_d <= 1'b0; wake_p <= 1'b0;
+            live <= 1'b0; half <= 1'b0; c0 <= 1'b0; bit_v <= 1'b0; wake_p <= 1'b0;
         end else begin
             bit_v  <= 1'b0;
             wake_p <= 1'b0;
             if (start) begin
-                live <= 1'b1; ph <= 2'd0; age <= 2'd0; half <= 1'b0;
-                sh <= '0; nb <= '0;
-            end else if (live) begin
-                if (age != 2'd3) age <= age + 2'd1;
-                // chip grid
-                case (ph)
-                    2'd0: begin s0 <= smp; ph <= 2'd1; end
-                    2'd1: if (t) begin s0 <= smp; ph <= 2'd1; end      // a sample late: restart
-                          else   begin s1 <= smp; ph <= 2'd2; end
-                    2'd2: begin s2 <= smp; ph <= 2'd3; end
-                    2'd3: if (t) begin s0 <= smp; ph <= 2'd1; end      // a sample early: next chip
-                          else   ph <= 2'd0;
-                endcase
-                // Manchester
-                if (done) begin
-                    if (!half) begin
-                        c0   <= chip;
-                        half <= 1'b1;
-                    end else begin
-                        half <= 1'b0;
-                        if (c0 != chip) begin                           // 10 -> 0, 01 -> 1
-                            sh    <= {sh[14:0], chip};
-                            if (nb != 5'd16) nb <= nb + 5'd1;
-                            bit_v <= 1'b1;
-                            bit_d <= chip;
-                        end else begin                                  // violation: the path ends
-                            live   <= 1'b0;
-                            wake_p <= (nb == 5'd16) && (sh == addr);
-                        end
+                live <= 1'b1; half <= 1'b0;
+            end else if (live && done) begin
+                if (!half) begin
+                    c0   <= chip;
+                    half <= 1'b1;
+                end else begin
+                    half <= 1'b0;
+                    if (c0 != chip) begin                               // 10 -> 0, 01 -> 1
+                        bit_v <= 1'b1;
+                    end else begin                                      // violation: the path ends
+                        live   <= 1'b0;
+                        wake_p <= full && (sh == addr);
                     end
                 end
             end
         end
     end
+
+    // address window, clocked on start or a bit
+    always_ff @(posedge gclk_b or negedge rst_n) begin
+        if (!rst_n) begin
+            sh <= '0; full <= 1'b0; bit_d <= 1'b0;
+        end else if (start) begin
+            sh <= 16'd1; full <= 1'b0;
+        end else begin
+            sh <= {sh[14:0], chip};
+            if (sh[15]) full <= 1'b1;
+            bit_d <= chip;
+        end
+    end
+endmodule
+
+
+// pw_corr_cg: clock gate, sg13g2_lgcp_1 in synthesis
+module pw_corr_cg (
+    input  logic clk,
+    input  logic en,
+    output logic gclk
+);
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 u_lgcp (.CLK(clk), .GATE(en), .GCLK(gclk));
+`else
+    logic en_l;
+    always_latch if (!clk) en_l = en;
+    assign gclk = clk & en_l;
+`endif
 endmodule

@@ -404,11 +404,11 @@ Failures met while building it:
   ss, 1.08 V, 85 C; 2.27 ns at ff, 1.32 V, -20 C). rst_n 0 to 50 ns after
   CLK rises (no synchroniser inside; the integrator meets it); addr is a
   strap (false path).
-- Die 192.9 x 192.9 um, 132 flip-flops. Slack per corner from
+- Die 169.5 x 169.5 um, 101 flip-flops and 7 clock gates (after the gating below; 192.9 um and 132 flip-flops before). Slack per corner from
   `report_checks -scenes` (OpenROAD 26Q2 has no corner option on
   report_worst_slack).
 - HOLD_SLACK_MARGIN 0.2 stopped CTS at the buffer limit (RSZ-0060); 0.1
-  inserts 41 hold buffers. CTS_BUF_DISTANCE 100 left the root at fanout 16
+  inserted 41 hold buffers (75 after the gating). CTS_BUF_DISTANCE 100 left the root at fanout 16
   (limit 8); 50 fixes it. The default clock buffers drew 53 of 134 uW;
   CTS_BUF_LIST sg13g2_buf_2 gives 98.6 uW at the same slack.
 - DRC: routing DRC 0 and the kit's KLayout deck (main and extra rules, one
@@ -416,8 +416,39 @@ Failures met while building it:
 - Power: the routed netlist in Icarus with the kit's cell models and the
   corr bench's stimulus (64 own frames after random idle, 1.64 ms), read by
   OpenROAD (read_vcd, report_power) at the typical Liberty, 1.2 V: 98.6 uW
-  (registers 64.2, clock 26.8, logic 7.6). Zero-delay simulation: glitches
-  are not counted.
+  before the gating (registers 64.2, clock 26.8, logic 7.6), 29.8 uW after
+  (registers 17.9, logic 6.1, clock 5.9; scratch run build/gate_w/run9).
+  Zero-delay simulation: glitches are not counted.
+
+## Correlator power (clock gating)
+
+The first routed correlator drew 98.6 uW, so with the analog 58.8 uW the
+total was 157 uW against the 100 uW goal: ~40 fJ a flip-flop a cycle of
+clock-pin energy in the typical Liberty, 132 flip-flops at 8 MHz.
+
+- The correlator samples on clk_n = ~CLK (one inverter; flops on its rising
+  edge, the same cycles as CLK falling), so the library's positive-edge
+  AND-type gate sg13g2_lgcp_1 can gate it. The cell is dont_use in the kit's
+  Liberty and the ORFS platform (an integrated clock gate, kept out of
+  mapping and resizing); pw_corr_cg instantiates it by name under
+  `ifdef SYNTHESIS`, a latch and AND in simulation.
+- Gates, all open in reset: per path, the Manchester flops at a chip's end
+  and the address window at a start or a bit; the output registers on a
+  bit, hand-over, wake or start. The chip grid and the window stay on clk_n.
+- Cuts: a chip's three samples are the window's taps (9 flops), `young` a
+  2-bit record of starts (6 flops), the bit count a marker bit in sh and a
+  full flag (12 flops), ph binary (6 flops): 132 flip-flops -> 101 and 7
+  gates.
+- CTS (flow/cts_nets.tcl): no latency-balancing buffers, CLK's inverter
+  kept single, trees only on clk_n and gated clocks of more than 8 sinks.
+- Attempts (scratch runs, build/gate_w): per-path gating alone 49.2 uW;
+  with the window taps and gated outputs 37.8; without insertion delay
+  35.0; with the start record 32.9; bit marker 32.3; CTS roots 31.9; one
+  clock inverter 29.8; the window in two half-rate halves 30.1 (dropped).
+- Function: corr bench 0 failures, reset_unknown 0; a lockstep bench against
+  the former RTL (1.1 M checks, 1508 wakes) 0 mismatches on the RTL and on
+  the routed netlist; the corr faults still fail the bench (75, 17,
+  reset_unknown 1).
 
 ## Posts, the operating-point check, DR7
 
