@@ -36,14 +36,14 @@ a later issue; on ``signoff/pending``).
      - high
      - The correlator tests the 16-sample preamble template at every sample (<= 2 disagreements), keeps candidate paths, drops a path on a Manchester violation and wakes only on the 16-bit match; it never frames on the idle level.
      - ``corr`` bench (row ``corr_bench``); ``burst`` at tt, -40 dBm, with -20 and +20 mV at INN (row ``burst_m40_vos``); the model's 200 frames after random idle gaps and 10 ms of idle noise.
-     - partly: ``corr`` 0 failures and ``burst_m40_vos`` both bits at -20 and +20 mV (CI); the model's runs are not built (pending ``model``)
+     - shown: ``corr`` 0 failures and ``burst_m40_vos`` both bits at -20 and +20 mV (CI); the model's 200 frames after random idle gaps: 0 missed, 10 ms of idle noise: 0 wakes (``make review-model``, tt)
    * - DR2
      - The -40 dBm decision margin is near zero at the corners
      - A = 120 mV and a worst realisable decision level of ~0.2 A leave 17-20 mV against 20 mV offset plus noise at ff_hot.
      - high
      - A >= 200 mV at every corner (R_p 16 k rppd, body at DET, C_in <= 32 fF); stage bandwidth ~4-6 MHz; a chip decided from its late samples; offset aimed at 14 mV 3 sigma.
      - ``burst`` prints ``worst_on_mv``, ``worst_off_mv`` (rows ``burst_margin_on``, ``burst_margin_off`` >= 40 mV, every corner); ``make review-dr2``: the worst corner at CLK phases 0, 31, 62, 94 ns with -20 and +20 mV at INN; the model's 1000 frames.
-     - shown: margins >= 65.8 mV at every corner (burst, CI; ff_hot the least); at ff_hot over four CLK phases and +-20 mV: both bits in all 8 runs, margins >= 41.0 mV (``make review-dr2``, design notes); the model's 1000 frames are not built (pending ``model``)
+     - partly: margins >= 65.8 mV at every corner (burst, CI); at ff_hot over four CLK phases and +-20 mV: both bits in all 8 runs, margins >= 41.0 mV (``make review-dr2``); the model's 1000 frames at ff_hot, -40 dBm: 0 missed at +20 mV, 1 missed at -20 mV (``make review-model``; listed miss)
    * - DR3
      - DET's capacitor erases the off chips at -10 dBm
      - A 3.5 pF DET falls at I_tail/C = 0.85 V/us, so an isolated 500 ns off chip is not seen; clipped shelves recover 10x slower.
@@ -166,22 +166,22 @@ a later issue; on ``signoff/pending``).
      - The 16 bits of a longer frame match the address one bit early.
      - high
      - pw_corr wakes only when a Manchester violation follows the 16-bit match.
-     - ``corr`` bench: 0x2468 frames after idle ending 1111 0000 and after 400 random idles; fault ``corr_early_wake``.
-     - shown: ``corr`` 0 failures; the planted fault fails the bench (CI)
+     - ``corr`` bench: 0x2468 frames after idle ending 1111 0000 and after 400 random idles; fault ``corr_early_wake``; the model's 1000 one-bit-shifted neighbour frames at -40 dBm.
+     - shown: ``corr`` 0 failures; the planted fault fails the bench (CI); the model: 0 wakes in 1000 neighbour frames (``make review-model``, tt)
    * - SR3
      - Idle chatter can take both candidate paths
      - A path framed on chatter just before the preamble evicts the true frame.
      - high
      - Three paths; a match one or two samples after a live path's start starts nothing; no live path is evicted.
-     - ``corr`` bench: idle ending 111100001 then a frame, 2000 frames after random idle; fault ``corr_one_path``.
-     - shown: ``corr`` 0 failures; the planted fault fails the bench (CI)
+     - ``corr`` bench: idle ending 111100001 then a frame, 2000 frames after random idle; fault ``corr_one_path``; the model's 2000 frames after random idle.
+     - shown: ``corr`` 0 failures; the planted fault fails the bench (CI); the model: 0 of 2000 frames missed (``make review-model``, tt)
    * - F1
      - The -10 dBm burst decodes or not with the sampling phase
      - The -10 dBm burst at tt decodes at the bench's CLK phase but not 62 ns later: ``bits_ok`` 0, shortest off run 2 (extracted); first seen with a 0.8 us lead-in on the schematic.
      - high
      - None yet: the stages' recovery from the clip leaves the first off chip 2 samples long at some phases. Recorded here, not mended in this issue.
-     - ``make review-m10-phase``: -10 dBm at tt, CLK phases 0, 31, 62, 94 ns.
-     - open: both bits at CLK phases 0, 31 and 94 ns, none at 62 ns (``make review-m10-phase``, extracted, tt); pending ``m10-phase``
+     - ``make review-m10-phase`` (transistors, tt, CLK phases 0, 31, 62, 94 ns); ``make review-model``: the model, which carries the clip's recovery (DR11), at random CLK phases.
+     - open: the transistor burst decodes at CLK phases 0, 31 and 94 ns, not at 62 ns; the model loses 1 of 20 frames at -10 dBm and 2 of 20 at -5 and 0 dBm at ss_cold (``make review-model``) and 1 of 12 in the ``model_address`` row at ss_cold; pending ``puffwake:spec:model_address`` and ``m10-phase``
    * - F2
      - Gear at 40 ps damps the 2.45 GHz carrier
      - DET's step at -40 dBm read 2.40 mV at 40 ps (gear, reltol 1e-3) against 3.18 mV at 20 ps and 3.19 mV at 10 ps (det deck, tt): the model's first rf deck read A 274 mV.
@@ -196,3 +196,10 @@ a later issue; on ``signoff/pending``).
      - None in this issue: both are runs that print no figure, as DR6 asks, not parts that fail; the CI row's 50 samples do not include them.
      - ``make plot-offset`` (200 samples, tt).
      - open: 198 of 200 with a figure, mean +- 3 sigma -10.40 to +8.90 mV (design notes, "Recorded runs")
+   * - F4
+     - The routed correlator drew 98.6 uW
+     - With the analog 58.8 uW the total was 157 uW against the 100 uW goal: 132 flip-flops at 8 MHz, ~40 fJ a flip-flop a cycle of clock-pin energy in the typical Liberty, and 26.8 uW of clock tree.
+     - high
+     - Clock gating with the library's sg13g2_lgcp_1 on an inverted clock (the same cycles), per path and on the outputs; 101 flip-flops; CTS without latency-balancing buffers. Seven recorded attempts (design notes, "Correlator power").
+     - ``flow`` bench (``power_uw``, goal ``power_total_uw``); the corr bench and a lockstep bench against the former RTL.
+     - shown: 29.8 uW routed (scratch run; CI figure in the datasheet), 0 mismatches in 1.1 M lockstep checks

@@ -257,6 +257,31 @@ chips"): the off chip is 4 samples long, and at this phase the recovery
 eats two. The locked row `burst_m10` runs at the bench's phase (0 ns) and
 passes; the phase dependence is open (pending `m10-phase`).
 
+**Model review runs** (`make review-model`, commit b1a7ff8's model with the
+bench's parameters at each corner; the RTL before the clock gating, whose
+cycles are the same). Frames after random idle gaps of 2 to 6 us at random
+CLK phases; "frames" counts own frames missed and wakes that should not be.
+
+| case | corner | passes when | counts |
+|---|---|---|---|
+| -55..0 dBm sweep, 20 frames a level | tt | curve | 0 frames wrong from -45 to 0 dBm; -50 dBm 10/20, -55 dBm 12/20 |
+| the same | ss_cold | curve | 0 from -45 to -15 dBm; -10 dBm 1/20, -5 and 0 dBm 2/20 (finding F1); -50 dBm 4/20 |
+| the same | ff_hot | curve | 0 from -40 to 0 dBm; -45 dBm 1/20, -50 dBm 10/20 |
+| BER at -45 dBm, 1000 own frames | tt / ss_cold / ff_hot | curve | 0 / 0 / 4 bit errors in 16,000 (2.5e-4 at ff_hot); frames missed 2 / 0 / 210 |
+| second review, case 2: one-bit-shifted neighbour, 1000 frames, -40 dBm | tt | 0 wakes | 0 wakes |
+| second review, case 3: 2000 frames after random idle, -40 dBm | tt | 0 errors | 0 |
+| DR1: 200 frames after random idle, 10 ms of idle noise | tt | 0 errors, 0 idle wakes | 0, 0 |
+| DR2: 1000 frames at -40 dBm, +20 mV at INN | ff_hot | 0 errors | 0 |
+| DR2: the same, -20 mV | ff_hot | 0 errors | 1 frame missed (listed miss) |
+| DR11: -10 dBm burst against the transistors, CLK phase 0 | tt | edges within 60 ns | 5 edges each, within 1.7 ns |
+| DR11: the same at CLK phase 62 ns | tt | edges within 60 ns | falling edges within 1 ns; the two rising edges after a carrier comes on one CLK period (125.6 ns) late (listed miss) |
+
+The BER row in CI reads 100 frames right after the -10 dBm frames and gave
+3e-3 to 1.3e-2 (model bench at the three corners, before CI); the 1000
+frames here, with no strong frames before them, read 0 to 2.5e-4. C_c-Rb's
+100 to 170 us time constant is still settling from the strong frames when
+the weak ones start: a weak frame right after a strong one is harder.
+
 ## Correlator (pw_corr)
 
 - The second review's cases 2 and 3 (a neighbour's address shifted by one
