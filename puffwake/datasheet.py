@@ -81,6 +81,11 @@ def met(v: float, row: dict) -> bool:
     return row.get("min", float("-inf")) <= v <= row.get("max", float("inf"))
 
 
+def cell(text: str) -> str:
+    """Text safe inside a markdown table cell."""
+    return text.replace("|", "\\|")
+
+
 def table(build: Path, run: str) -> str:
     lines = [BEGIN, "",
              f"Figures from {run}: the worst value at each corner (crossings: the worst over "
@@ -95,7 +100,7 @@ def table(build: Path, run: str) -> str:
             bench = row["figure"].split(".")[0]
             kind = " (stretch)" if row.get("stretch") else ""
             if not got:
-                lines.append(f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} | "
+                lines.append(f"| {row['name']} | {cell(row.get('about', ''))} | {limit_text(row)} | "
                              f"no figure | | | {SOURCE.get(bench, bench)} | no |")
                 continue
             if name == "puffwake_cross":
@@ -104,12 +109,14 @@ def table(build: Path, run: str) -> str:
             else:
                 cells, allv = [], []
                 for c in MAIN_CORNERS:
-                    vs = [v for w, v in got if w.split()[0] == c]
+                    vs = [v for w, v in got if w.replace(",", " ").split()[0] == c]
                     cells.append(f"{worst(vs, row):.4g}" if vs else "-")
                     allv += vs
             ok = all(met(v, row) for v in allv) if ("min" in row or "max" in row) else None
             mark = "measured" if ok is None else ("yes" if ok else "no") + kind
-            lines.append(f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} | "
+            if "min" in row and "max" in row and len(set(allv)) > 1 and name != "puffwake_cross":
+                cells = [f"{min(allv):.4g} to {max(allv):.4g}" if c != "-" else c for c in cells]
+            lines.append(f"| {row['name']} | {cell(row.get('about', ''))} | {limit_text(row)} | "
                          + " | ".join(cells) + f" | {SOURCE.get(bench, bench)} | {mark} |")
     return "\n".join(lines + ["", END])
 
