@@ -34,7 +34,7 @@ a later issue; on ``signoff/pending``).
      - Framing on the first rising edge fails
      - With the threshold at VREF the idle level follows offset and noise: a part with +5 mV offset idles at DOUT = 1, chip 1 makes no edge and the correlator frames on chip 3.
      - high
-     - The correlator tests the 16-sample preamble template at every sample (<= 2 disagreements), keeps candidate paths, drops a path on a Manchester violation and wakes only on the 16-bit match; it never frames on the idle level.
+     - The correlator tests the 16-sample preamble template at every sample (at first <= 2 disagreements; since F1, <= 1 of the 12 samples that are not an off chip's first two), keeps candidate paths, drops a path on a Manchester violation and wakes only on the 16-bit match; it never frames on the idle level.
      - ``corr`` bench (row ``corr_bench``); ``burst`` at tt, -40 dBm, with -20 and +20 mV at INN (row ``burst_m40_vos``); the model's 200 frames after random idle gaps and 10 ms of idle noise.
      - shown: ``corr`` 0 failures and ``burst_m40_vos`` both bits at -20 and +20 mV (CI); the model's 200 frames after random idle gaps: 0 missed, 10 ms of idle noise: 0 wakes (``make review-model``, tt)
    * - DR2
@@ -43,7 +43,7 @@ a later issue; on ``signoff/pending``).
      - high
      - A >= 200 mV at every corner (R_p 16 k rppd, body at DET, C_in <= 32 fF); stage bandwidth ~4-6 MHz; a chip decided from its late samples; offset aimed at 14 mV 3 sigma.
      - ``burst`` prints ``worst_on_mv``, ``worst_off_mv`` (rows ``burst_margin_on``, ``burst_margin_off`` >= 40 mV, every corner); ``make review-dr2``: the worst corner at CLK phases 0, 31, 62, 94 ns with -20 and +20 mV at INN; the model's 1000 frames.
-     - partly: margins >= 65.8 mV at every corner (burst, CI); at ff_hot over four CLK phases and +-20 mV: both bits in all 8 runs, margins >= 41.0 mV (``make review-dr2``); the model's 1000 frames at ff_hot, -40 dBm: 0 missed at +20 mV, 1 missed at -20 mV (``make review-model``; listed miss)
+     - shown: margins >= 65.8 mV at every corner (burst, CI); at ff_hot over four CLK phases and +-20 mV: both bits in all 8 runs, margins >= 41.0 mV (``make review-dr2``); the model's 1000 frames at ff_hot, -40 dBm: 0 missed at +20 and at -20 mV with the F1 correlator (``make review-model``'s cases; 1 missed at -20 mV before it)
    * - DR3
      - DET's capacitor erases the off chips at -10 dBm
      - A 3.5 pF DET falls at I_tail/C = 0.85 V/us, so an isolated 500 ns off chip is not seen; clipped shelves recover 10x slower.
@@ -179,9 +179,9 @@ a later issue; on ``signoff/pending``).
      - The -10 dBm burst decodes or not with the sampling phase
      - The -10 dBm burst at tt decodes at the bench's CLK phase but not 62 ns later: ``bits_ok`` 0, shortest off run 2 (extracted); first seen with a 0.8 us lead-in on the schematic.
      - high
-     - None yet: the stages' recovery from the clip leaves the first off chip 2 samples long at some phases. Recorded here, not mended in this issue.
-     - ``make review-m10-phase`` (transistors, tt, CLK phases 0, 31, 62, 94 ns); ``make review-model``: the model, which carries the clip's recovery (DR11), at random CLK phases.
-     - open: the transistor burst decodes at CLK phases 0, 31 and 94 ns, not at 62 ns; the model loses 1 of 20 frames at -10 dBm and 2 of 20 at -5 and 0 dBm at ss_cold (``make review-model``) and 1 of 12 in the ``model_address`` row at ss_cold; pending ``puffwake:spec:model_address`` and ``m10-phase``
+     - The stages' recovery from the clip delays DOUT's falling edges by up to 2 samples. The correlator's template no longer compares an off chip's first two samples (<= 1 disagreement of 12), and a path re-centres its grid on rising edges only. Three recorded attempts (design notes, "Correlator").
+     - ``corr`` bench: late falls of 60 to 250 ns at four phases after each idle kind; the ``model_address`` row; ``make review-m10-phase`` (transistors, tt, CLK phases 0, 31, 62, 94 ns); ``make review-model``.
+     - shown, but for the off run: the model frames 0 wrong from -40 to 0 dBm at every corner, 30 frames a level (design notes, "Correlator"); the transistor burst decodes both bits at CLK phases 0, 31, 62 and 94 ns (``make review-m10-phase``), though its shortest off run at 62 ns is still 2 samples (listed miss ``m10-phase``); the ``model_address`` row in CI
    * - F2
      - Gear at 40 ps damps the 2.45 GHz carrier
      - DET's step at -40 dBm read 2.40 mV at 40 ps (gear, reltol 1e-3) against 3.18 mV at 20 ps and 3.19 mV at 10 ps (det deck, tt): the model's first rf deck read A 274 mV.

@@ -24,7 +24,7 @@ module pw_rx_model_tb;
     int    noise = 1;                       // noise samples on
     real   edge_ns = 0.0;                   // CLK phase of the -10 dBm burst
     int    dump = 0;                        // VCD of the chain
-    int    verbose = 0;                     // a line a frame
+    int    verbose = 0;                     // 1: a line a frame; 2: and its samples
 
     logic step = 1'b0, clk = 1'b1, rst_n = 1'b0;   // CLK rises at k TCLK
     real  pin_dbm = -40.0, env = 0.0, env_tgt = 0.0, vos = 0.0;
@@ -131,6 +131,11 @@ module pw_rx_model_tb;
                 biterr += be;
             end
             if (verbose) $display("frame %0d dbm %0.1f addr %h ours %0d wakes %0d bit_errors %0d", f, dbm, a, ours, wakes - w0, be);
+            if (verbose > 1) begin
+                $write("samples");
+                for (int k = 0; k < nsmp; k++) $write("%s%0d", (k % 4 == 0) ? " " : "", smp_d[k]);
+                $write("\n");
+            end
         end
     endtask
 

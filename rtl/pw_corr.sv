@@ -14,22 +14,23 @@ module pw_corr #(
     output logic        sync                   // a primary path is live
 );
     localparam logic [15:0] TEMPLATE = 16'b1111_0000_1111_0000;  // oldest sample first
+    localparam logic [15:0] TMASK    = 16'b1111_0011_1111_0011;  // compared: not an off chip's first two samples (late falls)
 
     logic        clk_n;                        // samples on CLK falling
     assign clk_n = ~clk;
 
     logic [15:0] win;                          // last 16 samples, newest in bit 0
     logic [15:0] win_n;
-    logic [4:0]  errs;                         // disagreements with the template
+    logic [4:0]  errs;                         // disagreements with the template, under TMASK
     logic        match;
 
     assign win_n = {win[14:0], d};
 
     always_comb begin
         errs = '0;
-        for (int i = 0; i < 16; i++) errs = errs + 5'(win_n[i] ^ TEMPLATE[i]);
+        for (int i = 0; i < 16; i++) errs = errs + 5'(TMASK[i] & (win_n[i] ^ TEMPLATE[i]));
     end
-    assign match = (errs <= 5'd2);             // framed
+    assign match = (errs <= 5'd1);             // framed; 2 would frame two samples early after idle 1
 
     // ---------------------------------------------------------------- paths
     logic [NP-1:0] live, bv, bd, wk;
@@ -137,9 +138,9 @@ module pw_corr_path (
     assign {h2, h1, h0} = hist;
 
     // chip decision
-    logic t, done, chip;
+    logic t, done, chip;                       // t: a rising edge at this sample
     always_comb begin
-        t    = smp ^ h0;
+        t    = smp & ~h0;                      // rising edge: the grid follows these only
         done = 1'b0;
         chip = 1'b0;
         if (ph == 2'd3 && t) begin             // boundary a sample early: samples 0..2

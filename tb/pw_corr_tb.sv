@@ -29,7 +29,7 @@ module pw_corr_tb;
     // level v for dur ns; late falls
     logic last = 1'b0;
     task automatic hold(input logic v, input real dur);
-        if (last && !v && fall_ns > 0.0) begin
+        if (last && !v && fall_ns > 0.0 && fall_ns < dur) begin   // idle samples: no late fall
             #(fall_ns) d = 1'b0;
             #(dur - fall_ns);
         end else begin
@@ -95,6 +95,7 @@ module pw_corr_tb;
     endtask
 
     real phases[4] = '{0.0, 31.0, 62.0, 94.0};
+    real falls[5]  = '{60.0, 100.0, 150.0, 200.0, 250.0};
 
     initial begin
         int f, n;
@@ -123,14 +124,17 @@ module pw_corr_tb;
                 end
         group_done("frame with a Manchester violation", n, f);
 
-        // 3. late on -> off edges (DET's slow recovery): 60 and 100 ns
+        // 3. late on -> off edges: DET's slow recovery (60, 100 ns) and the
+        //    stages' recovery from the -10 dBm clip (150 to 250 ns, finding F1)
         f = 0; n = 0;
-        foreach (phases[p]) for (int kind = 0; kind < 3; kind++) begin
-            fall_ns = 60.0;  run("late fall 60 ns", kind, 40, phases[p], ADDR, -1, 1'b1, kind != 2, f); n++;
-            fall_ns = 100.0; run("late fall 100 ns", kind, 40, phases[p], ADDR, -1, 1'b1, kind != 2, f); n++;
-            fall_ns = 0.0;
-        end
-        group_done("own address, on -> off edges 60/100 ns late", n, f);
+        foreach (phases[p]) for (int kind = 0; kind < 3; kind++)
+            foreach (falls[k]) begin
+                fall_ns = falls[k];
+                run($sformatf("late fall %0.0f ns", fall_ns), kind, 40, phases[p], ADDR, -1, 1'b1, kind != 2, f);
+                n++;
+            end
+        fall_ns = 0.0;
+        group_done("own address, on -> off edges 60-250 ns late", n, f);
 
         // 4. second review, case 2: a neighbour's address, our address shifted by one bit
         //    (0x2468 = 0x1234 << 1), after idle whose last samples are 1111 0000

@@ -111,22 +111,22 @@ Figures from the CI run of commit fef4a9a (bash .ci/run on a clean clone, 49.2 m
 Stretch rows gate nothing; the "met" column says plainly whether each is
 met.
 
-Model runs beyond the rows (`make review-model`, design notes "Recorded
-runs"): 0 frames wrong from -45 to 0 dBm at tt, from -40 to 0 dBm at ff_hot,
-and from -45 to -15 dBm at ss_cold, where 1 to 2 of 20 frames are lost from
--10 to 0 dBm (finding F1); BER at -45 dBm over 1000 frames 0 / 0 / 2.5e-4 at
-tt / ss_cold / ff_hot; 0 wakes in 1000 one-bit-shifted neighbour frames and
-in 10 ms of idle noise.
+Model runs beyond the rows (`make review-model`'s cases with this
+correlator, design notes "Recorded runs"): 0 frames wrong from -45 to 0 dBm
+at every corner, 20 frames a level; BER at -45 dBm over 1000 frames 0 / 0 /
+2.5e-4 at tt / ss_cold / ff_hot; 0 wakes in 1000 one-bit-shifted neighbour
+frames and in 10 ms of idle noise; 0 of 1000 frames missed at ff_hot, -40
+dBm, with +20 or -20 mV at INN.
 
 ## Known limitations
 
-- **Strong carriers at some CLK phases (F1).** After a -10 dBm chip the
-  stages come out of their clip in about 130 ns (DET ~50 ns, each stage's
-  recovery from its low rail 35 to 55 ns, then its slew), so an off chip
-  reads 2 of its 4 samples at some CLK phases and the preamble template
-  (<= 2 disagreements) does not frame. Seen on transistors (the burst at tt,
-  CLK phase 62 ns) and in the model (ss_cold, 1 to 2 of 20 frames from -10
-  to 0 dBm; row `model_address` unmet at ss_cold). Not mended.
+- **Strong carriers (F1).** After a -10 dBm chip the stages come out of
+  their clip in about 130 ns (DET ~50 ns, each stage's recovery from its
+  low rail 35 to 55 ns, then its slew), so DOUT falls up to 2 samples late
+  and an off chip may read 2 of its 4 samples (transistor burst at tt, CLK
+  phase 62 ns). The correlator allows for it: it frames without an off
+  chip's first two samples and follows rising edges only. The corr bench
+  tests falls up to 250 ns late; a later fall is not allowed for.
 - **A weak frame right after a strong one** meets C_c-Rb still settling
   (100 to 170 us): the model's BER at -45 dBm right after -10 dBm frames is
   3e-3 to 1.3e-2, against 0 to 2.5e-4 after idle.

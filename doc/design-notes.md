@@ -242,39 +242,47 @@ idle chatter before the burst (the run counts the whole transient; at
 -40 dBm no row reads it).
 
 **-10 dBm at four CLK phases** (`make review-m10-phase`, tt): finding F1.
+Before the correlator's F1 fix (commit fef4a9a's RTL) and after it (this
+run of the target; the analog is the same, so the margins are too):
 
-| CLK phase | bits_ok | worst on | worst off | shortest off run |
-|---|---|---|---|---|
-| 0 ns | 2 | 418.3 | 504.3 | 3 |
-| 31 ns | 2 | 417.9 | 656.3 | 3 |
-| 62 ns | 0 | 417.7 | 656.1 | 2 |
-| 94 ns | 2 | 417.6 | 649.3 | 3 |
+| CLK phase | bits_ok before | bits_ok after | worst on | worst off | shortest off run |
+|---|---|---|---|---|---|
+| 0 ns | 2 | 2 | 418.3 | 504.3 | 3 |
+| 31 ns | 2 | 2 | 417.9 | 656.3 | 3 |
+| 62 ns | 0 | 2 | 417.7 | 656.1 | 2 |
+| 94 ns | 2 | 2 | 417.6 | 649.3 | 3 |
 
-At 62 ns the first off chip of the preamble reads only 2 samples at DOUT
-and the correlator does not frame. The cause is the stages' recovery from
-the -10 dBm clip (about 130 ns, see "The -10 dBm burst lost its off
-chips"): the off chip is 4 samples long, and at this phase the recovery
-eats two. The locked row `burst_m10` runs at the bench's phase (0 ns) and
-passes; the phase dependence is open (pending `m10-phase`).
+At 62 ns the first off chip of the preamble reads only 2 samples at DOUT:
+the stages' recovery from the -10 dBm clip (about 130 ns, see "The -10
+dBm burst lost its off chips") eats two of its 4. The former template did
+not frame on it; the correlator now ignores an off chip's first two
+samples when framing (design notes, "Correlator") and decodes both bits.
+The off run itself is still 2 samples at this phase, short of DR3's 3
+(the locked row `burst_m10_off_run` runs at the bench's phase, 0 ns, and
+is met); listed miss `m10-phase`.
 
 **Model review runs** (`make review-model`, commit b1a7ff8's model with the
-bench's parameters at each corner; the RTL before the clock gating, whose
-cycles are the same). Frames after random idle gaps of 2 to 6 us at random
-CLK phases; "frames" counts own frames missed and wakes that should not be.
+bench's parameters at each corner). Frames after random idle gaps of 2 to
+6 us at random CLK phases; "frames" counts own frames missed and wakes that
+should not be. "Before" is the correlator before the F1 fix (the RTL before
+the clock gating, whose cycles are the same); "after" is this commit's
+correlator, the cases run again on the same parameters
+(`python3 -m puffwake.modelreview build/review/model -j 3 --tr ... --tr62
+...`, the target's last step).
 
-| case | corner | passes when | counts |
-|---|---|---|---|
-| -55..0 dBm sweep, 20 frames a level | tt | curve | 0 frames wrong from -45 to 0 dBm; -50 dBm 10/20, -55 dBm 12/20 |
-| the same | ss_cold | curve | 0 from -45 to -15 dBm; -10 dBm 1/20, -5 and 0 dBm 2/20 (finding F1); -50 dBm 4/20 |
-| the same | ff_hot | curve | 0 from -40 to 0 dBm; -45 dBm 1/20, -50 dBm 10/20 |
-| BER at -45 dBm, 1000 own frames | tt / ss_cold / ff_hot | curve | 0 / 0 / 4 bit errors in 16,000 (2.5e-4 at ff_hot); frames missed 2 / 0 / 210 |
-| second review, case 2: one-bit-shifted neighbour, 1000 frames, -40 dBm | tt | 0 wakes | 0 wakes |
-| second review, case 3: 2000 frames after random idle, -40 dBm | tt | 0 errors | 0 |
-| DR1: 200 frames after random idle, 10 ms of idle noise | tt | 0 errors, 0 idle wakes | 0, 0 |
-| DR2: 1000 frames at -40 dBm, +20 mV at INN | ff_hot | 0 errors | 0 |
-| DR2: the same, -20 mV | ff_hot | 0 errors | 1 frame missed (listed miss) |
-| DR11: -10 dBm burst against the transistors, CLK phase 0 | tt | edges within 60 ns | 5 edges each, within 1.7 ns |
-| DR11: the same at CLK phase 62 ns | tt | edges within 60 ns | falling edges within 1 ns; the two rising edges after a carrier comes on one CLK period (125.6 ns) late (listed miss) |
+| case | corner | passes when | before | after |
+|---|---|---|---|---|
+| -55..0 dBm sweep, 20 frames a level | tt | curve | 0 frames wrong from -45 to 0 dBm; -50 dBm 10/20, -55 dBm 12/20 | 0 from -45 to 0 dBm; -50 dBm 8/20, -55 dBm 12/20 |
+| the same | ss_cold | curve | 0 from -45 to -15 dBm; -10 dBm 1/20, -5 and 0 dBm 2/20 (finding F1); -50 dBm 4/20 | 0 from -45 to 0 dBm; -50 dBm 2/20, -55 dBm 12/20 |
+| the same | ff_hot | curve | 0 from -40 to 0 dBm; -45 dBm 1/20, -50 dBm 10/20 | 0 from -45 to 0 dBm; -50 dBm 10/20, -55 dBm 12/20 |
+| BER at -45 dBm, 1000 own frames | tt / ss_cold / ff_hot | curve | 0 / 0 / 4 bit errors in 16,000 (2.5e-4 at ff_hot); frames missed 2 / 0 / 210 | the same bit errors; frames missed 1 / 0 / 92 |
+| second review, case 2: one-bit-shifted neighbour, 1000 frames, -40 dBm | tt | 0 wakes | 0 wakes | 0 wakes |
+| second review, case 3: 2000 frames after random idle, -40 dBm | tt | 0 errors | 0 | 0 |
+| DR1: 200 frames after random idle, 10 ms of idle noise | tt | 0 errors, 0 idle wakes | 0, 0 | 0, 0 |
+| DR2: 1000 frames at -40 dBm, +20 mV at INN | ff_hot | 0 errors | 0 | 0 |
+| DR2: the same, -20 mV | ff_hot | 0 errors | 1 frame missed | 0 |
+| DR11: -10 dBm burst against the transistors, CLK phase 0 | tt | edges within 60 ns | 5 edges each, within 1.7 ns | the same (no correlator in it) |
+| DR11: the same at CLK phase 62 ns | tt | edges within 60 ns | falling edges within 1 ns; the two rising edges after a carrier comes on one CLK period (125.6 ns) late (listed miss) | the same |
 
 The BER row in CI reads 100 frames right after the -10 dBm frames and gave
 3e-3 to 1.3e-2 (model bench at the three corners, before CI); the 1000
@@ -289,7 +297,46 @@ the weak ones start: a weak frame right after a strong one is harder.
   any run: the wake needs a violation right after the 16-bit match, and three
   paths with matches one or two samples apart merged. The `corr` bench shows
   both with planted versions of the RTL (one path; a wake on the 16th bit),
-  which fail 17 and 75 frames of the bench.
+  which fail 25 and 82 frames of the bench (its Icarus run on each patched
+  copy, with the F1 fix below).
+- **Strong frames lost at some CLK phases (F1).** After a -10 dBm on chip
+  the stages leave their clip about 130 ns late, so each falling edge at
+  DOUT comes up to 2 samples late (on chips read 6 samples, off chips 2).
+  Two parts of the correlator failed on it. The template (<= 2 of 16
+  disagreements) saw 4 disagreements at the off chips' first samples and
+  did not frame. A live path re-centred its grid on the late falls as well
+  as on the rises, drifted a sample late at each, and then decided an off
+  chip from its neighbour's samples. Fix (rtl/pw_corr.sv):
+  - the template no longer compares an off chip's first two samples, and
+    frames at <= 1 disagreement of the 12 it compares;
+  - a path re-centres on rising edges only (carrier on), which the clip
+    does not delay.
+
+  Three attempts, each the model with the model bench's parameters of CI's
+  run of fef4a9a at each corner, 30 frames a level from -55 to 0 dBm after
+  3 ms of idle noise, seed 3 (`python3 -m puffwake.modelbench frames
+  PARAMS --out DIR frames=30 lo=-55 hi=0 amp=0 seed=3 idle_us=3000`).
+  Frames lost from -40 to 0 dBm at tt / ss_cold / ff_hot:
+
+  | correlator | -40 to -15 dBm | -10 dBm | -5 dBm | 0 dBm |
+  |---|---|---|---|---|
+  | before (16 compared, <= 2) | 0 / 0 / 0 | 0 / 2 / 0 | 0 / 3 / 0 | 0 / 3 / 0 |
+  | 1: 12 compared, <= 2 | 0 / 0 / 0 | 0 / 1 / 1 | 1 / 0 / 0 | 0 / 0 / 0 |
+  | 2: 12 compared, <= 1 | 0 / 0 / 0 | 0 / 1 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+  | 3: and rises alone move the grid | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+
+  Attempt 1 framed two samples early when DOUT idled at 1 before the
+  preamble (the masked samples were the ones that told the shift); attempt
+  2 framed right but its path drifted on the late falls. With attempt 3,
+  60 frames a level from -20 to 0 dBm (seed 5) lost none at any corner; at
+  -45 dBm 0 / 0 / 1 of 30 against 0 / 0 / 3 before, and at -50 dBm 13 / 4
+  / 14 against 12 / 6 / 14. The model row's own run (12 frames a level,
+  seed 1) with the same parameters: 0 frames wrong at every corner (1 at
+  ss_cold before); under the fault cmp_inp_quarter 8 / 2 / 8. The `corr`
+  bench gained late falls of 150, 200 and 250 ns at four phases after
+  each idle kind: the former RTL fails 24 of its 60 frames, this one none.
+  On transistors the -10 dBm burst at CLK phase 62 ns now decodes both
+  bits (`make review-m10-phase`, "Recorded runs").
 
 ## Benches
 
@@ -328,7 +375,7 @@ the weak ones start: a weak frame right after a strong one is harder.
   `bits_ok` 0 and `min_off_run` 2 at reltol 1e-4 and 1e-3 alike; with the
   first cut's 1.5 us (12 periods) and reltol 1e-3, both bits (burst, tt,
   schematic). The lead-in is now 0.5 us (4 periods, the first cut's phase).
-  The phase dependence itself is a finding of this issue (review table, F1;
+  The phase dependence itself is a finding (review table, F1;
   `make review-m10-phase`).
 - **The pm bench stood ideal sources in for the IP's blocks.** Each loop
   copy now has its own pw_bias (with the 5 pF at VREF) and pw_det, and the
@@ -442,7 +489,9 @@ Failures met while building it:
   corr bench's stimulus (64 own frames after random idle, 1.64 ms), read by
   OpenROAD (read_vcd, report_power) at the typical Liberty, 1.2 V: 98.6 uW
   before the gating (registers 64.2, clock 26.8, logic 7.6), 29.8 uW after
-  (registers 17.9, logic 6.1, clock 5.9; scratch run build/gate_w/run9).
+  (registers 17.9, logic 6.1, clock 5.9; scratch run build/gate_w/run9);
+  27.6 uW with the F1 fix (setup 10.64 ns, hold 0.097 ns, DRC 0; flow,
+  scratch run before CI).
   Zero-delay simulation: glitches are not counted.
 
 ## Correlator power (clock gating)
@@ -1019,12 +1068,13 @@ bit_o, bit_valid, sync. ("bit" is a keyword, hence bit_o.)
   address bits MSB first, Manchester as IEEE 802.3 (0 = chips 10, 1 = 01),
   500 ns a chip; d sampled on CLK falling (DR7: the StrongARM decides on
   CLK rising), 4 samples a chip.
-- **Framing** (DR1). The last 16 samples against 1111 0000 1111 0000 at
-  every sample; <= 2 disagreements frame a path. No idle level frames.
+- **Framing** (DR1, F1). The last 16 samples against 1111 0000 1111 0000
+  at every sample, less each off chip's first two samples (late falls);
+  <= 1 disagreement of the 12 frames a path. No idle level frames.
 - **Paths.** NP = 3 candidate paths decode side by side (second review,
   case 3). A match one or two samples after a live path started is the same
   preamble; a live path is never evicted. A path re-centres its chip grid on
-  transitions a sample early or late, decides a chip from samples 1..3,
+  rising edges a sample early or late, decides a chip from samples 1..3,
   decodes a bit from two chips and ends on a violation (00 or 11).
 - **Wake.** A violation after 16 or more valid bits whose last 16 equal
   addr: the address is the 16 bits before the frame ends (the carrier stays
