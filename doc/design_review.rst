@@ -181,7 +181,7 @@ a later issue; on ``signoff/pending``).
      - high
      - The stages' recovery from the clip delays DOUT's falling edges by up to 2 samples. The correlator's template no longer compares an off chip's first two samples (<= 1 disagreement of 12), and a path re-centres its grid on rising edges only. Three recorded attempts (design notes, "Correlator").
      - ``corr`` bench: late falls of 60 to 250 ns at four phases after each idle kind; the ``model_address`` row; ``make review-m10-phase`` (transistors, tt, CLK phases 0, 31, 62, 94 ns); ``make review-model``.
-     - shown, but for the off run: the model frames 0 wrong from -40 to 0 dBm at every corner, 30 frames a level (design notes, "Correlator"); the transistor burst decodes both bits at CLK phases 0, 31, 62 and 94 ns (``make review-m10-phase``), though its shortest off run at 62 ns is still 2 samples (listed miss ``m10-phase``); the ``model_address`` row in CI
+     - shown, but for the off run: the model frames 0 wrong from -40 to 0 dBm at every corner, 30 frames a level (design notes, "Correlator"); the transistor burst decodes both bits at CLK phases 0, 31, 62 and 94 ns (``make review-m10-phase``), though its shortest off run at 62 ns is still 2 samples (listed miss ``m10-phase``); the ``model_address`` row: 0 frames wrong at every corner, and the fault ``cmp_inp_quarter`` caught (CI of fa310a2)
    * - F2
      - Gear at 40 ps damps the 2.45 GHz carrier
      - DET's step at -40 dBm read 2.40 mV at 40 ps (gear, reltol 1e-3) against 3.18 mV at 20 ps and 3.19 mV at 10 ps (det deck, tt): the model's first rf deck read A 274 mV.
@@ -202,4 +202,4 @@ a later issue; on ``signoff/pending``).
      - high
      - Clock gating with the library's sg13g2_lgcp_1 on an inverted clock (the same cycles), per path and on the outputs; 101 flip-flops; CTS without latency-balancing buffers. Seven recorded attempts (design notes, "Correlator power").
      - ``flow`` bench (``power_uw``, goal ``power_total_uw``); the corr bench and a lockstep bench against the former RTL.
-     - shown: 29.8 uW routed (scratch run; CI figure in the datasheet), 0 mismatches in 1.1 M lockstep checks
+     - shown: 29.8 uW routed (scratch run), 27.6 uW with the F1 correlator (CI of fa310a2), 0 mismatches in 1.1 M lockstep checks of the gated RTL against the RTL before the gating
