@@ -133,7 +133,10 @@ module pw_rx_model_tb;
             if (verbose) $display("frame %0d dbm %0.1f addr %h ours %0d wakes %0d bit_errors %0d", f, dbm, a, ours, wakes - w0, be);
             if (verbose > 1) begin
                 $write("samples");
-                for (int k = 0; k < nsmp; k++) $write("%s%0d", (k % 4 == 0) ? " " : "", smp_d[k]);
+                for (int k = 0; k < nsmp; k++) begin
+                    if (k % 4 == 0) $write(" ");
+                    $write("%0d", smp_d[k]);
+                end
                 $write("\n");
             end
         end

@@ -29,7 +29,7 @@ module pw_corr_tb;
     // level v for dur ns; late falls
     logic last = 1'b0;
     task automatic hold(input logic v, input real dur);
-        if (last && !v && fall_ns > 0.0 && fall_ns < dur) begin   // idle samples: no late fall
+        if (last && !v && fall_ns > 0.0 && fall_ns < dur) begin   // a fall past the level's end: on time
             #(fall_ns) d = 1'b0;
             #(dur - fall_ns);
         end else begin
