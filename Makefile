@@ -11,7 +11,7 @@ RUNDIR   := build/run
 # the transformer: the extracted core's Z_L at 2.45 GHz (det bench, tt)
 ZL       := 710.02-3295.8j
 
-.PHONY: setup run test pytest signoff xfmr gmid charts layout clean review-dr2 review-m10-phase review-dr4 review-dr5 review-chain cross-bursts plot-s11 plot-offset review-dr7 review-model flow plot-burst plot-model
+.PHONY: setup run test pytest signoff xfmr gmid charts layout clean review-dr2 review-m10-phase review-dr4 review-dr5 review-chain cross-bursts plot-s11 plot-offset review-dr7 review-model review-model-recovery review-model-perturb review-recovery flow plot-burst plot-model
 
 setup:
 	@for t in ngspice iverilog vvp signoff openroad yosys klayout magic netgen; do \
@@ -100,6 +100,16 @@ cross-bursts: setup layout
 	-signoff sim $(REVIEW)/xburst.toml burst --corner $(subst $(space),$(comma),$(XCORNERS)) --at pin_dbm=-40 --at vos_mv=0 --out $(REVIEW)/xburst
 	$(TABLE) $(REVIEW)/xburst --bench burst --figures $(MARGINS)
 
+# recovery after a strong burst: a -10 dBm lead burst, then the -40 dBm
+# burst GAP us after the lead's last on chip, judged alone; the transient
+# (GAP + 8.5 us) outruns the burst bench's 30 min, so a scratch entry
+GAP      ?= 5
+review-recovery: setup layout
+	@mkdir -p $(REVIEW)
+	printf 'include = "signoff/puffwake.toml"\nname = "recovery"\n[[bench]]\nname = "burst_long"\ndeck = "benches/burst.sp"\npost = "python3 -m puffwake.burstpost figures"\nminutes = 120\n' > $(REVIEW)/recovery.toml
+	-signoff sim $(REVIEW)/recovery.toml burst_long --corner tt,ss_cold,ff_hot -j 3 --at pin_dbm=-40 --at lead_dbm=-10 --at gap_us=$(GAP) --at vos_mv=0 --out $(REVIEW)/recovery
+	$(TABLE) $(REVIEW)/recovery --bench burst_long --figures $(MARGINS)
+
 review-dr7: setup layout
 	-signoff sim $(CONFIG) burst --corner tt --at pin_dbm=-40 --at vos_mv=0 --at corr_dly_ns=0,0.5,2 -j 3 --out $(REVIEW)/dr7
 	$(PYTHON) -m puffwake.burstpost streams $(REVIEW)/dr7 --expect 3
@@ -111,6 +121,19 @@ review-model: setup layout
 	-signoff sim $(CONFIG) burst --corner tt --at pin_dbm=-10 --at vos_mv=0 -j 1 --out $(REVIEW)/model/burst_m10
 	-signoff sim $(CONFIG) burst --corner tt --at pin_dbm=-10 --at vos_mv=0 --at clk_ns=62 -j 1 --out $(REVIEW)/model/burst_m10_p62
 	$(PYTHON) -m puffwake.modelreview $(REVIEW)/model -j 6 --tr $(REVIEW)/model/burst_m10 --tr62 $(REVIEW)/model/burst_m10_p62
+
+# the recovery gap searched in the model: a -10 dBm burst or frame, then
+# -40 dBm frames 2 to 10 us later, 20 pairs a gap, at each corner
+review-model-recovery: setup layout
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out $(REVIEW)/model_rec/bench
+	$(PYTHON) -m puffwake.modelreview $(REVIEW)/model_rec -j 6 --match rec_
+
+# the rows again with every real parameter moved by one part in 10^7: the
+# same addr_errors at each corner, or the target fails
+review-model-perturb: setup layout
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out $(REVIEW)/perturb
+	rc=0; for c in tt ss_cold ff_hot; do \
+	  $(PYTHON) -m puffwake.modelbench perturb $(REVIEW)/perturb/spec/model/$$c --rel 1e-7 || rc=1; done; exit $$rc
 
 # the correlator through ORFS on sg13g2 (about 5 min; reports in build/flow)
 flow: setup

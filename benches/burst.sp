@@ -9,11 +9,26 @@ burst: the receiver recovers a 4 us burst
 * open-circuit peak of the 50 ohm source for the available power
 .param pdbm = {pin_dbm}
 .param vpk = '2*sqrt(2*50*pwr(10, (pdbm - 30)/10))'
+* optional strong lead burst, the same chips from tb: on above -100 dBm;
+* {gap_us} from its last on chip's end to the burst that is judged
+.param lead_dbm = -999
+.param gap_us = 10
+.param ldbm = {lead_dbm}
+.param gapu = {gap_us}
+.param lon = 'ldbm > -100 ? 1 : 0'
+* the lead's level against the burst's, on the envelope
+.param rl = 'pwr(10, (ldbm - pdbm)/20)'
 * burst start (4 CLK periods: the phase of the first cut), chip length,
 * envelope edge
 .param tb = 0.5u
 .param tc = 500n
 .param te = 10n
+* the judged burst's start (tb without a lead), the transient's end
+.param tw = 'tb + lon*(7*tc + gapu*1u)'
+.param tstop = 'tw + 4.5u'
+* the bench's captures open 250 ns before the judged burst (the reset's
+* 250 ns of idle before it without a lead)
+.param tarm = 'tw - 250n'
 
 .include spice/pw_core.spice
 * the clock's delay and the timing, for .control
@@ -22,18 +37,40 @@ burst: the receiver recovers a 4 us burst
 .csparam tb_s = 'tb'
 .csparam tc_s = 'tc'
 .csparam te_s = 'te'
+.csparam tw_s = 'tw'
+.csparam tstop_s = 'tstop'
+.csparam tarm_s = 'tarm'
+.csparam lon_s = 'lon'
+.csparam ldbm_s = 'ldbm'
+.csparam gap_s = 'gapu*1u'
 * reltol 1e-3: margins within 4 mV of 1e-4 at -40 dBm, at half the time
 .option method=gear reltol=1e-3
 
 VDD vdd 0 {vdd}
 
 * --- source: 50 ohm, OOK carrier; chips 1 0 1 0 | 0 1 | 1 0
+.if (lon > 0.5)
+* the lead burst at {rl} times the amplitude, then the judged burst at tw
+VENV env 0 PWL(0 0 {tb} 0 {tb+te} {rl}
++ {tb+1*tc} {rl} {tb+1*tc+te} 0
++ {tb+2*tc} 0 {tb+2*tc+te} {rl}
++ {tb+3*tc} {rl} {tb+3*tc+te} 0
++ {tb+5*tc} 0 {tb+5*tc+te} {rl}
++ {tb+7*tc} {rl} {tb+7*tc+te} 0
++ {tw} 0 {tw+te} 1
++ {tw+1*tc} 1 {tw+1*tc+te} 0
++ {tw+2*tc} 0 {tw+2*tc+te} 1
++ {tw+3*tc} 1 {tw+3*tc+te} 0
++ {tw+5*tc} 0 {tw+5*tc+te} 1
++ {tw+7*tc} 1 {tw+7*tc+te} 0)
+.else
 VENV env 0 PWL(0 0 {tb} 0 {tb+te} 1
 + {tb+1*tc} 1 {tb+1*tc+te} 0
 + {tb+2*tc} 0 {tb+2*tc+te} 1
 + {tb+3*tc} 1 {tb+3*tc+te} 0
 + {tb+5*tc} 0 {tb+5*tc+te} 1
 + {tb+7*tc} 1 {tb+7*tc+te} 0)
+.endif
 BSRC src 0 V = {vpk} * v(env) * sin(2*3.14159265358979*{fc}*time)
 RSRC src rfin 50
 XT rfin rfp rfn vct pw_xfmr k={k}
@@ -60,11 +97,14 @@ VCLK clk 0 PULSE(0 {vdd} 'clkd*1n' 100p 100p 62.4n 125n)
 .param cdly = {corr_dly_ns}
 VCLKC clkc 0 PULSE(0 {vdd} '(clkd + cdly)*1n' 100p 100p 62.4n 125n)
 VRST rst 0 PWL(0 0 250n 0 251n {vdd})
+* opens the bench's captures (bits, runs) in the wrapper; the correlator
+* itself runs from the reset on
+VARM arm 0 PWL(0 0 {tarm} 0 {tarm+1n} {vdd})
 .model adcb adc_bridge(in_low = {vdd/2} in_high = {vdd/2})
 .model dacb dac_bridge(out_low = 0 out_high = 1)
 .model corr d_cosim simulation = "ivlng" sim_args = ["pw_corr_cosim.vvp"]
-AIN [clkc dout rst] [dclk ddout drst] adcb
-ACORR [dclk ddout drst] [wake bito bitv sync b0 b1 nb0 nb1 r00 r01 r02 r03 r10 r11 r12 r13 alive] corr
+AIN [clkc dout rst arm] [dclk ddout drst darm] adcb
+ACORR [dclk ddout drst darm] [wake bito bitv sync b0 b1 nb0 nb1 r00 r01 r02 r03 r10 r11 r12 r13 alive] corr
 AOUT [wake bito bitv sync b0 b1 nb0 nb1 r00 r01 r02 r03 r10 r11 r12 r13 alive]
 + [a_wake a_bito a_bitv a_sync a_b0 a_b1 a_nb0 a_nb1 a_r00 a_r01 a_r02 a_r03 a_r10 a_r11 a_r12 a_r13 a_alive] dacb
 
@@ -80,14 +120,25 @@ shell iverilog -g2012 -o pw_corr_cosim.vvp $ROOT/rtl/pw_corr.sv $ROOT/tb/pw_corr
 let inom = 48.5e-6
 * d_cosim's simulation runs once, so there is one analysis: the transient,
 * whose first point is the operating point that the check reads.
-tran 40p 5.0u 0 40p
+let tstp = tstop_s
+tran 40p $&tstp 0 40p
 let tcl = 125e-9
 let tbn = tb_s * 1e9
 let tcn = tc_s * 1e9
 let ten = te_s * 1e9
 let tcln = tcl * 1e9
 let clkns = clkdel * 1e9
-echo "burst: tb_ns $&tbn tc_ns $&tcn te_ns $&ten tclk_ns $&tcln clk_ns $&clkns tstop_ns 5000 chips 10100110 bits 10"
+let twn = tw_s * 1e9
+let tstopn = tstop_s * 1e9
+let ldn = ldbm_s
+let gapn = gap_s * 1e9
+let tarmn = tarm_s * 1e9
+* tb_ns: the judged burst; a lead burst adds its level, start, gap and the captures' start
+if lon_s > 0.5
+  echo "burst: tb_ns $&twn tc_ns $&tcn te_ns $&ten tclk_ns $&tcln clk_ns $&clkns tstop_ns $&tstopn chips 10100110 bits 10 lead_dbm $&ldn lead_tb_ns $&tbn gap_ns $&gapn arm_ns $&tarmn"
+else
+  echo "burst: tb_ns $&twn tc_ns $&tcn te_ns $&ten tclk_ns $&tcln clk_ns $&clkns tstop_ns $&tstopn chips 10100110 bits 10"
+end
 
 * operating point: the first point
 let idd = -i(vdd)[0]
@@ -95,7 +146,7 @@ let det = v(xcore.det)[0]
 let bbv = v(bb)[0] - v(vref)[0]
 let o1v = v(xcore.out1)[0] - v(xcore.det)[0]
 echo "check: idd $&idd A of $&inom A, det $&det V, bb-vref $&bbv V, out1-det $&o1v V"
-* settled point: 1 ns before the last CLK rising edge before the burst
+* settled point: 1 ns before the last CLK rising edge before the (lead) burst
 let tset = clkdel + floor((tb_s - clkdel) / tcl + 1e-6) * tcl - 1e-9
 meas tran sbb find v(bb) at=$&tset
 meas tran svr find v(vref) at=$&tset
@@ -120,7 +171,7 @@ echo "runs: alive $&cosim_ok, off $&r0, on $&r1"
 * INN and VREF at every CLK rising edge
 let jc = 0
 let ts = clkdel
-while ts < 5.0e-6
+while ts < tstop_s - 1e-12
   meas tran vin find v(inn) at=$&ts
   meas tran vrf find v(vref) at=$&ts
   let tsn = ts * 1e9
@@ -129,11 +180,20 @@ while ts < 5.0e-6
   let ts = clkdel + jc * tcl
 end
 
-* BB idle, and at 150 and 450 ns into the first on chip
-meas tran bbidle avg v(bb) from=0.2u to=0.45u
-meas tran bbs1 find v(bb) at=0.65u
-meas tran bbs2 find v(bb) at=0.95u
-echo "bb: idle $&bbidle V from 200 to 450 ns, $&bbs1 V at 650 ns, $&bbs2 V at 950 ns"
+* BB idle (300 to 50 ns before the judged burst), and at 150 and 450 ns
+* into its first on chip
+let bbf = tw_s - 300e-9
+let bbt = tw_s - 50e-9
+let bb1 = tw_s + 150e-9
+let bb2 = tw_s + 450e-9
+meas tran bbidle avg v(bb) from=$&bbf to=$&bbt
+meas tran bbs1 find v(bb) at=$&bb1
+meas tran bbs2 find v(bb) at=$&bb2
+let bbfn = bbf * 1e9
+let bbtn = bbt * 1e9
+let bb1n = bb1 * 1e9
+let bb2n = bb2 * 1e9
+echo "bb: idle $&bbidle V from $&bbfn to $&bbtn ns, $&bbs1 V at $&bb1n ns, $&bbs2 V at $&bb2n ns"
 
 * wave.dat: every ~50th point
 let npt = length(time)

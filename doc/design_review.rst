@@ -2,7 +2,7 @@ puffwake — design review table
 ==============================
 
 Each finding of "puffwake — design review of the plan" (both rounds), of
-the second review of the plan (cases SR1 to SR3) and of this work (F1 to F4), its
+the second review of the plan (cases SR1 to SR3), of this work (F1 to F4) and of the review of the built receiver (M1 to M9), its
 failing case, its severity, the fix (or the reason for none), the test or run that covers it,
 and its state. Rows and benches are those of the sign-off configurations
 (``signoff/puffwake.toml``, ``signoff/puffwake_core.toml``,
@@ -203,3 +203,78 @@ a later issue; on ``signoff/pending``).
      - Clock gating with the library's sg13g2_lgcp_1 on an inverted clock (the same cycles), per path and on the outputs; 101 flip-flops; CTS without latency-balancing buffers. Seven recorded attempts (design notes, "Correlator power").
      - ``flow`` bench (``power_uw``, goal ``power_total_uw``); the corr bench and a lockstep bench against the former RTL.
      - shown: 29.8 uW routed (scratch run), 27.6 uW with the F1 correlator (CI of fa310a2), 0 mismatches in 1.1 M lockstep checks of the gated RTL against the RTL before the gating
+
+.. list-table:: Review of the built receiver: the model and the recovery after a strong signal (M1 to M9)
+   :header-rows: 1
+   :widths: 5 14 18 6 20 20 17
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix (or the reason for none)
+     - test or run
+     - state
+   * - M1
+     - The model's verdict depends on the machine
+     - A clean clone read ``model_address`` 1 at ff_hot (1 of 12 frames at -15 dBm), so ``cmp_inp_quarter`` "can catch nothing"; another machine read 0. The blocks raced on one step edge, the low-rail hold started on a comparison that rounding decided, the parameters were written to 9 digits (the written hold replayed 167 ns late at ff_hot).
+     - high
+     - One ordered step in which every block reads the step before's outputs; stimulus off every step and CLK edge; stages stepped in the deviation from their target (a settled stage stays to the bit); the hold counted in whole steps from the target's release; parameters written at full precision (repr), per-step factors from the bench.
+     - The model bench's replay check (every corner: each stage's recovery crossing on the written package within one step of the fit, or no figure); ``make review-model-perturb`` (every real parameter moved by 1e-7, the same addr_errors); tests: the package read back exactly, a settled stage exact, the hold from the release, the short perturbation test.
+     - shown: replay within one step at tt / ss_cold / ff_hot (crossings equal to the fit's, model bench); ``make review-model-perturb``: addr_errors 0 / 0 / 0 as written and moved by 1e-7, equal to the bench's own (rec_errors and BER equal too)
+   * - M2
+     - The coupler is linear in the model
+     - 200 ns after the rf deck's -10 dBm carrier P2 - VREF is 49.9 / 59.3 / 37.7 mV on transistors, 37.6 / 40.9 / 32.1 mV in the model (tt / ss_cold / ff_hot).
+     - high
+     - The rb deck sweeps Rb's I(V) at each corner (P2 - VREF from -1.1 to +1.1 V); C_c charges through it (C = TAUC g0, so the small-signal fit holds at rest), linearly implicit.
+     - The model bench prints the P2 comparison at every corner (CI) and the recovery agreement on the rec deck.
+     - shown: 60.3 / 82.3 / 41.5 mV against 50.5 / 60.0 / 37.7 mV (model bench, commit of this table); the model errs high, so its recovery is the longer
+   * - M3
+     - The address row never puts a weak frame after a strong one
+     - Levels only rose, 12 frames a level, half of them the own address; on transistors a -40 dBm burst 2.5 us after a -10 dBm burst is misread at all three corners.
+     - high
+     - Levels in both orders, 25 own and 5 other frames a level and order (50 own a level); in the falling order each level is entered from a -10 dBm frame, with the stated recovery as the gap where the level falls by more than 10 dB; 10 strong-weak pairs at that gap (row ``model_recovery``).
+     - Rows ``model_address`` and ``model_recovery`` at every corner (CI); the counts are checked by the bench (fewer than 50 own frames a level in both orders gives no figure).
+     - shown: 0 frames at every corner in both rows with the stated 14 us (model bench, ``make review-model-recovery``)
+   * - M4
+     - ``ber_m45`` is not the receiver's BER
+     - It came from an aligned reader that knew the sent chips and counted no missed frame: 2.5e-4 at ff_hot beside 92 of 1000 frames missed; 1600 bits cannot show 1e-3.
+     - medium
+     - The correlator's decoded bits, each in its bit's slot by time, a slot without its bit an error (a missed frame 16); ``fer_m45`` beside it; 188 frames (3008 bits) in CI; 30,000 bits at each corner recorded. The aligned reader is gone.
+     - Row ``model_ber`` (stretch) and ``model_fer`` (measured), every corner (CI); ``make review-model`` case ber30k.
+     - shown; the stretch row is not met at ff_hot: 3008 bits 0 / 0 / 5.3e-3 (FER 0 / 0 / 1.6 %, model bench); 30,000 bits 0 / 0 / 3.4e-3, 17 of 1875 frames missed at ff_hot
+   * - M5
+     - ``model_agreement`` restates its own fit
+     - The detector's n came from the same -40 dBm step that gives the transistor amplitude.
+     - medium
+     - n and GX fitted at -30 and -20 dBm (the rf deck's second transient); the -40 dBm step is a prediction (within 1.7 % of the transistors' at every corner).
+     - Row ``model_agreement``, every corner (CI).
+     - shown: 2.1 / 0.7 / 5.1 % (model bench)
+   * - M6
+     - The comparator's noise is not in the model
+     - Only DET's noise entered; the decision noise was zero.
+     - low
+     - The cmpn deck's estimate from ``.noise`` of the input stage held at one point of its integration window (an estimate: no periodic noise analysis), drawn at each decision.
+     - The model bench (``SIGMA_CMP`` printed, every corner).
+     - shown: 0.71 / 0.59 / 0.81 mV rms
+   * - M7
+     - The receiver's recovery after a strong signal is neither measured nor short
+     - A -40 dBm burst 2.5 us after the last on chip of a -10 dBm burst reads wrong at all three corners (transistors); BB sits up to 0.6 V off VREF while the shelves and the coupler recover.
+     - high
+     - Measured and stated (datasheet, "Recovery"). Not shortened: the aim of 5 us with the -40 dBm margins within 10 mV of their values without the strong burst is not met; two attempts recorded (design notes, "Recovery after a strong burst"); the lever found (stage 1's output swing limited near its idle level) is not a design yet.
+     - ``make review-recovery GAP=5``, ``GAP=8``, ``GAP=10`` (transistors, three corners); ``make review-model-recovery`` (the model's search).
+     - partly: transistors decode both bits 10 us after a -10 dBm burst at every corner (5 us fails at ff_hot); at 8 us tt decodes (worst off level 6.2 mV), ss_cold and ff_hot stopped on 'timestep too small' at 12 and 13 us (no figure); model 8 / 6 / 7 us after a burst, 11 / 13 / 8 us after a frame; open: ``recovery-5us`` on ``signoff/pending``
+   * - M8
+     - The model costs 0.67 s of Icarus a frame
+     - The detector's 60-term series ran at every 2.5 ns step; 50 own frames a level in both orders would not fit CI.
+     - low
+     - The law only where the envelope moves; per-step factors from the bench; static tasks.
+     - The model bench's time a corner (design notes, "Run time").
+     - shown: about 0.2 s a frame; the model bench 7.7 min a corner alone at tt (decks 5.6 min, frames 2.2 min; design notes)
+   * - M9
+     - The stages' railed state was wrong at large signals
+     - Found here on the rec deck (a -10 dBm burst forced at DET, tt): stage 1 came back +342 mV over rest against the transistors' +181 mV; stage 2 stayed on its high rail ~0.5 us too long and undershot less.
+     - high
+     - The loop opens when the target lies beyond a rail, not only when the output is within 1 mV of it; INN's share of the output's excursion while the loop is open (BR) fitted per stage on the rec deck.
+     - The model bench: BR printed and the recovery agreement (P2 and BB, 2 to 8 us after the burst, transistors against the model's chain) at every corner (CI).
+     - shown: stage 1 within 2 mV through 12 us; BR1 0.0998 / 0.1008 / 0.0999 (1/G 0.1008); BB within ~10 mV from 7 us at tt on the transistors' P2

@@ -1,16 +1,26 @@
 // puffwake receiver: real-number model
 `timescale 1ns / 1ps
 
-// transformer: source envelope to gate amplitude
+// Each block keeps its state and has one task, update, that advances it by
+// one step DT from its input as that stood after the previous step.
+// pw_rx_model calls the tasks in chain order from one process.
+
+// transformer: source envelope to each gate's peak
 module pw_xfmr_m #(
     parameter real GX = 7.0                 // gate diff. peak / source open-circuit peak
 ) (
-    input  real pin_dbm,
-    input  real env,                        // carrier envelope, 0..1
-    output real a                           // each gate's peak, V
+    output real a
 );
-    // open-circuit peak of 50 ohm at pin_dbm: 2 sqrt(2 R P)
-    always @* a = env * GX * 2.0 * $sqrt(2.0 * 50.0 * 10.0 ** ((pin_dbm - 30.0) / 10.0)) / 2.0;
+    real p_last = 1.0e9, vhalf = 0.0;
+    task update(input real pin_dbm, input real env);
+        // half the open-circuit peak of 50 ohm: sqrt(2 R P)
+        if (pin_dbm != p_last) begin
+            vhalf  = $sqrt(2.0 * 50.0 * 10.0 ** ((pin_dbm - 30.0) / 10.0));
+            p_last = pin_dbm;
+        end
+        a = env * GX * vhalf;
+    endtask
+    initial a = 0.0;
 endmodule
 
 // detector: dV = n UT ln I0(a / n UT) at a fixed tail
@@ -20,17 +30,14 @@ module pw_det_m #(
     parameter real DET0  = 0.35,            // rest level
     parameter real FLOOR = 0.0,             // lowest DET (large carrier)
     parameter real SR    = 7e6,             // recovery slew I_tail / C_DET, V/s
+    parameter real KD    = 0.4,             // 1 - exp(-DT / (N UT / SR))
     parameter real SIGMA = 0.0,             // noise a step, V rms
     parameter real DT    = 2.5e-9,
     parameter int  SEED  = 1
 ) (
-    input  logic step,
-    input  real  a,
-    input  logic noise_on,
-    output real  det
+    output real det
 );
-    localparam real TAU = N * UT / SR;     // C_DET / gm
-    real v = DET0, tgt, x;
+    real v = DET0, tgt = DET0, a_last = 0.0, x;
     int  seed = SEED;
 
     function automatic real ln_i0(input real z);
@@ -44,114 +51,141 @@ module pw_det_m #(
         return $ln(s);
     endfunction
 
-    always @(posedge step) begin
-        tgt = DET0 - N * UT * ln_i0(a / (N * UT));
-        if (tgt < FLOOR) tgt = FLOOR;
-        x = (tgt - v) * (1.0 - $exp(-DT / TAU));
+    task update(input real a, input logic noise_on);
+        if (a != a_last) begin              // the law where the envelope moved
+            tgt = DET0 - N * UT * ln_i0(a / (N * UT));
+            if (tgt < FLOOR) tgt = FLOOR;
+            a_last = a;
+        end
+        x = (tgt - v) * KD;
         if (x > SR * DT) x = SR * DT;       // tail charges C_DET
         v = v + x;
         det = v + (noise_on ? SIGMA * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0);
-    end
+    endtask
     initial det = DET0;
 endmodule
 
 // x10 shelf stage: Rf / (Rg + 1/sCg), clamps, rails, closed-loop response
 module pw_stage_m #(
     parameter real G    = 10.0,             // mid-band gain 1 + Rf/Rg
-    parameter real TAU  = 2.5e-6,           // Rg Cg
-    parameter real A11 = 1.0, A12 = 0.0,    // closed-loop pole pair (w0, Q),
-    parameter real A21 = 0.0, A22 = 1.0,    // exact over one step:
-    parameter real B1  = 0.0, B2  = 0.0,    // [y y'] <- A [y y'] + B target
+    parameter real KG   = 1e-3,             // 1 - exp(-DT / Rg Cg)
+    parameter real BR   = 0.1,              // INN's share of out - Cg, loop open (Rf-Rg: 1/G)
+    parameter real A11 = 1.0, A12 = 0.0,    // closed-loop pole pair, exact over
+    parameter real A21 = 0.0, A22 = 1.0,    // one step: [y-u y'] <- A [y-u y']
     parameter real VCLP = 0.6,              // clamp: out - in, up
     parameter real VCLN = -0.6,             // clamp: out - in, down
     parameter real HI   = 1.1,              // rails
     parameter real LO   = 0.02,
     parameter real SRR  = 20e6,             // slew, V/s
     parameter real SRF  = -20e6,
-    parameter real TREC = 0.0,              // held at the low rail after release, s
+    parameter int  NREC = 0,                // steps on the low rail after release
     parameter real V0   = 0.35,             // rest level
     parameter real DT   = 2.5e-9
 ) (
-    input  logic step,
-    input  real  vin,
-    output real  vout
+    output real vout
 );
     localparam real EPS = 1e-3;             // at a rail within 1 mV
-    real vg = V0, y = V0, yd = 0.0, tgt, yn, ydn, held = 0.0, inn;
-    logic railed;
+    real  vg = V0, y = V0, yd = 0.0;
+    real  inn, t, tgt, e, yn, ydn;
+    logic railed, on_lo, lo_now, lo_tgt = 1'b0, hi_tgt = 1'b0;
+    int   hold = 0;
 
-    always @(posedge step) begin
-        // Cg through Rg from INN: INN = vin in closed loop; a railed output
-        // opens the loop and INN sits on the Rf-Rg divider
-        railed = (y <= LO + EPS) || (y >= HI - EPS);
-        inn = railed ? vg + (y - vg) / G : vin;
-        vg  = vg + (inn - vg) * (1.0 - $exp(-DT / TAU));
-        tgt = vin + (G - 1.0) * (vin - vg);
+    task update(input real vin);
+        // Cg through Rg from INN: INN = vin in closed loop; an output on a
+        // rail, or a target beyond one, opens the loop: INN on the feedback
+        on_lo  = y <= LO + EPS;
+        railed = on_lo || (y >= HI - EPS) || lo_tgt || hi_tgt;
+        inn = railed ? vg + (y - vg) * BR : vin;
+        vg  = vg + (inn - vg) * KG;
+        t   = vin + (G - 1.0) * (vin - vg);
+        tgt = t;
         if (tgt > vin + VCLP) tgt = vin + VCLP;
         if (tgt < vin + VCLN) tgt = vin + VCLN;
+        lo_now = tgt <= LO;
+        hi_tgt = tgt >= HI;
         if (tgt > HI) tgt = HI;
         if (tgt < LO) tgt = LO;
-        yn  = A11 * y + A12 * yd + B1 * tgt;
-        ydn = A21 * y + A22 * yd + B2 * tgt;
-        if (yn - y > SRR * DT) begin yn = y + SRR * DT; ydn = SRR; end
-        if (yn - y < SRF * DT) begin yn = y + SRF * DT; ydn = SRF; end
-        if (yn > HI) begin yn = HI; ydn = 0.0; end
-        if (yn < LO) begin yn = LO; ydn = 0.0; end
-        // an OTA on its low rail recovers TREC after its target leaves it
-        if (y <= LO + EPS && yn > y) begin
-            if (held < TREC) begin
-                held = held + DT;
-                yn = y; ydn = 0.0;
-            end
-        end else if (!railed) held = 0.0;
-        y = yn; yd = ydn;
+        // the target released from the low rail: the OTA leaves it NREC steps later
+        if (lo_tgt && !lo_now && on_lo) hold = NREC;
+        lo_tgt = lo_now;
+        if (hold > 0) begin
+            hold = hold - 1;
+            yd = 0.0;
+        end else begin
+            e   = y - tgt;
+            yn  = tgt + A11 * e + A12 * yd;
+            ydn = A21 * e + A22 * yd;
+            if (yn - y > SRR * DT) begin yn = y + SRR * DT; ydn = SRR; end
+            if (yn - y < SRF * DT) begin yn = y + SRF * DT; ydn = SRF; end
+            if (yn > HI) begin yn = HI; ydn = 0.0; end
+            if (yn < LO) begin yn = LO; ydn = 0.0; end
+            y = yn; yd = ydn;
+        end
         vout = y;
-    end
+    endtask
     initial vout = V0;
 endmodule
 
-// C_c with Rb to VREF
-module pw_cpl_m #(
-    parameter real HC   = 0.99,             // C_c against stage 2's input C
-    parameter real TAU  = 100e-6,           // Rb C_c
+// C_c with the Rb pair to VREF: C dv/dt = HC C dvin/dt - I_rb(v), v = P2 - VREF
+module pw_cpl_m
+    import pw_params::*;
+#(
+    parameter real HC   = 0.99,             // C_c against C_c plus stage 2's input C
+    parameter real CT   = 4e-12,            // C_c plus stage 2's input C
     parameter real V1   = 0.35,             // OUT1 at rest
     parameter real VREF = 0.45,
+    parameter real VC0  = 0.0,              // P2 - VREF at rest: I_rb(VC0) = 0
     parameter real DT   = 2.5e-9
 ) (
-    input  logic step,
-    input  real  vin,
-    output real  vout
+    output real vout
 );
-    real s = V1;
-    always @(posedge step) begin
-        s    = s + (vin - s) * (1.0 - $exp(-DT / TAU));
-        vout = VREF + HC * (vin - s);
+    real ti[0:RB_N-1];                      // I_rb on the swept grid, A
+    real u = V1, v = VC0, x, i, g;
+    int  k;
+
+    // linearly implicit Euler: stable where Rb conducts hard
+    task update(input real vin);
+        x = (v - RB_D0) / RB_DD;
+        if (x < 0.0) k = 0;
+        else if (x >= RB_N - 1) k = RB_N - 2;
+        else k = $rtoi(x);
+        g = (ti[k + 1] - ti[k]) / RB_DD;
+        i = ti[k] + g * (v - (RB_D0 + k * RB_DD));
+        v = v + (HC * (vin - u) - DT * i / CT) / (1.0 + DT * g / CT);
+        u = vin;
+        vout = VREF + v;
+    endtask
+    initial begin
+        for (int j = 0; j < RB_N; j++) ti[j] = rb_i(j);
+        vout = VREF + VC0;
     end
-    initial vout = VREF;
 endmodule
 
 // StrongARM: input RC, decides on CLK rising, OUT after its delay
 module pw_cmp_m #(
-    parameter real TRIP   = 0.0,            // INN - INP at the trip, V
-    parameter real TCQ    = 5.0,            // ns
-    parameter real TAU_IN = 40e-9,          // input RC, s
-    parameter real DT     = 2.5e-9
+    parameter real TRIP  = 0.0,             // INN - INP at the trip, V
+    parameter real TCQ   = 5.0,             // ns
+    parameter real KIN   = 0.06,            // 1 - exp(-DT / input RC)
+    parameter real SIGMA = 0.0,             // input-referred noise a decision, V rms
+    parameter int  SEED  = 2
 ) (
-    input  logic step,
     input  logic clk,
-    input  real  inp,
-    input  real  inn,
     output logic out
 );
-    real gp = 0.0, gn = 0.0;                // the pair's gates
-    logic d, started = 1'b0;
-    always @(posedge step) begin
+    real  gp = 0.0, gn = 0.0, n = 0.0;      // the pair's gates
+    logic d, started = 1'b0, noisy = 1'b0;
+    int   seed = SEED;
+    task update(input real inp, input real inn, input logic noise_on);
         if (!started) begin gp = inp; gn = inn; started = 1'b1; end
-        gp = gp + (inp - gp) * (1.0 - $exp(-DT / TAU_IN));
-        gn = gn + (inn - gn) * (1.0 - $exp(-DT / TAU_IN));
-    end
+        gp = gp + (inp - gp) * KIN;
+        gn = gn + (inn - gn) * KIN;
+        noisy = noise_on;
+    endtask
+    // CLK's edges fall on no step's rising edge (TCLK / 2 is a whole number
+    // of steps; the steps rise DT / 2 after the grid)
     always @(posedge clk) begin
-        d = (gn - gp) < TRIP;
+        n = noisy ? SIGMA * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0;
+        d = (gn - gp + n) < TRIP;
         out <= #(TCQ) d;
     end
     initial out = 1'b0;
@@ -170,22 +204,32 @@ module pw_rx_model
     output real  det, out1, p2, bb,
     output logic dout
 );
-    real a;
-    real vref_n = VREF;                     // VREF node
-    pw_xfmr_m #(.GX(GX)) xfmr (.pin_dbm, .env, .a);
-    pw_det_m #(.N(N_DET), .UT(UT), .DET0(DET0), .FLOOR(DET_FLOOR), .SR(SR_DET),
+    real a, a_q, det_q, out1_q, p2_q, bb_q;
+    pw_xfmr_m #(.GX(GX)) xfmr (.a);
+    pw_det_m #(.N(N_DET), .UT(UT), .DET0(DET0), .FLOOR(DET_FLOOR), .SR(SR_DET), .KD(KD_DET),
                .SIGMA(SIGMA_DET), .DT(DT), .SEED(SEED))
-        det_i (.step, .a, .noise_on, .det);
-    pw_stage_m #(.G(G1), .TAU(TAU1), .A11(A11_1), .A12(A12_1), .A21(A21_1), .A22(A22_1), .B1(B1_1), .B2(B2_1),
-                 .VCLP(VCLP1), .VCLN(VCLN1),
-                 .HI(HI1), .LO(LO1), .SRR(SRR1), .SRF(SRF1), .TREC(TREC1), .V0(DET0), .DT(DT))
-        st1 (.step, .vin(det), .vout(out1));
-    pw_cpl_m #(.HC(HC), .TAU(TAUC), .V1(DET0), .VREF(VREF), .DT(DT))
-        cpl (.step, .vin(out1), .vout(p2));
-    pw_stage_m #(.G(G2), .TAU(TAU2), .A11(A11_2), .A12(A12_2), .A21(A21_2), .A22(A22_2), .B1(B1_2), .B2(B2_2),
-                 .VCLP(VCLP2), .VCLN(VCLN2),
-                 .HI(HI2), .LO(LO2), .SRR(SRR2), .SRF(SRF2), .TREC(TREC2), .V0(VREF), .DT(DT))
-        st2 (.step, .vin(p2 + VOS2), .vout(bb));
-    pw_cmp_m #(.TRIP(TRIP), .TCQ(TCQ_NS), .TAU_IN(TAU_IN), .DT(DT))
-        cmp (.step, .clk, .inp(vref_n), .inn(bb + vos), .out(dout));
+        det_i (.det);
+    pw_stage_m #(.G(G1), .KG(KG1), .BR(BR1), .A11(A11_1), .A12(A12_1), .A21(A21_1), .A22(A22_1),
+                 .VCLP(VCLP1), .VCLN(VCLN1), .HI(HI1), .LO(LO1), .SRR(SRR1), .SRF(SRF1),
+                 .NREC(NREC1), .V0(DET0), .DT(DT))
+        st1 (.vout(out1));
+    pw_cpl_m #(.HC(HC), .CT(CT_CPL), .V1(DET0), .VREF(VREF), .VC0(VC0), .DT(DT))
+        cpl (.vout(p2));
+    pw_stage_m #(.G(G2), .KG(KG2), .BR(BR2), .A11(A11_2), .A12(A12_2), .A21(A21_2), .A22(A22_2),
+                 .VCLP(VCLP2), .VCLN(VCLN2), .HI(HI2), .LO(LO2), .SRR(SRR2), .SRF(SRF2),
+                 .NREC(NREC2), .V0(VREF + VC0 + VOS2), .DT(DT))
+        st2 (.vout(bb));
+    pw_cmp_m #(.TRIP(TRIP), .TCQ(TCQ_NS), .KIN(KIN_CMP), .SIGMA(SIGMA_CMP), .SEED(SEED + 7919))
+        cmp (.clk, .out(dout));
+
+    // one ordered step; every block reads the outputs of the step before
+    always @(posedge step) begin
+        a_q = a; det_q = det; out1_q = out1; p2_q = p2; bb_q = bb;
+        xfmr.update(pin_dbm, env);
+        det_i.update(a_q, noise_on);
+        st1.update(det_q);
+        cpl.update(out1_q);
+        st2.update(p2_q + VOS2);
+        cmp.update(VREF, bb_q + vos, noise_on);
+    end
 endmodule

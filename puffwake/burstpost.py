@@ -23,6 +23,10 @@ SETTLE_V = 2e-3
 OFFSET_MAX_V = 30e-3
 # times that must agree (ns)
 T_TOL_NS = 1e-3
+# a lead burst's last on chip to the judged burst (ns): from 1.5 us on the
+# lead frame has decoded its last bit and ended (two idle chips) before the
+# captures open, 250 ns before the judged burst
+LEAD_GAP_MIN_NS = 1500.0
 
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -41,6 +45,15 @@ class Schedule:
     tstop: float
     chips: str
     bits: str
+    # an optional strong lead burst (the same chips from lead_tb); tb is then the judged burst's start
+    lead_dbm: float | None = None
+    lead_tb: float | None = None
+    gap: float | None = None
+    arm: float | None = None
+
+    def lead_end(self) -> float:
+        """The end of the lead frame's last chip (ns)."""
+        return self.lead_tb + len(self.chips) * self.tc
 
 
 def _num(text: str, what: str) -> float:
@@ -62,12 +75,25 @@ def _one(log: str, pattern: str, what: str) -> re.Match:
 
 def schedule(log: str) -> Schedule:
     m = _one(log, rf"^burst: tb_ns ({NUM}) tc_ns ({NUM}) te_ns ({NUM}) tclk_ns ({NUM}) "
-                  rf"clk_ns ({NUM}) tstop_ns ({NUM}) chips ([01]+) bits ([01]+)\s*$", "burst:")
+                  rf"clk_ns ({NUM}) tstop_ns ({NUM}) chips ([01]+) bits ([01]+)"
+                  rf"(?: lead_dbm ({NUM}) lead_tb_ns ({NUM}) gap_ns ({NUM}) arm_ns ({NUM}))?\s*$", "burst:")
     s = Schedule(*(_num(m[i], "burst") for i in range(1, 7)), m[7], m[8])
     if min(s.tc, s.tclk, s.tstop) <= 0 or not 0 <= s.clk < s.tclk or "1" not in s.chips:
         raise NoFigure("burst: timing out of range")
     if s.tb + len(s.chips) * s.tc > s.tstop:
         raise NoFigure("burst: the chips run past the transient")
+    if m[9] is not None:
+        s.lead_dbm, s.lead_tb, s.gap, s.arm = (_num(m[i], "burst") for i in range(9, 13))
+        last_on = s.lead_tb + (s.chips.rindex("1") + 1) * s.tc
+        if s.lead_tb <= 0 or abs(last_on + s.gap - s.tb) > T_TOL_NS:
+            raise NoFigure(f"burst: the lead burst at {s.lead_tb:g} ns and the gap of {s.gap:g} ns "
+                           f"do not give the burst's start at {s.tb:g} ns")
+        if s.gap < LEAD_GAP_MIN_NS:
+            raise NoFigure(f"burst: a gap of {s.gap:g} ns after the lead burst, under {LEAD_GAP_MIN_NS:g} ns: "
+                           "the lead frame's bits could be taken for the burst's")
+        if not s.lead_end() < s.arm < s.tb:
+            raise NoFigure(f"burst: the captures open at {s.arm:g} ns, not between the lead frame "
+                           f"and the burst")
     return s
 
 
@@ -124,7 +150,7 @@ def bb_step(log: str, s: Schedule) -> float:
                   rf"({NUM}) V at ({NUM}) ns\s*$", "bb:")
     idle, i0, i1, v1, t1, v2, t2 = (_num(m[k], "bb") for k in range(1, 8))
     start = s.tb + s.chips.index("1") * s.tc
-    if not 0 <= i0 < i1 <= s.tb:
+    if not 0 <= i0 < i1 <= s.tb or s.lead_tb is not None and i0 < s.lead_end():
         raise NoFigure("bb: the idle window is not before the burst")
     if abs(t1 - (start + STEP_T1_NS)) > T_TOL_NS or abs(t2 - (start + STEP_T2_NS)) > T_TOL_NS:
         raise NoFigure(f"bb: points at {t1:g} and {t2:g} ns, not {STEP_T1_NS:g} and {STEP_T2_NS:g} ns "
@@ -142,8 +168,9 @@ def op_check(log: str, s: Schedule) -> list[str]:
     tset, bb1, o11 = (_num(z[k], "settle") for k in range(1, 4))
     if inom <= 0:
         raise NoFigure("check: nominal current not positive")
-    if not 0 < tset <= s.tb:
-        raise NoFigure(f"settle: at {tset:g} ns, not before the burst")
+    first = s.tb if s.lead_tb is None else s.lead_tb
+    if not 0 < tset <= first:
+        raise NoFigure(f"settle: at {tset:g} ns, not before the {'burst' if s.lead_tb is None else 'lead burst'}")
     bad = []
     if abs(idd / inom - 1) > IDD_TOL:
         bad.append(f"supply {idd:.4g} A against {inom:.4g} A")

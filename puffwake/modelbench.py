@@ -17,18 +17,15 @@ from pathlib import Path
 
 import numpy as np
 from scipy.linalg import expm
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import brentq, least_squares, minimize_scalar
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ["lin", "big", "cmp", "rf"]
+DECKS = ["lin", "big", "cmp", "rf", "rec", "rb", "cmpn"]
 DT = 2.5e-9                     # model step, s
 EPS = 1e-3                      # a stage output within 1 mV of a rail is railed
 K_B, Q_E = 1.380649e-23, 1.602176634e-19
 V40 = 2.0 * math.sqrt(2.0 * 50.0 * 1e-7)     # source open-circuit peak, -40 dBm
 NOISE_BAND = (1e3, 1e8)         # the lin deck's .noise band
-# the rows' frames: -40..-10 dBm in 5 dB steps, and the BER level
-ROW_FRAMES = 12
-BER_FRAMES = 100
 SPICE_TIMEOUT_S = 900
 SIM_TIMEOUT_S = 900
 
@@ -219,7 +216,13 @@ def noise_sigma(vn_bb: float, st1: StageFit, hc: float, tauc: float, st2: StageF
 def run_decks(work: Path, env: dict) -> dict[str, str]:
     logs = {}
     for d in DECKS:
-        shutil.copy(ROOT / "benches" / "model" / f"{d}.sp", work / f"{d}.sp")
+        text = (ROOT / "benches" / "model" / f"{d}.sp").read_text()
+        if d == "rec":                  # DET under the carrier, from the rf deck
+            lo = read_values(logs["rf"], "rf", ["det10_v"])["det10_v"]
+            text, n = re.subn(r"^\.param detlo = \S+$", f".param detlo = {lo!r}", text, flags=re.M)
+            if n != 1:
+                raise BenchError("deck rec: no '.param detlo' line")
+        (work / f"{d}.sp").write_text(text)
         try:
             r = subprocess.run(["ngspice", "-b", f"{d}.sp"], cwd=work, env=env,
                                capture_output=True, text=True, timeout=SPICE_TIMEOUT_S)
@@ -232,7 +235,16 @@ def run_decks(work: Path, env: dict) -> dict[str, str]:
     return logs
 
 
-def parameters(work: Path, logs: dict[str, str], temp_c: float, seed: int) -> dict[str, float]:
+# the rf deck's -10 dBm carrier: off at RF_RELEASE; the recovery fit's window
+RF_WINDOW = (0.6e-6, 1.35e-6)
+RF_RELEASE = 1.05e-6
+# the rec deck: a -10 dBm burst's on chips forced at DET, 1 to 4.5 us; the fit's window
+REC_WINDOW = (0.9e-6, 16.5e-6)
+REC_OFF = 4.5e-6
+
+
+def parameters(work: Path, logs: dict[str, str], temp_c: float, seed: int) -> dict:
+    from puffwake import blockfit       # it reads with this module's readers
     lin = read_values(logs["lin"], "lin", ["det0_v", "bbvref_v", "out1det_v", "p2vref_v", "vn_bb_vrms"])
     big = read_values(logs["big"], "big", ["vclp1_v", "vcln1_v", "lo1_v", "hi1_v", "srf1_vps",
                                            "srr1_vps", "vclp2_v", "vcln2_v", "hi2_v", "lo2_v",
@@ -244,84 +256,119 @@ def parameters(work: Path, logs: dict[str, str], temp_c: float, seed: int) -> di
     f, h1, hc, h2 = read_ac(work / "lin_ac.txt")
     s1, s2 = fit_stage(f, h1), fit_stage(f, h2)
     hcg, tauc = fit_cpl(f, hc)
-    a40 = rf["gate40_vrms"] * math.sqrt(2) / 2          # each gate's peak
-    n = fit_n(a40, rf["det0_v"] - rf["det40_v"], ut)
+    gx, n = blockfit.det_law_from_log(logs["rf"], ut, V40)
     sr = fit_sr(rf["t90_s"] - rf["t10_s"], n, ut, rf["det10_v"], rf["det0_v"])
     s_det, sigma = noise_sigma(lin["vn_bb_vrms"], s1, hcg, tauc, s2)
+    # the coupler: Rb's swept I(V); C from the small-signal fit, tau = C / g0
+    d_rb, i_rb = blockfit.read_rb(work / "rb_iv.txt")
+    rb_d0, rb_dd, rb_i = blockfit.rb_grid(d_rb, i_rb)
+    g0 = blockfit.rb_g0(d_rb, i_rb)
     disc = {f"{k}_{i}": v for i, s in ((1, s1), (2, s2)) for k, v in pole_pair(s.f0, s.q).items()}
     p = disc | {
-        "GX": 2 * a40 / V40, "N_DET": n, "UT": ut, "DET0": rf["det0_v"],
-        "DET_FLOOR": rf["det10_v"], "SR_DET": sr, "SIGMA_DET": sigma,
-        "S_DET": s_det, "VN_BB": lin["vn_bb_vrms"],
-        "G1": s1.g, "TAU1": s1.tau, "F01": s1.f0, "Q1": s1.q,
+        "GX": gx, "N_DET": n, "UT": ut, "DET0": rf["det0_v"],
+        "DET_FLOOR": rf["det10_v"], "SR_DET": sr, "KD_DET": k_step(n * ut / sr),
+        "SIGMA_DET": sigma, "S_DET": s_det, "VN_BB": lin["vn_bb_vrms"],
+        "G1": s1.g, "KG1": k_step(s1.tau), "TAU1": s1.tau, "F01": s1.f0, "Q1": s1.q,
         "VCLP1": big["vclp1_v"], "VCLN1": big["vcln1_v"], "HI1": big["hi1_v"],
         "LO1": big["lo1_v"], "SRR1": big["srr1_vps"], "SRF1": big["srf1_vps"],
-        "HC": hcg, "TAUC": tauc, "VREF": rf["vref_v"], "VOS2": lin["bbvref_v"],
-        "G2": s2.g, "TAU2": s2.tau, "F02": s2.f0, "Q2": s2.q,
+        "HC": hcg, "TAUC": tauc, "G0_RB": g0, "CT_CPL": tauc * g0,
+        "VC0": blockfit.rb_zero(d_rb, i_rb),
+        "RB_N": len(rb_i), "RB_D0": rb_d0, "RB_DD": rb_dd, "RB_I": rb_i,
+        "VREF": rf["vref_v"], "VOS2": lin["bbvref_v"] - lin["p2vref_v"],
+        "G2": s2.g, "KG2": k_step(s2.tau), "TAU2": s2.tau, "F02": s2.f0, "Q2": s2.q,
         "VCLP2": big["vclp2_v"], "VCLN2": big["vcln2_v"], "HI2": big["hi2_v"],
         "LO2": big["lo2_v"], "SRR2": big["srr2_vps"], "SRF2": big["srf2_vps"],
         "TRIP": cmp_["trip_v"],
         "TCQ_NS": 1e9 * max(cmp_["tcq_rise_s"], cmp_["tcq_fall_s"]),
-        "TAU_IN": cmp_["tau_in_s"],
-        "DT": DT, "SEED": float(seed), "A_TR_MV": rf["a_tr_mv"],
+        "TAU_IN": cmp_["tau_in_s"], "KIN_CMP": k_step(cmp_["tau_in_s"]),
+        "SIGMA_CMP": blockfit.cmp_sigma_from_run(work, logs["cmpn"]),
+        "DT": DT, "SEED": seed, "A_TR_MV": rf["a_tr_mv"],
         "FIT1_DB": s1.rms_db, "FIT2_DB": s2.rms_db,
     }
-    # clip recovery: the rf deck's -10 dBm carrier, off at 1.05 us
+    # clip recovery: the rf deck's -10 dBm carrier, off at RF_RELEASE
     w = read_wave(work / "rf_wave.txt", 8)
-    t, det, out1, p2, bb = w[:, 0], w[:, 1], w[:, 3], w[:, 5], w[:, 7]
-    m = (t >= 0.6e-6) & (t <= 1.35e-6)
-    r = (t >= 1.05e-6) & (t <= 1.35e-6)
+    t, out1, bb = w[:, 0], w[:, 3], w[:, 7]
+    r = (t >= RF_RELEASE) & (t <= RF_WINDOW[1])
     p["SRR1"] = min(p["SRR1"], max_slope(t[r], out1[r]))
     p["SRR2"] = min(p["SRR2"], max_slope(t[r], bb[r]))
-    p["TREC1"] = fit_trec(t[m], det[m], out1[m], p, 1, 1.05e-6, p["DET0"])
-    p["TREC2"] = fit_trec(t[m], p2[m] + p["VOS2"], bb[m], p, 2, 1.05e-6, p["VREF"])
+    # the railed stages: NREC from the rf deck's release (BR at Rf-Rg's 1/G),
+    # BR from the rec deck's burst and recovery, then NREC again
+    rp = replay_inputs(w, p, *RF_WINDOW)
+    rc = replay_inputs(read_wave(work / "rec_wave.txt", 10), p, REC_WINDOW[0], REC_WINDOW[1])
+    p |= {"BR1": 1.0 / p["G1"], "BR2": 1.0 / p["G2"]}
+    for fit_share in (True, False):
+        p["NREC1"] = fit_nrec(rp.grid, rp.u1, cross_time(rp.grid, rp.out1, p["DET0"], RF_RELEASE),
+                              p, 1, RF_RELEASE, p["DET0"])
+        p["NREC2"] = fit_nrec(rp.grid, rp.u2, cross_time(rp.grid, rp.bb, p["VREF"], RF_RELEASE),
+                              p, 2, RF_RELEASE, p["VREF"])
+        if fit_share:
+            p["BR1"], p["REC1_RMS"] = fit_br(rc.u1, rc.out1, p, 1)
+            p["BR2"], p["REC2_RMS"] = fit_br(rc.u2, rc.bb, p, 2)
     return p
 
 
 def pole_pair(f0: float, q: float, dt: float = DT) -> dict[str, float]:
-    """y'' = w0^2 (u - y) - (w0/Q) y', held u, exact over one step dt."""
+    """y'' = w0^2 (u - y) - (w0/Q) y', held u, exact over one step dt.
+
+    In the deviation e = y - u: [e' y'] <- A [e y'], so a settled stage
+    stays exactly at its target (the input's matrix B is [1 - A11, -A21])."""
     w0 = 2 * math.pi * f0
     a = np.array([[0.0, 1.0], [-w0 * w0, -w0 / q]])
-    b = np.array([0.0, w0 * w0])
     ad = expm(a * dt)
-    bd = np.linalg.solve(a, (ad - np.eye(2)) @ b)
-    return {"A11": ad[0, 0], "A12": ad[0, 1], "A21": ad[1, 0], "A22": ad[1, 1],
-            "B1": bd[0], "B2": bd[1]}
+    return {"A11": float(ad[0, 0]), "A12": float(ad[0, 1]),
+            "A21": float(ad[1, 0]), "A22": float(ad[1, 1])}
 
 
-def stage_run(vin: np.ndarray, p: dict, k: int, trec: float, dt: float = DT) -> np.ndarray:
-    """pw_stage_m's equations over vin (one value a step); p holds stage k's parameters."""
-    g, tau, lo, hi = p[f"G{k}"], p[f"TAU{k}"], p[f"LO{k}"], p[f"HI{k}"]
+def k_step(tau: float, dt: float = DT) -> float:
+    """1 - exp(-dt / tau): a first-order lag's share of the gap in one step."""
+    if not tau > 0:
+        raise BenchError(f"time constant {tau} s is not positive")
+    return -math.expm1(-dt / tau)
+
+
+def stage_run(vin: np.ndarray, p: dict, k: int, nrec: int) -> np.ndarray:
+    """pw_stage_m's update over vin (one input a step); p holds stage k's parameters."""
+    g, kg, lo, hi, br = p[f"G{k}"], p[f"KG{k}"], p[f"LO{k}"], p[f"HI{k}"], p[f"BR{k}"]
     a11, a12, a21, a22 = (p[f"A{i}_{k}"] for i in ("11", "12", "21", "22"))
-    b1, b2 = p[f"B1_{k}"], p[f"B2_{k}"]
-    ag = 1 - math.exp(-dt / tau)
-    vg = vin[0]
-    y, yd, held = vin[0], 0.0, 0.0
-    out = np.empty_like(vin)
+    vclp, vcln, srr, srf, dt = p[f"VCLP{k}"], p[f"VCLN{k}"], p[f"SRR{k}"], p[f"SRF{k}"], p["DT"]
+    vg = y = float(vin[0])
+    yd, hold, lo_tgt, hi_tgt = 0.0, 0, False, False
+    out = np.empty(len(vin))
     for i, v in enumerate(vin):
-        railed = y <= lo + EPS or y >= hi - EPS
-        inn = vg + (y - vg) / g if railed else v
-        vg += (inn - vg) * ag
-        tgt = v + (g - 1) * (v - vg)
-        tgt = min(max(tgt, v + p[f"VCLN{k}"]), v + p[f"VCLP{k}"])
-        tgt = min(max(tgt, lo), hi)
-        yn = a11 * y + a12 * yd + b1 * tgt
-        ydn = a21 * y + a22 * yd + b2 * tgt
-        if yn - y > p[f"SRR{k}"] * dt:
-            yn, ydn = y + p[f"SRR{k}"] * dt, p[f"SRR{k}"]
-        if yn - y < p[f"SRF{k}"] * dt:
-            yn, ydn = y + p[f"SRF{k}"] * dt, p[f"SRF{k}"]
-        if yn > hi:
-            yn, ydn = hi, 0.0
-        if yn < lo:
-            yn, ydn = lo, 0.0
-        if y <= lo + EPS and yn > y:
-            if held < trec:
-                held += dt
-                yn, ydn = y, 0.0
-        elif not railed:
-            held = 0.0
-        y, yd = yn, ydn
+        v = float(v)
+        on_lo = y <= lo + EPS
+        railed = on_lo or y >= hi - EPS or lo_tgt or hi_tgt
+        inn = vg + (y - vg) * br if railed else v
+        vg = vg + (inn - vg) * kg
+        tgt = v + (g - 1.0) * (v - vg)
+        if tgt > v + vclp:
+            tgt = v + vclp
+        if tgt < v + vcln:
+            tgt = v + vcln
+        lo_now, hi_tgt = tgt <= lo, tgt >= hi
+        if tgt > hi:
+            tgt = hi
+        if tgt < lo:
+            tgt = lo
+        if lo_tgt and not lo_now and on_lo:
+            hold = nrec
+        lo_tgt = lo_now
+        if hold > 0:
+            hold -= 1
+            yd = 0.0
+        else:
+            e = y - tgt
+            yn = tgt + a11 * e + a12 * yd
+            ydn = a21 * e + a22 * yd
+            if yn - y > srr * dt:
+                yn, ydn = y + srr * dt, srr
+            if yn - y < srf * dt:
+                yn, ydn = y + srf * dt, srf
+            if yn > hi:
+                yn, ydn = hi, 0.0
+            if yn < lo:
+                yn, ydn = lo, 0.0
+            y, yd = yn, ydn
         out[i] = y
     return out
 
@@ -334,25 +381,48 @@ def cross_time(t: np.ndarray, y: np.ndarray, level: float, after: float) -> floa
     return float(t[i[0]])
 
 
-def fit_trec(t: np.ndarray, vin: np.ndarray, vout: np.ndarray, p: dict, k: int,
-             release: float, level: float, dt: float = DT) -> float:
-    """TREC of stage k: its model comes back through `level` (its rest) when
-    the transistors do, after the low rail."""
-    grid = np.arange(t[0], t[-1], dt)
-    vi = np.interp(grid, t, vin)
-    target = cross_time(t, vout, level, release)
+NREC_MAX = 100                  # 250 ns
 
-    def err(trec):
+
+def fit_nrec(grid: np.ndarray, vin: np.ndarray, target: float, p: dict, k: int,
+             release: float, level: float) -> int:
+    """Steps that stage k holds its low rail after release, so that its model
+    comes back through `level` nearest the transistors' time `target`.
+    vin is the stage's input on the model's grid."""
+    def err(n: int) -> float:
         try:
-            return cross_time(grid, stage_run(vi, p, k, trec, dt), level, release) - target
+            return cross_time(grid, stage_run(vin, p, k, n), level, release) - target
         except BenchError:
             return 1.0                  # later than the window: too slow
 
-    if err(0.0) >= 0:
-        return 0.0                      # the model is already as slow
-    if err(250e-9) < 0:
-        raise BenchError(f"recovery fit: stage {k} needs more than 250 ns")
-    return brentq(err, 0.0, 250e-9, xtol=dt / 4)
+    if err(0) >= 0:
+        return 0                        # the model is already as slow
+    if err(NREC_MAX) < 0:
+        raise BenchError(f"recovery fit: stage {k} needs more than {NREC_MAX} steps")
+    lo, hi = 0, NREC_MAX                # err(lo) < 0 <= err(hi): err rises with n
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if err(mid) < 0:
+            lo = mid
+        else:
+            hi = mid
+    return lo if abs(err(lo)) <= abs(err(hi)) else hi
+
+
+def fit_br(vin: np.ndarray, vout: np.ndarray, p: dict, k: int) -> tuple[float, float]:
+    """INN's share of the output's excursion while stage k's loop is open,
+    least squares of the stage's output against the transistors' (vout, on
+    the model's grid, from the same input). Returns (BR, rms error V)."""
+    def rms(br: float) -> float:
+        return float(np.sqrt(np.mean((stage_run(vin, p | {f"BR{k}": br}, k, p[f"NREC{k}"]) - vout) ** 2)))
+
+    r = minimize_scalar(rms, bounds=BR_RANGE, method="bounded", options={"xatol": 1e-5})
+    if not r.success or min(abs(r.x - BR_RANGE[0]), abs(r.x - BR_RANGE[1])) < 1e-3:
+        raise BenchError(f"open-loop fit: stage {k} gives no share within {BR_RANGE}")
+    return float(r.x), rms(float(r.x))
+
+
+BR_RANGE = (0.01, 0.6)
 
 
 def max_slope(t: np.ndarray, y: np.ndarray) -> float:
@@ -378,24 +448,97 @@ def read_wave(path: Path, cols: int) -> np.ndarray:
     return d
 
 
-def write_params(p: dict[str, float], path: Path, corner: str) -> None:
+# ---------------------------------------------------------------- the parameter package
+
+# not written to the package: the fits' own records
+RECORDS = ("S_DET", "VN_BB", "TAU1", "F01", "Q1", "TAU2", "F02", "Q2", "TAUC", "TAU_IN",
+           "A_TR_MV", "FIT1_DB", "FIT2_DB", "G0_RB", "REC1_RMS", "REC2_RMS")
+
+
+def write_params(p: dict, path: Path, corner: str, note: str = "") -> None:
+    """pw_params.sv: reals at full precision (repr round-trips a double),
+    ints as ints, the I(V) table RB_I as the function rb_i."""
     lines = ["// puffwake model parameters",
-             f"// Generated by python3 -m puffwake.modelbench at corner {corner}; do not edit.",
+             f"// Generated by python3 -m puffwake.modelbench at corner {corner}{note}; do not edit.",
              "package pw_params;"]
     for k, v in p.items():
-        if k == "SEED":
-            lines.append(f"    localparam int SEED = {int(v)};")
+        if k == "RB_I":
+            continue
+        if isinstance(v, bool) or not isinstance(v, (int, float)):
+            raise BenchError(f"parameter {k}: {v!r} is not a number")
+        if isinstance(v, int):
+            lines.append(f"    localparam int {k} = {v};")
         else:
-            lines.append(f"    localparam real {k} = {v:.9g};")
+            if not math.isfinite(v):
+                raise BenchError(f"parameter {k} is not finite")
+            lines.append(f"    localparam real {k} = {v!r};")
+    if "RB_I" in p:
+        tab = p["RB_I"]
+        if p.get("RB_N") != len(tab) or not all(math.isfinite(x) for x in tab):
+            raise BenchError("the Rb table: RB_N disagrees or a value is not finite")
+        lines += ["    // Rb's current at P2 - VREF = RB_D0 + k RB_DD, A",
+                  "    function automatic real rb_i(input int k);", "        case (k)"]
+        lines += [f"            {i}: return {x!r};" for i, x in enumerate(tab)]
+        lines += ["            default: return 0.0;", "        endcase", "    endfunction"]
     lines.append("endpackage")
     path.write_text("\n".join(lines) + "\n")
 
 
-def simulate(work: Path, params: Path, args: list[str], timeout: float = SIM_TIMEOUT_S) -> str:
+def read_params(path: Path) -> dict:
+    """A written pw_params.sv back: every line a parameter, a table entry or syntax."""
+    p: dict = {}
+    tab: dict[int, float] = {}
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise BenchError(f"{path.name}: {e}") from None
+    for line in text.splitlines():
+        s = line.strip()
+        if m := re.fullmatch(r"localparam real (\w+) = (\S+);", s):
+            p[m[1]] = float(m[2])
+        elif m := re.fullmatch(r"localparam int (\w+) = (-?\d+);", s):
+            p[m[1]] = int(m[2])
+        elif m := re.fullmatch(r"(\d+): return (\S+);", s):
+            tab[int(m[1])] = float(m[2])
+        elif s in ("", "package pw_params;", "endpackage", "case (k)", "endcase", "endfunction",
+                   "default: return 0.0;", "function automatic real rb_i(input int k);") \
+                or s.startswith("//"):
+            continue
+        else:
+            raise BenchError(f"{path.name}: unparsed line {line!r}")
+    if "DT" not in p:
+        raise BenchError(f"{path.name}: no DT")
+    if tab:
+        if sorted(tab) != list(range(len(tab))) or p.get("RB_N") != len(tab):
+            raise BenchError(f"{path.name}: the Rb table has gaps or disagrees with RB_N")
+        p["RB_I"] = [tab[i] for i in range(len(tab))]
+    if not all(math.isfinite(v) for v in p.values() if isinstance(v, float)):
+        raise BenchError(f"{path.name}: a parameter is not finite")
+    return p
+
+
+def perturb(p: dict, rel: float) -> dict:
+    """Every real parameter and table entry times (1 + rel); DT (the bench's
+    grid) and the ints (seeds, step counts, table size) stay."""
+    out = {}
+    for k, v in p.items():
+        if k == "RB_I":
+            out[k] = [x * (1.0 + rel) for x in v]
+        elif isinstance(v, float) and k != "DT":
+            out[k] = v * (1.0 + rel)
+        else:
+            out[k] = v
+    return out
+
+
+# ---------------------------------------------------------------- Icarus
+
+def compile_run(work: Path, params: Path, top: list[Path], args: list[str], tag: str,
+                timeout: float) -> str:
     work = work.resolve()
-    vvp = work / "pw_rx_model.vvp"
-    src = [params.resolve(), ROOT / "model" / "pw_rx_model.sv", ROOT / "rtl" / "pw_corr.sv",
-           ROOT / "model" / "pw_rx_model_tb.sv"]
+    work.mkdir(parents=True, exist_ok=True)
+    vvp = work / f"{tag}.vvp"
+    src = [params.resolve(), ROOT / "model" / "pw_rx_model.sv", *top]
     c = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *map(str, src)],
                        capture_output=True, text=True, timeout=SIM_TIMEOUT_S)
     if c.returncode != 0:
@@ -404,31 +547,162 @@ def simulate(work: Path, params: Path, args: list[str], timeout: float = SIM_TIM
         r = subprocess.run(["vvp", "-n", str(vvp), *[f"+{a}" for a in args]], cwd=work,
                            capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise BenchError("model: time-out") from None
-    (work / "model_run.log").write_text(r.stdout + r.stderr)
+        raise BenchError(f"{tag}: time-out") from None
+    (work / f"{tag}.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0 or not re.search(r"^done$", r.stdout, flags=re.M):
-        raise BenchError(f"model: vvp exit {r.returncode}, no 'done' (see model_run.log)")
+        raise BenchError(f"{tag}: vvp exit {r.returncode}, no 'done' (see {tag}.log)")
     return r.stdout
 
 
+def simulate(work: Path, params: Path, args: list[str], timeout: float = SIM_TIMEOUT_S) -> str:
+    """The frame bench: the model with rtl/pw_corr.sv."""
+    return compile_run(work, params, [ROOT / "rtl" / "pw_corr.sv", ROOT / "model" / "pw_rx_model_tb.sv"],
+                       args, "model_run", timeout)
+
+
+# ---------------------------------------------------------------- replay of the written parameters
+
+@dataclass
+class Replay:
+    grid: np.ndarray            # s
+    u1: np.ndarray              # stage 1's input: DET
+    u2: np.ndarray              # stage 2's input: P2 + VOS2
+    uc: np.ndarray              # the coupler's input: OUT1
+    out1: np.ndarray            # the transistors' outputs
+    bb: np.ndarray
+    p2: np.ndarray
+
+
+def replay_inputs(w: np.ndarray, p: dict, t0: float, t1: float) -> Replay:
+    """The rf deck's waveform (t DET OUT1 P2 BB) on the model's grid in t0..t1."""
+    t = w[:, 0]
+    if t[0] > t0 or t[-1] < t1:
+        raise BenchError(f"the waveform's {t[0]:.3g}..{t[-1]:.3g} s does not span {t0:.3g}..{t1:.3g} s")
+    g = t0 + p["DT"] * np.arange(int(round((t1 - t0) / p["DT"])))
+    det, out1, p2, bb = (np.interp(g, t, w[:, c]) for c in (1, 3, 5, 7))
+    return Replay(g, det, p2 + p["VOS2"], out1, out1, bb, p2)
+
+
+def cpl_run(vin: np.ndarray, p: dict) -> np.ndarray:
+    """pw_cpl_m's update over vin (OUT1 a step), from rest: P2."""
+    tab, d0, dd, n = p["RB_I"], p["RB_D0"], p["RB_DD"], p["RB_N"]
+    hc, ct, dt = p["HC"], p["CT_CPL"], p["DT"]
+    u, v = float(vin[0]), p["VC0"]
+    out = np.empty(len(vin))
+    for j, x in enumerate(vin):
+        x = float(x)
+        r = (v - d0) / dd
+        k = 0 if r < 0.0 else n - 2 if r >= n - 1 else int(r)
+        g = (tab[k + 1] - tab[k]) / dd
+        i = tab[k] + g * (v - (d0 + k * dd))
+        v = v + (hc * (x - u) - dt * i / ct) / (1.0 + dt * g / ct)
+        u = x
+        out[j] = p["VREF"] + v
+    return out
+
+
+REC_AFTER_US = (2.0, 4.0, 6.0, 8.0)
+
+
+def rec_agreement(r: Replay, p: dict) -> list[tuple[float, float, float, float, float]]:
+    """The model's chain on the rec deck's DET against the transistors, after
+    the burst: (us after, P2 - VREF tr, model, BB - VREF tr, model), mV."""
+    y1 = stage_run(r.u1, p, 1, p["NREC1"])
+    yc = cpl_run(y1, p)
+    y2 = stage_run(yc + p["VOS2"], p, 2, p["NREC2"])
+    out = []
+    for a in REC_AFTER_US:
+        i = int(np.searchsorted(r.grid, REC_OFF + a * 1e-6))
+        if i >= len(r.grid):
+            raise BenchError(f"rec: the window ends before {a:g} us after the burst")
+        out.append((a, 1e3 * (r.p2[i] - p["VREF"]), 1e3 * (yc[i] - p["VREF"]),
+                    1e3 * (r.bb[i] - p["VREF"]), 1e3 * (y2[i] - p["VREF"])))
+    return out
+
+
+def write_replay(path: Path, r: Replay) -> None:
+    rows = np.column_stack([r.u1, r.u2, r.uc])
+    path.write_text(f"{len(rows)}\n" + "".join(f"{a!r} {b!r} {c!r}\n" for a, b, c in rows.tolist()))
+
+
+def read_replay(path: Path, n: int) -> np.ndarray:
+    """replay_out.txt: n rows of OUT1, BB and P2 from the model's blocks."""
+    try:
+        d = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as e:
+        raise BenchError(f"{path.name}: {e}") from None
+    if d.shape != (n, 3) or not np.all(np.isfinite(d)):
+        raise BenchError(f"{path.name}: expected {n} rows of 3 finite values, got {d.shape}")
+    return d
+
+
+@dataclass
+class ReplayCheck:
+    fit_ns: tuple[float, float]         # stage 1, stage 2: the fit's crossing after release
+    sv_ns: tuple[float, float]          # the written parameters in the SV model
+    p2_tr_mv: float                     # P2 - VREF at release + P2_AFTER_S, transistors
+    p2_model_mv: float                  # the model's coupler driven by the same OUT1
+
+
+P2_AFTER_S = 200e-9
+
+
+def check_replay(r: Replay, sv: np.ndarray, p: dict, release: float) -> ReplayCheck:
+    """The SV model on the written parameters against the fit: each stage's
+    recovery crossing within one model step, or BenchError."""
+    lv = (p["DET0"], p["VREF"])
+    fit, got = [], []
+    for k, u, col in ((1, r.u1, 0), (2, r.u2, 1)):
+        f = cross_time(r.grid, stage_run(u, p, k, p[f"NREC{k}"]), lv[k - 1], release)
+        s = cross_time(r.grid, sv[:, col], lv[k - 1], release)
+        fit.append(f * 1e9)
+        got.append(s * 1e9)
+        if abs(s - f) > p["DT"] * (1 + 1e-9):
+            raise BenchError(f"replay: stage {k} comes back at {s*1e9:.2f} ns on the written "
+                             f"parameters against {f*1e9:.2f} ns in the fit (more than one step)")
+    i = int(np.searchsorted(r.grid, release + P2_AFTER_S))
+    if i >= len(r.grid):
+        raise BenchError("replay: the window ends before release + 200 ns")
+    return ReplayCheck((fit[0], fit[1]), (got[0], got[1]),
+                       1e3 * (r.p2[i] - p["VREF"]), 1e3 * (sv[i, 2] - p["VREF"]))
+
+
+def replay(work: Path, params: Path, p: dict, wave: np.ndarray, t0: float, t1: float,
+           release: float) -> ReplayCheck:
+    r = replay_inputs(wave, p, t0, t1)
+    write_replay(work / "replay_in.txt", r)
+    compile_run(work, params, [ROOT / "model" / "pw_replay_tb.sv"], [], "replay", SIM_TIMEOUT_S)
+    return check_replay(r, read_replay(work / "replay_out.txt", len(r.grid)), p, release)
+
+
+# ---------------------------------------------------------------- the frame bench's report
+
 @dataclass
 class Counts:
-    levels: list[tuple[float, int, int, int, int]]  # dbm, frames, errors, bit errors, bits
-    ber: tuple[float, int, int, int, int] | None  # dbm, frames, errors, bit errors, bits
+    levels: list[tuple[float, str, int, int, int, int, int]]  # dbm, order, frames, own, errors, bit errors, bits
+    leads: list[tuple[float, float, float, int]]               # dbm, next dbm, gap ns, errors
+    recovery: tuple[float, float, float, int, int, int] | None  # hi, lo, gap ns, pairs, errors lead, weak
+    ber: tuple[float, int, int, int, int] | None               # dbm, frames, errors, bit errors, bits
     amp_mv: float | None
     stray: int
 
 
 def read_model(text: str) -> Counts:
-    lv = [(float(a), int(b), int(c), int(d), int(e)) for a, b, c, d, e in
-          re.findall(r"^level (\S+) frames (\d+) errors (\d+) biterr (\d+) bits (\d+)$",
-                     text, flags=re.M)]
+    lv = [(float(a), o, int(b), int(w), int(c), int(d), int(e)) for a, o, b, w, c, d, e in
+          re.findall(r"^level (\S+) order (rise|fall) frames (\d+) own (\d+) errors (\d+) "
+                     r"biterr (\d+) bits (\d+)$", text, flags=re.M)]
+    ld = [(float(a), float(b), float(g), int(e)) for a, b, g, e in
+          re.findall(r"^lead (\S+) before (\S+) gap_ns (\S+) errors (\d+) biterr \d+$", text, flags=re.M)]
+    rc = re.findall(r"^recovery (\S+) (\S+) gap_ns (\S+) pairs (\d+) errors_lead (\d+) errors_weak (\d+)$",
+                    text, flags=re.M)
     b = re.findall(r"^ber (\S+) frames (\d+) errors (\d+) biterr (\d+) bits (\d+)$", text, flags=re.M)
     a = re.findall(r"^amp_mv (\S+)$", text, flags=re.M)
     s = re.findall(r"^stray_wakes (\d+)$", text, flags=re.M)
-    if len(s) != 1 or len(b) > 1 or len(a) > 1:
+    if len(s) != 1 or len(b) > 1 or len(a) > 1 or len(rc) > 1:
         raise BenchError("model: its report lines are missing or repeated")
-    return Counts(lv, (float(b[0][0]), *map(int, b[0][1:])) if b else None,
+    return Counts(lv, ld,
+                  (float(rc[0][0]), float(rc[0][1]), float(rc[0][2]), *map(int, rc[0][3:])) if rc else None,
+                  (float(b[0][0]), *map(int, b[0][1:])) if b else None,
                   float(a[0]) if a else None, int(s[0]))
 
 
@@ -438,20 +712,61 @@ def amp_err_pct(model_mv: float, tr_mv: float) -> float:
     return 100 * abs(model_mv - tr_mv) / tr_mv
 
 
+ROW_LEVELS = [-40.0, -35.0, -30.0, -25.0, -20.0, -15.0, -10.0]
+ROW_MIN_OWN = 50                # own frames a level, both orders
+
+
 def addr_errors(c: Counts) -> int:
+    """Frames wrong or missed at -40..-10 dBm in both orders, the top-level
+    leads of the falling order, and wakes outside any frame."""
+    for lv in ROW_LEVELS:
+        own = {o: sum(x[3] for x in c.levels if abs(x[0] - lv) < 1e-9 and x[1] == o)
+               for o in ("rise", "fall")}
+        if not own["rise"] or not own["fall"] or own["rise"] + own["fall"] < ROW_MIN_OWN:
+            raise BenchError(f"model: {lv:g} dBm has {own['rise']} rising and {own['fall']} "
+                             f"falling own frames ({ROW_MIN_OWN} in all, both orders, expected)")
     lv = [x for x in c.levels if -40 - 1e-9 <= x[0] <= -10 + 1e-9]
-    if len(lv) < 7:
-        raise BenchError(f"model: {len(lv)} levels in -40..-10 dBm, 7 expected")
-    return sum(x[2] for x in lv) + c.stray
+    return sum(x[4] for x in lv) + sum(x[3] for x in c.leads) + c.stray
 
 
-def ber(c: Counts) -> float:
-    if c.ber is None or c.ber[4] <= 0:
+def rec_errors(c: Counts) -> int:
+    if c.recovery is None or c.recovery[3] <= 0:
+        raise BenchError("model: no recovery pairs")
+    return c.recovery[4] + c.recovery[5]
+
+
+def ber(c: Counts) -> tuple[float, float]:
+    """Bit error rate of the correlator's decoded bits (a missed bit an error)
+    and the frame error rate."""
+    if c.ber is None or c.ber[4] <= 0 or c.ber[1] <= 0:
         raise BenchError("model: no BER run")
-    return c.ber[3] / c.ber[4]
+    return c.ber[3] / c.ber[4], c.ber[2] / c.ber[1]
 
 
 # ---------------------------------------------------------------- commands
+
+# the rows' frames (the recovery gap is the datasheet's stated one)
+REC_NS = 14000
+ROW_ARGS = ["own=25", "other=5", "lo=-40", "hi=-10", "lstep=5", "orders=2",
+            f"rec_ns={REC_NS}", "rec_pairs=10", "ber_frames=188", "ber_dbm=-45"]
+
+
+def report(c: Counts, p: dict) -> list[str]:
+    out = [f"level {lv[0]:g} dBm ({lv[1]}): {lv[4]} of {lv[2]} frames wrong or missed" for lv in c.levels]
+    out += [f"lead {x[0]:g} dBm before {x[1]:g} dBm, gap {x[2]:g} ns: {x[3]} wrong or missed"
+            for x in c.leads]
+    out.append(f"stray wakes {c.stray}")
+    b, fer = ber(c)
+    out += [f"amp_tr_mv {p['A_TR_MV']:.2f}, amp_model_mv {c.amp_mv:.2f}",
+            f"addr_errors = {addr_errors(c)}",
+            f"rec_errors = {rec_errors(c)}",
+            f"rec_gap_us = {c.recovery[2] / 1000:g}",
+            f"amp_err_pct = {amp_err_pct(c.amp_mv, p['A_TR_MV']):.3f}",
+            f"ber_m45 = {b:.6g}",
+            f"fer_m45 = {fer:.6g}",
+            f"ber_bits = {c.ber[4]}"]
+    return out
+
 
 def bench() -> int:
     work = Path(os.environ["SIGNOFF_DIR"])
@@ -464,20 +779,27 @@ def bench() -> int:
             shutil.copy(src, work / name)
     logs = run_decks(work, dict(os.environ))
     p = parameters(work, logs, temp, seed)
+    records = {k: p.pop(k) for k in RECORDS if k in p}
     write_params(p, work / "pw_params.sv", corner)
-    for k in ("GX", "N_DET", "SR_DET", "G1", "TAU1", "F01", "Q1", "TREC1", "G2", "TAU2", "F02",
-              "Q2", "TREC2", "SRR1", "SRR2", "TAUC", "SIGMA_DET", "TRIP", "TCQ_NS", "TAU_IN"):
+    for k in ("GX", "N_DET", "SR_DET", "G1", "KG1", "BR1", "NREC1", "G2", "KG2", "BR2", "NREC2", "SRR1", "SRR2",
+              "HC", "CT_CPL", "VC0", "SIGMA_DET", "SIGMA_CMP", "TRIP", "TCQ_NS", "KIN_CMP"):
         print(f"param {k} {p[k]:.5g}")
-    out = simulate(work, work / "pw_params.sv",
-                   [f"frames={ROW_FRAMES}", "lo=-40", "hi=-10", "lstep=5",
-                    f"ber_frames={BER_FRAMES}", "ber_dbm=-45", f"seed={seed}"])
-    c = read_model(out)
-    for lv in c.levels:
-        print(f"level {lv[0]:g} dBm: {lv[2]} of {lv[1]} frames wrong or missed")
-    print(f"amp_tr_mv {p['A_TR_MV']:.2f}, amp_model_mv {c.amp_mv:.2f}")
-    print(f"addr_errors = {addr_errors(c)}")
-    print(f"amp_err_pct = {amp_err_pct(c.amp_mv, p['A_TR_MV']):.3f}")
-    print(f"ber_m45 = {ber(c):.6g}")
+    for k in ("TAU1", "F01", "Q1", "TAU2", "F02", "Q2", "TAUC", "G0_RB", "REC1_RMS", "REC2_RMS"):
+        print(f"fit {k} {records[k]:.5g}")
+    p["A_TR_MV"] = records["A_TR_MV"]
+    rc = replay(work, work / "pw_params.sv", p, read_wave(work / "rf_wave.txt", 8),
+                RF_WINDOW[0], RF_WINDOW[1], RF_RELEASE)
+    print(f"replay: stage 1 back at {rc.sv_ns[0]:.2f} ns (fit {rc.fit_ns[0]:.2f}), stage 2 at "
+          f"{rc.sv_ns[1]:.2f} ns (fit {rc.fit_ns[1]:.2f}): within one step")
+    print(f"coupler: P2 - VREF 200 ns after the -10 dBm carrier: transistors {rc.p2_tr_mv:.2f} mV, "
+          f"model {rc.p2_model_mv:.2f} mV, difference {rc.p2_model_mv - rc.p2_tr_mv:+.2f} mV")
+    for a, p2t, p2m, bbt, bbm in rec_agreement(
+            replay_inputs(read_wave(work / "rec_wave.txt", 10), p, *REC_WINDOW), p):
+        print(f"recovery: {a:g} us after a -10 dBm burst (DET forced): P2 - VREF transistors "
+              f"{p2t:.1f} mV, model {p2m:.1f} mV; BB - VREF transistors {bbt:.1f} mV, model {bbm:.1f} mV")
+    out = simulate(work, work / "pw_params.sv", ROW_ARGS + [f"seed={seed}"])
+    for line in report(read_model(out), p):
+        print(line)
     return 0
 
 
@@ -486,11 +808,46 @@ def frames(argv: list[str]) -> int:
     ap.add_argument("params", type=Path)
     ap.add_argument("--out", type=Path, required=True)
     ap.add_argument("--timeout", type=float, default=3 * 3600, help="seconds")
+    ap.add_argument("--perturb", type=float, default=0.0,
+                    help="move every real parameter by this part (e.g. 1e-7)")
     ap.add_argument("plusargs", nargs="*", help="name=value for the model bench")
     a = ap.parse_intermixed_args(argv)
     a.out.mkdir(parents=True, exist_ok=True)
-    print(simulate(a.out, a.params, a.plusargs, a.timeout), end="")
+    params = a.params
+    if a.perturb:
+        params = a.out / "pw_params.sv"
+        write_params(perturb(read_params(a.params), a.perturb), params, "as read",
+                     f", every real moved by {a.perturb:g} from {a.params}")
+    print(simulate(a.out, params, a.plusargs, a.timeout), end="")
     return 0
+
+
+def rows_again(argv: list[str]) -> int:
+    """A bench run's rows on its written parameters, as written and moved by
+    --rel: the bench's own addr_errors both times, or exit 1."""
+    ap = argparse.ArgumentParser(prog="puffwake.modelbench perturb")
+    ap.add_argument("run", type=Path, help="a model bench's run folder (pw_params.sv, command.log)")
+    ap.add_argument("--rel", type=float, default=1e-7)
+    a = ap.parse_args(argv)
+    p = read_params(a.run / "pw_params.sv")
+    bench_addr = re.findall(r"^addr_errors = (\d+)$", (a.run / "command.log").read_text(), flags=re.M)
+    if len(bench_addr) != 1:
+        raise BenchError(f"{a.run}: the bench's command.log has no single addr_errors")
+    got = {}
+    for tag, rel in (("written", 0.0), ("moved", a.rel)):
+        out = a.run / f"perturb_{tag}"
+        out.mkdir(exist_ok=True)
+        params = a.run / "pw_params.sv"
+        if rel:
+            params = out / "pw_params.sv"
+            write_params(perturb(p, rel), params, "as read", f", every real moved by {rel:g}")
+        c = read_model(simulate(out, params, ROW_ARGS + [f"seed={p['SEED']}"]))
+        got[tag] = (addr_errors(c), rec_errors(c), *ber(c))
+        print(f"{a.run}: {tag} (x(1 + {rel:g})): addr_errors {got[tag][0]}, rec_errors {got[tag][1]}, "
+              f"ber_m45 {got[tag][2]:.6g}, fer_m45 {got[tag][3]:.6g}")
+    same = got["written"][0] == got["moved"][0] == int(bench_addr[0])
+    print(f"{a.run}: addr_errors {'the same' if same else 'DIFFER'} (bench {bench_addr[0]})")
+    return 0 if same else 1
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -498,8 +855,10 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if argv and argv[0] == "frames":
             return frames(argv[1:])
+        if argv and argv[0] == "perturb":
+            return rows_again(argv[1:])
         return bench()
-    except (BenchError, OSError, KeyError, subprocess.SubprocessError) as e:
+    except (BenchError, OSError, KeyError, IndexError, subprocess.SubprocessError) as e:
         print(f"modelbench: {e}", file=sys.stderr)
         return 2
 

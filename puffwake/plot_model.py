@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-LEVEL = re.compile(r"^level (\S+) frames (\d+) errors (\d+) biterr (\d+) bits (\d+)$", re.M)
+LEVEL = re.compile(r"^level (\S+) order rise frames (\d+) own \d+ errors (\d+) biterr (\d+) bits (\d+)$", re.M)
 
 
 def read_sweep(text: str) -> list[tuple[float, int, int, int, int]]:
@@ -45,9 +45,9 @@ def main(argv=None) -> int:
         ax.grid(True, which="both", lw=0.3)
         ax.legend(fontsize=8)
     ax1.set_ylabel("frames wrong or missed (floor 1e-3)")
-    ax2.set_ylabel("bit error rate (floor 1e-4)")
+    ax2.set_ylabel("decoded bit error rate (floor 1e-4)")
     ax2.axhline(1e-3, color="r", lw=0.8)
-    fig.suptitle("model, 20 frames a level (shaded: the binding range)", fontsize=9)
+    fig.suptitle("model, 20 own frames a level, rising (shaded: the binding range)", fontsize=9)
     fig.text(0.01, 0.01, "make review-model; python3 -m puffwake.plot_model build/review/model "
              f"--out {a.out}", fontsize=7)
     fig.tight_layout(rect=(0, 0.04, 1, 0.95))

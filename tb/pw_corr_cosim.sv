@@ -2,10 +2,11 @@
 `timescale 1ps / 1ps
 
 module pw_corr_cosim (
-    input  wire [0:2]  din,
+    input  wire [0:3]  din,
     output wire [0:16] dout
 );
-    wire clk = din[0], d = din[1], rst_n = din[2];
+    wire clk = din[0], d = din[1], rst_n = din[2], arm = din[3];
+    wire cap_n = rst_n & arm;                  // the bench's captures: from arm on
     wire wake, bit_o, bit_valid, sync;
 
     pw_corr dut (.clk(clk), .rst_n(rst_n), .d(d), .addr(16'hB2A5),
@@ -15,14 +16,17 @@ module pw_corr_cosim (
     reg       b0, b1;
     reg [3:0] run, min0, min1;
     reg       seen1, seen0, dp, got0, got1;
-    always @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // sample stream, from the reset on
+    always @(negedge clk)
+        if (rst_n) $display("corr sample: %0t %b", $time, d);
+
+    // the first two bits decoded and the runs, from arm on (the judged burst)
+    always @(negedge clk or negedge cap_n) begin
+        if (!cap_n) begin
             nb <= 0; b0 <= 0; b1 <= 0;
             run <= 0; min0 <= 4'd15; min1 <= 4'd15; seen1 <= 0; seen0 <= 0; dp <= 0;
             got0 <= 0; got1 <= 0;
         end else begin
-            // sample stream
-            $display("corr sample: %0t %b", $time, d);
             if (bit_valid && nb != 2'd3) begin
                 if (nb == 2'd0) b0 <= bit_o;
                 if (nb == 2'd1) b1 <= bit_o;

@@ -13,21 +13,23 @@ VREF = 0.45
 
 def log_text(clk=0.0, on=0.100, off=0.070, special=None, idle=0.45, v1=0.15, v2=0.18,
              check=None, settle=None, decoded="2 bits, first 1, second 0",
-             runs="alive 1, off 4, on 3", stream="0011" * 10, skip=None, drop=(), extra=""):
+             runs="alive 1, off 4, on 3", stream="0011" * 10, skip=None, drop=(), extra="",
+             tb=TB, tstop=5000.0, lead="", bb_from=None):
     """A burst run log: INN at VREF - on at on chips, VREF + off at off chips,
-    VREF - 0.3 V outside the decision windows; special {t_ns: INN} overrides."""
+    VREF - 0.3 V outside the decision windows; special {t_ns: INN} overrides.
+    tb is the judged burst's start; lead the burst line's lead suffix."""
     special = special or {}
-    lines = [f"burst: tb_ns {TB:g} tc_ns {TC:g} te_ns 10 tclk_ns {TCLK:g} clk_ns {clk:g} "
-             f"tstop_ns 5000 chips {CHIPS} bits 10"]
+    lines = [f"burst: tb_ns {tb:g} tc_ns {TC:g} te_ns 10 tclk_ns {TCLK:g} clk_ns {clk:g} "
+             f"tstop_ns {tstop:g} chips {CHIPS} bits 10{lead}"]
     lines.append(check or "check: idd 4.9e-05 A of 4.85e-05 A, det 0.35 V, bb-vref 0.0021 V, "
                           "out1-det -0.0004 V")
     lines.append(settle or "settle: at 499 ns, bb-vref 0.0020 V, out1-det -0.0003 V")
     lines.append(f"decoded: {decoded}")
     lines.append(f"runs: {runs}")
     t, j = clk, 0
-    while t < 5000:
-        chip = int((t - TB) // TC) if t >= TB else -1
-        into = t - TB - chip * TC
+    while t < tstop:
+        chip = int((t - tb) // TC) if t >= tb else -1
+        into = t - tb - chip * TC
         inn = VREF - 0.3
         if 0 <= chip < len(CHIPS) and 250 <= into <= 495:
             inn = VREF - on if CHIPS[chip] == "1" else VREF + off
@@ -36,7 +38,9 @@ def log_text(clk=0.0, on=0.100, off=0.070, special=None, idle=0.45, v1=0.15, v2=
             lines.append(f"sample: {t:g} {inn:.6g} {VREF:g}")
         j += 1
         t = clk + j * TCLK
-    lines.append(f"bb: idle {idle:g} V from 200 to 450 ns, {v1:g} V at 650 ns, {v2:g} V at 950 ns")
+    f0 = tb - 300 if bb_from is None else bb_from
+    lines.append(f"bb: idle {idle:g} V from {f0:g} to {tb - 50:g} ns, {v1:g} V at {tb + 150:g} ns, "
+                 f"{v2:g} V at {tb + 450:g} ns")
     for k, d in enumerate(stream):
         if k != skip:
             jitter = 9 * (-1) ** k
@@ -269,3 +273,69 @@ def test_recorded_log():
     assert f["worst_off_mv"] == pytest.approx(74.721, abs=1e-3)
     assert f["bb_step_mv"] == pytest.approx(357.882, abs=1e-3)
     assert "stream: 11111110000111100000000111111110000000" in lines
+
+
+# --- a strong lead burst: the figures judge the burst after it
+
+# lead from 500 ns; its last on chip (chip 6) ends at 4000 ns; gap 2.5 us
+LEAD = " lead_dbm -10 lead_tb_ns 500 gap_ns 2500 arm_ns 6250"
+LEAD_TB, LEAD_TSTOP = 6500.0, 11000.0
+
+
+def lead_log(**kw):
+    kw.setdefault("stream", "0011" * 20)
+    return log_text(tb=LEAD_TB, tstop=LEAD_TSTOP, lead=LEAD, **kw)
+
+
+def test_lead_burst_known_answer():
+    # the judged burst's windows: chip 0 decides at 6750 and 6875 ns; the
+    # lead's windows (here read wrong) do not count
+    wrong_lead = {750.0: VREF + 0.2, 1250.0: VREF - 0.2, 4375.0: VREF - 0.2}
+    f = figs(lead_log(on=0.090, off=0.040, special={6875.0: VREF - 0.031, **wrong_lead}))
+    assert f["worst_on_mv"] == pytest.approx(31.0, abs=1e-3)
+    assert f["worst_off_mv"] == pytest.approx(40.0, abs=1e-3)
+    assert "decisions: 8 on and 8 off samples" in burstpost.figures(lead_log())
+
+
+def test_lead_burst_first_off_chip():
+    # the judged burst's first off chip (chip 1, 7000..7500 ns) decides at 7250 and 7375 ns
+    f = figs(lead_log(special={7250.0: VREF - 0.012}))
+    assert f["worst_off_mv"] == pytest.approx(-12.0, abs=1e-3)
+
+
+def test_lead_burst_bb_step_before_the_judged_burst():
+    # BB 0.6 V idle before the judged burst, 0.3 and 0.33 V into its first on chip
+    f = figs(lead_log(idle=0.6, v1=0.3, v2=0.33))
+    assert f["bb_step_mv"] == pytest.approx(314.5, abs=1e-3)
+
+
+def test_lead_schedule_read():
+    s = burstpost.schedule(lead_log())
+    assert (s.tb, s.lead_dbm, s.lead_tb, s.gap, s.arm) == (6500.0, -10.0, 500.0, 2500.0, 6250.0)
+    assert s.lead_end() == 4500.0
+    s = burstpost.schedule(log_text())
+    assert (s.tb, s.lead_tb) == (500.0, None)
+
+
+@pytest.mark.parametrize("text", [
+    # the gap does not give the burst's start
+    lead_log().replace("gap_ns 2500", "gap_ns 2000"),
+    # a gap under 1.5 us (consistent timing: 500 + 3500 + 1000)
+    log_text(tb=5000.0, tstop=9500.0, lead=" lead_dbm -10 lead_tb_ns 500 gap_ns 1000 arm_ns 4750",
+             stream="0011" * 20),
+    # the captures open inside the lead frame, or after the burst's start
+    lead_log().replace("arm_ns 6250", "arm_ns 3000"),
+    lead_log().replace("arm_ns 6250", "arm_ns 6600"),
+    # half a suffix
+    lead_log().replace(" arm_ns 6250", ""),
+    lead_log().replace("lead_dbm -10", "lead_dbm x"),
+    # BB's idle window inside the lead burst
+    lead_log(bb_from=4000.0),
+    # the settled point after the lead burst's start
+    lead_log(settle="settle: at 999 ns, bb-vref 0.0020 V, out1-det -0.0003 V"),
+    # a decision sample of the judged burst missing
+    lead_log(drop=(7250.0,)),
+])
+def test_lead_garbled_fails(text):
+    with pytest.raises(burstpost.NoFigure):
+        burstpost.figures(text)

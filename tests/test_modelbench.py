@@ -1,5 +1,6 @@
 """Model bench: report readers and parameter fits."""
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -138,49 +139,78 @@ def test_noise_sigma_scales():
 
 
 def test_pole_pair_step():
-    """Critically damped pair: y = 1 - (1 + w0 t) exp(-w0 t)."""
+    """Critically damped pair: y = 1 - (1 + w0 t) exp(-w0 t), stepped in the deviation from u = 1."""
     f0, dt = 10e6, 2.5e-9
     c = mb.pole_pair(f0, 0.5, dt)
     y = yd = 0.0
     w0 = 2 * math.pi * f0
     for k in range(1, 41):
-        y, yd = c["A11"] * y + c["A12"] * yd + c["B1"], c["A21"] * y + c["A22"] * yd + c["B2"]
+        e = y - 1.0
+        y, yd = 1.0 + c["A11"] * e + c["A12"] * yd, c["A21"] * e + c["A22"] * yd
         t = k * dt
         assert y == pytest.approx(1 - (1 + w0 * t) * math.exp(-w0 * t), abs=1e-9)
 
 
+def test_pole_pair_settled_exactly():
+    """A stage at its target stays there to the bit, whatever the rounding of A."""
+    c = mb.pole_pair(56e6, 0.2)
+    for u in (0.014115900000000001, 0.35, 1.1936):
+        e = u - u
+        assert u + c["A11"] * e + c["A12"] * 0.0 == u
+        assert c["A21"] * e + c["A22"] * 0.0 == 0.0
+
+
+def test_k_step():
+    assert mb.k_step(2.5e-9, 2.5e-9) == pytest.approx(1 - math.exp(-1), rel=1e-15)
+    assert mb.k_step(1.0, 2.5e-9) == pytest.approx(2.5e-9, rel=1e-8)
+    with pytest.raises(mb.BenchError):
+        mb.k_step(0.0)
+
+
 # ---------------------------------------------------------------- the model's report
 
-REPORT = """amp_mv 320.400
-level -40.0 frames 12 errors 0 biterr 0 bits 96
-level -35.0 frames 12 errors 1 biterr 3 bits 96
-level -30.0 frames 12 errors 0 biterr 0 bits 96
-level -25.0 frames 12 errors 0 biterr 0 bits 96
-level -20.0 frames 12 errors 0 biterr 0 bits 96
-level -15.0 frames 12 errors 2 biterr 9 bits 96
-level -10.0 frames 12 errors 0 biterr 0 bits 96
-ber -45.0 frames 100 errors 1 biterr 2 bits 1600
-stray_wakes 1
-done
-"""
+def _report(levels=mb.ROW_LEVELS, own=25, drop=None):
+    lines = ["amp_mv 320.400"]
+    for o in ("rise", "fall"):
+        for lv in levels:
+            e = 1 if (o, lv) == ("rise", -35.0) else 2 if (o, lv) == ("fall", -15.0) else 0
+            lines.append(f"level {lv:.1f} order {o} frames {own + 5} own {own} errors {e} "
+                         f"biterr {3 * e} bits {16 * own}")
+    lines += ["lead -10.0 before -25.0 gap_ns 5000.0 errors 1 biterr 16",
+              "recovery -10.0 -40.0 gap_ns 5000.0 pairs 10 errors_lead 0 errors_weak 2",
+              "ber -45.0 frames 188 errors 3 biterr 50 bits 3008",
+              "stray_wakes 1", "done"]
+    return "\n".join(x for x in lines if x != drop) + "\n"
 
 
 def test_read_model_known():
-    c = mb.read_model(REPORT)
+    c = mb.read_model(_report())
     assert c.amp_mv == 320.4
-    assert mb.addr_errors(c) == 4                      # 1 + 2 in frames, 1 stray
-    assert mb.ber(c) == pytest.approx(2 / 1600)
+    assert mb.addr_errors(c) == 5                      # 1 + 2 in levels, 1 lead, 1 stray
+    assert mb.rec_errors(c) == 2
+    assert mb.ber(c) == pytest.approx((50 / 3008, 3 / 188))
 
 
 def test_read_model_rejects():
     with pytest.raises(mb.BenchError):
-        mb.read_model(REPORT.replace("stray_wakes 1\n", ""))
-    c = mb.read_model(REPORT.replace("level -10.0 frames 12 errors 0 biterr 0 bits 96\n", ""))
+        mb.read_model(_report(drop="stray_wakes 1"))
+    c = mb.read_model(_report(levels=mb.ROW_LEVELS[:-1]))
     with pytest.raises(mb.BenchError):
         mb.addr_errors(c)                              # a level missing
-    c = mb.read_model(REPORT.replace("ber -45.0 frames 100 errors 1 biterr 2 bits 1600\n", ""))
+    with pytest.raises(mb.BenchError):
+        mb.addr_errors(mb.read_model(_report(own=24)))  # 48 own frames a level
+    c = mb.read_model(_report(drop="ber -45.0 frames 188 errors 3 biterr 50 bits 3008"))
     with pytest.raises(mb.BenchError):
         mb.ber(c)
+    c = mb.read_model(_report(drop="recovery -10.0 -40.0 gap_ns 5000.0 pairs 10 errors_lead 0 errors_weak 2"))
+    with pytest.raises(mb.BenchError):
+        mb.rec_errors(c)
+
+
+def test_addr_errors_needs_both_orders():
+    text = "\n".join(l for l in _report().splitlines() if "order fall" not in l)
+    with pytest.raises(mb.BenchError):
+        mb.addr_errors(mb.read_model(text))
 
 
 def test_amp_err_both_orders():
@@ -191,39 +221,186 @@ def test_amp_err_both_orders():
         mb.amp_err_pct(300.0, 0.0)
 
 
+# ---------------------------------------------------------------- stages and their recovery
+
 def _stage_params():
-    p = {"G1": 9.9, "TAU1": 2.5e-6, "LO1": 0.014, "HI1": 1.16, "VCLP1": 0.6, "VCLN1": -0.24,
-         "SRR1": 19e6, "SRF1": -47e6}
+    p = {"G1": 9.9, "KG1": mb.k_step(2.5e-6), "LO1": 0.014, "HI1": 1.16, "VCLP1": 0.6,
+         "VCLN1": -0.24, "SRR1": 19e6, "SRF1": -47e6, "BR1": 1 / 9.9, "DT": mb.DT}
     p.update({f"{k}_1": v for k, v in mb.pole_pair(12e6, 0.5).items()})
     return p
 
 
-def test_trec_fit_known():
+def _clip(t, t_on, t_off):
+    return np.where((t > t_on) & (t < t_off), 0.005, 0.35)
+
+
+def test_nrec_fit_known():
     """A stage run with a known hold is fitted back; none gives zero."""
     p = _stage_params()
-    t = np.arange(0, 2e-6, mb.DT)
-    vin = np.where((t > 0.3e-6) & (t < 1.3e-6), 0.005, 0.35)
-    for trec in (20e-9, 60e-9):
-        vout = mb.stage_run(vin, p, 1, trec)
-        assert mb.fit_trec(t, vin, vout, p, 1, 1.3e-6, 0.35) == pytest.approx(trec, abs=mb.DT)
-    assert mb.fit_trec(t, vin, mb.stage_run(vin, p, 1, 0.0), p, 1, 1.3e-6, 0.35) == 0.0
+    t = mb.DT * np.arange(800)
+    vin = _clip(t, 0.3e-6, 1.3e-6)
+    for n in (8, 24):
+        target = mb.cross_time(t, mb.stage_run(vin, p, 1, n), 0.35, 1.3e-6)
+        assert mb.fit_nrec(t, vin, target, p, 1, 1.3e-6, 0.35) == n
+    target = mb.cross_time(t, mb.stage_run(vin, p, 1, 0), 0.35, 1.3e-6)
+    assert mb.fit_nrec(t, vin, target, p, 1, 1.3e-6, 0.35) == 0
+
+
+def test_hold_starts_on_release():
+    """The hold counts from the target's release, not while the target sits on the rail."""
+    p = _stage_params()
+    t = mb.DT * np.arange(800)
+    short, long_ = _clip(t, 0.3e-6, 0.6e-6), _clip(t, 0.3e-6, 1.2e-6)
+    d_short = (mb.cross_time(t, mb.stage_run(short, p, 1, 20), 0.35, 0.6e-6)
+               - mb.cross_time(t, mb.stage_run(short, p, 1, 0), 0.35, 0.6e-6))
+    d_long = (mb.cross_time(t, mb.stage_run(long_, p, 1, 20), 0.35, 1.2e-6)
+              - mb.cross_time(t, mb.stage_run(long_, p, 1, 0), 0.35, 1.2e-6))
+    assert d_short == pytest.approx(20 * mb.DT, abs=1e-15)
+    assert d_long == pytest.approx(20 * mb.DT, abs=1e-15)
 
 
 def test_stage_run_railed_shelf_holds():
     """A railed output opens the loop: Cg moves by (out - vg)/G, not by the input step."""
     p = _stage_params()
-    t = np.arange(0, 2e-6, mb.DT)
-    vin = np.where((t > 0.3e-6) & (t < 0.8e-6), 0.005, 0.35)
-    y = mb.stage_run(vin, p, 1, 0.0)
+    t = mb.DT * np.arange(800)
+    vin = _clip(t, 0.3e-6, 0.8e-6)
+    y = mb.stage_run(vin, p, 1, 0)
     assert y[np.searchsorted(t, 0.7e-6)] == pytest.approx(p["LO1"], abs=2e-3)
-    # after release: ~0.17 V over rest (Cg kept its charge), against the
-    # clamp's 0.6 V had the loop stayed closed
-    assert 0.35 + 0.1 < y[t > 0.8e-6].max() < 0.35 + 0.25
+    # after release: (G - 1) x Cg's drift, BR (LO - rest) x 0.5 us / Rg Cg
+    # = 9 x 6.8 mV = 61 mV over rest, against the clamp's 0.6 V had the
+    # loop stayed closed
+    assert 0.35 + 0.045 < y[t > 0.8e-6].max() < 0.35 + 0.07
 
 
-def test_trec_fit_rejects_stuck_output():
+def test_nrec_fit_rejects_stuck_output():
     p = _stage_params()
-    t = np.arange(0, 2e-6, mb.DT)
-    vin = np.full_like(t, 0.35)
+    t = mb.DT * np.arange(800)
+    vin = _clip(t, 0.3e-6, 1.3e-6)
     with pytest.raises(mb.BenchError):
-        mb.fit_trec(t, vin, np.full_like(t, p["LO1"]), p, 1, 1.0e-6, 0.35)
+        mb.fit_nrec(t, vin, 1.9e-6, p, 1, 1.3e-6, 0.35)   # later than 100 steps can give
+
+
+# ---------------------------------------------------------------- the parameter package
+
+def _package():
+    return {"A11_1": 0.8686494790000001, "GX": 6.8531235, "UT": 0.025864925812345678,
+            "NREC1": 21, "SEED": 3, "DT": mb.DT, "RB_N": 3, "RB_D0": -0.4, "RB_DD": 0.4,
+            "RB_I": [-1.2345678901234567e-9, 0.0, 3.3e-6]}
+
+
+def test_params_round_trip_exact(tmp_path):
+    p = _package()
+    mb.write_params(p, tmp_path / "p.sv", "tt")
+    q = mb.read_params(tmp_path / "p.sv")
+    assert q == p and isinstance(q["NREC1"], int) and isinstance(q["GX"], float)
+
+
+def test_params_rejects(tmp_path):
+    p = _package() | {"GX": float("nan")}
+    with pytest.raises(mb.BenchError):
+        mb.write_params(p, tmp_path / "p.sv", "tt")
+    with pytest.raises(mb.BenchError):
+        mb.write_params(_package() | {"RB_N": 4}, tmp_path / "p.sv", "tt")
+    mb.write_params(_package(), tmp_path / "p.sv", "tt")
+    text = (tmp_path / "p.sv").read_text()
+    for bad in (text.replace("localparam real GX = 6.8531235;", "localparam real GX = 6.85 31;"),
+                text.replace("            1: return 0.0;\n", ""),
+                text + "garbage\n",
+                text.replace("    localparam real DT = 2.5e-09;\n", "")):
+        (tmp_path / "b.sv").write_text(bad)
+        with pytest.raises(mb.BenchError):
+            mb.read_params(tmp_path / "b.sv")
+    with pytest.raises(mb.BenchError):
+        mb.read_params(tmp_path / "none.sv")
+
+
+def test_perturb_known():
+    p = _package()
+    q = mb.perturb(p, 1e-7)
+    assert q["GX"] == p["GX"] * (1 + 1e-7) and q["GX"] != p["GX"]
+    assert q["RB_I"][2] == p["RB_I"][2] * (1 + 1e-7)
+    assert q["DT"] == p["DT"] and q["NREC1"] == 21 and q["SEED"] == 3 and q["RB_N"] == 3
+
+
+# ---------------------------------------------------------------- the replay check
+
+def _replay_case():
+    p = _stage_params()
+    p.update({k[:-1] + "2": v for k, v in p.items() if k[-1] == "1" and k[0] != "A"})
+    p.update({f"{k}_2": v for k, v in mb.pole_pair(12e6, 0.5).items()})
+    p.update({"NREC1": 20, "NREC2": 20, "DET0": 0.35, "VREF": 0.35, "VOS2": 0.0})
+    t = mb.DT * np.arange(800)
+    u = _clip(t, 0.3e-6, 1.3e-6)
+    r = mb.Replay(t, u, u, u, u, u, np.full_like(t, 0.40))
+    y = mb.stage_run(u, p, 1, 20)
+    return p, r, np.column_stack([y, y, np.full_like(t, 0.38)])
+
+
+def test_check_replay_known():
+    p, r, sv = _replay_case()
+    c = mb.check_replay(r, sv, p, 1.3e-6)
+    assert c.sv_ns == c.fit_ns
+    assert c.p2_tr_mv == pytest.approx(50.0) and c.p2_model_mv == pytest.approx(30.0)
+    # one step late passes, two fail
+    i = int(np.nonzero((r.grid > 1.3e-6) & (sv[:, 0] > 0.35))[0][0])
+    late = sv.copy()
+    late[i, 0] = 0.30
+    assert mb.check_replay(r, late, p, 1.3e-6).sv_ns[0] == pytest.approx(c.fit_ns[0] + 2.5)
+    late[i + 1, 0] = 0.30
+    with pytest.raises(mb.BenchError):
+        mb.check_replay(r, late, p, 1.3e-6)
+
+
+def test_read_replay_garbled(tmp_path):
+    f = tmp_path / "replay_out.txt"
+    f.write_text("0.1 0.2 0.3\n0.1 0.2\n")
+    with pytest.raises(mb.BenchError):
+        mb.read_replay(f, 2)
+    f.write_text("0.1 0.2 0.3\n0.1 0.2 nan\n")
+    with pytest.raises(mb.BenchError):
+        mb.read_replay(f, 2)
+    f.write_text("0.1 0.2 0.3\n")
+    with pytest.raises(mb.BenchError):
+        mb.read_replay(f, 2)
+    with pytest.raises(mb.BenchError):
+        mb.read_replay(tmp_path / "none.txt", 2)
+
+
+# ---------------------------------------------------------------- the model in Icarus
+
+PARAMS_TT = Path(__file__).parent / "cases" / "model" / "pw_params_tt.sv"
+SHORT = ["own=3", "other=1", "lo=-40", "hi=-10", "lstep=30", "orders=2", "rec_ns=14000",
+         "rec_pairs=1", "ber_frames=2", "ber_dbm=-45", "amp=0", "seed=3"]
+
+
+def test_perturbation_keeps_the_counts(tmp_path):
+    """A few frames (both orders, a 30 dB fall, a recovery pair, BER) on the
+    committed tt package, as written and with every real moved by 1e-7."""
+    p = mb.read_params(PARAMS_TT)
+    moved = tmp_path / "moved.sv"
+    mb.write_params(mb.perturb(p, 1e-7), moved, "tt", ", moved by 1e-7")
+    assert mb.read_params(moved)["GX"] != p["GX"]
+    runs = []
+    for name, params in (("written", PARAMS_TT), ("moved", moved)):
+        out = mb.simulate(tmp_path / name, params, SHORT)
+        c = mb.read_model(out)
+        assert [x[0] for x in c.levels] == [-40.0, -10.0, -10.0, -40.0]
+        assert len(c.leads) == 1 and c.leads[0][2] == 14000.0 and c.recovery and c.ber
+        runs.append([l for l in out.splitlines() if not l.startswith(("VCD", "$finish"))
+                     and "finish called" not in l])
+    assert runs[0] == runs[1]
+
+
+def test_sv_stages_equal_their_mirror(tmp_path):
+    """The SV stages on the written package, on a clipped DET, equal stage_run to the bit."""
+    p = mb.read_params(PARAMS_TT)
+    t = np.arange(0, 1.5e-6, 1e-9)
+    det = np.where((t > 0.85e-6) & (t < 1.05e-6), p["DET_FLOOR"], p["DET0"])
+    p2 = np.where((t > 0.85e-6) & (t < 1.05e-6), p["VREF"] - 0.3, p["VREF"] + 0.05)
+    w = np.column_stack([t, det, t, det, t, p2, t, p2])
+    c = mb.replay(tmp_path, PARAMS_TT, p, w, *mb.RF_WINDOW, mb.RF_RELEASE)
+    assert c.sv_ns == c.fit_ns
+    r = mb.replay_inputs(w, p, *mb.RF_WINDOW)
+    sv = mb.read_replay(tmp_path / "replay_out.txt", len(r.grid))
+    assert np.array_equal(sv[:, 0], mb.stage_run(r.u1, p, 1, p["NREC1"]))
+    assert np.array_equal(sv[:, 1], mb.stage_run(r.u2, p, 2, p["NREC2"]))

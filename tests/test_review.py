@@ -29,22 +29,25 @@ def test_dr11_missing_or_swapped_edge():
 
 
 def test_summary_counts():
-    t = ("level -40.0 frames 20 errors 1 biterr 3 bits 160\n"
+    t = ("level -40.0 order rise frames 20 own 20 errors 1 biterr 3 bits 320\n"
+         "recovery -10.0 -40.0 gap_ns 5000.0 pairs 20 errors_lead 0 errors_weak 3\n"
          "ber -45.0 frames 1000 errors 2 biterr 5 bits 16000\nidle_wakes 0 us 10000.0\n"
          "stray_wakes 0\ndone\n")
     s = modelreview.summary(t)
     assert "-40 dBm: 1/20 frames, 3 bit errors" in s
     assert "5/16000 bits (3.13e-04)" in s
     assert "idle wakes 0" in s
+    assert "-10 then -40 dBm after 5000 ns: 0/20 strong, 3/20 weak frames wrong" in s
     assert modelreview.summary("garbled\n") == "no counts"
 
 
 def test_read_sweep():
-    rows = plot_model.read_sweep("level -45.0 frames 20 errors 2 biterr 4 bits 160\n"
-                                 "level -40.0 frames 20 errors 0 biterr 0 bits 176\n")
-    assert rows[0] == (-45.0, 20, 2, 4, 160)
+    rows = plot_model.read_sweep("level -45.0 order rise frames 20 own 20 errors 2 biterr 4 bits 320\n"
+                                 "level -40.0 order rise frames 20 own 20 errors 0 biterr 0 bits 320\n"
+                                 "level -40.0 order fall frames 20 own 20 errors 9 biterr 9 bits 320\n")
+    assert rows == [(-45.0, 20, 2, 4, 320), (-40.0, 20, 0, 0, 320)]
     with pytest.raises(ValueError):
-        plot_model.read_sweep("level -45.0 frames 20 errors 2 biterr 4 bits 160\n")
+        plot_model.read_sweep("level -45.0 order rise frames 20 own 20 errors 2 biterr 4 bits 320\n")
 
 
 @pytest.mark.parametrize("vals", [[-20.0, -9.0, -30.0], [-9.0, -30.0, -20.0]])
@@ -73,3 +76,18 @@ def test_read_values(tmp_path):
     p.write_text("garbled\n1,2\n")
     with pytest.raises(ValueError):
         datasheet.read_values(p)
+
+
+def test_shortest_gap():
+    assert modelreview.shortest_gap([(2000, 3), (3000, 0), (4000, 1), (5000, 0), (6000, 0)]) == 5000
+    assert modelreview.shortest_gap([(2000, 0), (3000, 0)]) == 2000
+    assert modelreview.shortest_gap([(2000, 0), (3000, 2)]) is None
+
+
+def test_recovery_summary():
+    line = "recovery -10.0 -40.0 gap_ns {} pairs 20 errors_lead 0 errors_weak {}\n"
+    s = modelreview.recovery_summary(["rec_burst_ss_cold_3000", "rec_burst_ss_cold_4000", "sweep_tt"],
+                                     [line.format(3000, 1), line.format(4000, 0), "level"])
+    assert s == ["recovery ss_cold after a -10 dBm burst: 4000 ns"]
+    with pytest.raises(ValueError):
+        modelreview.recovery_summary(["rec_frame_tt_3000"], ["garbled\n"])

@@ -114,12 +114,13 @@ tt): 86.4 uW against 100 uW, in the CI run of commit fa310a2.
 Stretch rows gate nothing; the "met" column says plainly whether each is
 met.
 
-Model runs beyond the rows (`make review-model`'s cases with this
-correlator, design notes "Recorded runs"): 0 frames wrong from -45 to 0 dBm
-at every corner, 20 frames a level; BER at -45 dBm over 1000 frames 0 / 0 /
-2.5e-4 at tt / ss_cold / ff_hot; 0 wakes in 1000 one-bit-shifted neighbour
-frames and in 10 ms of idle noise; 0 of 1000 frames missed at ff_hot, -40
-dBm, with +20 or -20 mV at INN.
+Model runs beyond the rows (`make review-model`'s cases on the parameters of
+`make review-model-recovery`, design notes "Recorded runs"): 0 frames wrong
+from -45 to 0 dBm at every corner, 20 own frames a level, rising; the
+correlator's decoded bits at -45 dBm over 30,000 bits 0 / 0 / 3.4e-3 (17 of
+1875 frames missed at ff_hot) at tt / ss_cold / ff_hot; 0 wakes in 1000
+one-bit-shifted neighbour frames and in 10 ms of idle noise; 0 of 1000
+frames missed at ff_hot, -40 dBm, with +20 or -20 mV at INN.
 
 ## Known limitations
 
@@ -130,9 +131,11 @@ dBm, with +20 or -20 mV at INN.
   phase 62 ns). The correlator allows for it: it frames without an off
   chip's first two samples and follows rising edges only. The corr bench
   tests falls up to 250 ns late; a later fall is not allowed for.
-- **A weak frame right after a strong one** meets C_c-Rb still settling
-  (100 to 170 us): the model's BER at -45 dBm right after -10 dBm frames is
-  3e-3 to 1.3e-2, against 0 to 2.5e-4 after idle.
+- **Recovery after a strong signal.** After a -10 dBm burst or frame the
+  shelves and the coupler need several microseconds before a -40 dBm frame
+  decodes (below, "Recovery"). Stage 2 rails and then undershoots, and
+  C_c keeps the charge that Rb's exponential conduction took from it while
+  P2 swung.
 - **Reset.** pw_corr has no reset synchroniser: release rst_n within 50 ns
   after CLK rises (the flow's SDC assumes it).
 
@@ -178,19 +181,46 @@ The `sensitivity` row is an estimate from `.noise`: ngspice has no periodic
 noise analysis, so the chain's noise is taken at the quiescent point and
 referred to DET, and the input power is the one whose detector step is 4
 times the rms noise in 1 MHz (12 dB SNR as a 4:1 ratio of the step to the
-rms noise). The model's BER row (`model_ber`, -45 dBm) is the stricter
-figure: it counts bit decisions of an aligned reader with the chain's whole
-noise band.
+rms noise). The model's BER row (`model_ber`, -45 dBm) counts the
+correlator's decoded bits, a missed frame as 16 errors, over 188 frames
+(3008 bits) at each corner; `model_fer` beside it is the share of frames
+wrong or missed.
 
 ## The model
 
-`model/pw_rx_model.sv` is one module a block: the transformer's voltage
-gain; the detector's law dV_DET = n U_T ln I0(a / n U_T) with a floor and a
-slew-limited recovery (I_tail / C_DET); each stage as Rf / (Rg + 1/sCg)
-with its closed-loop pole pair, clamps, rails and slew; C_c with Rb; the
-comparator's trip and delay; noise as seeded samples sized from `.noise`.
-The correlator in the loop is rtl/pw_corr.sv. `signoff sim
+`model/pw_rx_model.sv` is one module a block, each advanced by one ordered
+step of 2.5 ns from its input as it stood after the step before: the
+transformer's voltage gain; the detector's law dV_DET = n U_T ln I0(a / n
+U_T) with a floor and a slew-limited recovery (I_tail / C_DET), n and the
+gain fitted at -30 and -20 dBm; each stage as Rf / (Rg + 1/sCg) with its
+closed-loop pole pair, clamps, rails, slew, and, while its loop is open, Cg
+charging from the feedback and a hold on the low rail; C_c charging through
+Rb's swept I(V); the comparator's trip, delay, input RC and noise (an
+estimate from `.noise`); noise as seeded samples sized from `.noise`. The
+correlator in the loop is rtl/pw_corr.sv. `signoff sim
 signoff/puffwake.toml model --corner CORNER` runs the block decks
-(benches/model/), fits the parameters, writes them as the package
-pw_params.sv in the run folder and runs the frames; `python3 -m
-puffwake.modelbench frames PARAMS --out DIR ARGS` reruns the model alone.
+(benches/model/), fits the parameters, writes them at full precision as
+the package pw_params.sv in the run folder, replays them against the fit,
+and runs the frames; `python3 -m puffwake.modelbench frames PARAMS --out DIR
+ARGS` reruns the model alone.
+
+## Recovery
+
+The time after a strong signal before a -40 dBm frame decodes, from the
+end of the strong signal's last on chip to the weak frame's first chip:
+
+| after | -40 dBm decodes from | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| a -10 dBm burst (chips 1010 0110) | **10 us** (stated) | 2 bits, worst on / off 122.9 / 43.6 mV | 2 bits, 150.8 / 104.4 mV | 2 bits, 80.9 / 50.8 mV | transistors, extracted core (`make review-recovery GAP=10`) |
+| the same, 5 us | fails | 2 bits, off -13.0 mV | 2 bits, 81.6 / 184.7 mV | 0 bits | transistors (`GAP=5`) |
+| the same, shortest gap found | - | 8 us | 6 us | 7 us | model, 20 frames a gap, 1 us steps (`make review-model-recovery`) |
+| a -10 dBm frame (16 bits) | **14 us** (stated; the rows' gap) | 11 us | 13 us | 8 us | model, 20 frames a gap (`make review-model-recovery`); row `model_recovery` at 14 us |
+
+Without the strong burst the worst on / off levels are 124.8 / 74.7,
+179.3 / 85.6 and 83.9 / 65.8 mV (tt / ss_cold / ff_hot, CI of fa310a2), so
+at 10 us the margins are still up to 31 mV lower: short of the aim of 5 us
+within 10 mV (open item `recovery-5us`). At 8 us on transistors tt decodes
+(worst off level 6.2 mV); ss_cold and ff_hot stopped on "timestep too small"
+and gave no figure. The model errs long: its coupler holds P2 10 to 22 mV
+higher than the transistors after a -10 dBm chip.
+

@@ -290,6 +290,73 @@ frames here, with no strong frames before them, read 0 to 2.5e-4. C_c-Rb's
 100 to 170 us time constant is still settling from the strong frames when
 the weak ones start: a weak frame right after a strong one is harder.
 
+**Recovery after a strong burst** (`make review-recovery GAP=...`,
+transistors, extracted core): a -10 dBm lead burst (chips 1010 0110 from
+0.5 us), then the -40 dBm burst GAP us after the lead's last on chip, judged
+alone (margins in mV; without the lead, CI of fa310a2: tt 124.8 / 74.7,
+ss_cold 179.3 / 85.6, ff_hot 83.9 / 65.8).
+
+| gap | corner | bits_ok | worst on | worst off | A | shortest off run |
+|---|---|---|---|---|---|---|
+| 5 us | tt | 2 | 199.2 | -13.0 | 355.3 | 1 |
+| 5 us | ss_cold | 2 | 81.6 | 184.7 | 490.2 | 4 |
+| 5 us | ff_hot | 0 | 139.1 | -42.8 | 259.8 | 4 |
+| 8 us | tt | 2 | 147.2 | 6.2 | 325.3 | 3 |
+| 8 us | ss_cold | stopped on "timestep too small" at 12 us: no figure | | | | |
+| 8 us | ff_hot | stopped on "timestep too small" at 13 us: no figure | | | | |
+| 10 us | tt | 2 | 122.9 | 43.6 | 344.6 | 3 |
+| 10 us | ss_cold | 2 | 150.8 | 104.4 | 417.7 | 4 |
+| 10 us | ff_hot | 2 | 80.9 | 50.8 | 276.3 | 4 |
+
+Why it is slow (scratch decks with the -10 dBm chips forced at DET, tt):
+the burst's DC content pulls stage 1's shelf ~20 mV below DET, so OUT1 sits
++178 mV high afterwards and decays with Rg Cg; P2 dips 0.27 to 0.33 V in the
+on chips, Rb conducts exponentially and C_c keeps the charge, so P2 sits
++44 mV (tt), +65 (ss_cold), +21 (ff_hot) 20 us later and drains as n U_T
+ln(Rb C_c / t); P2's +0.26 V rails BB at VDD for ~2.5 us, then stage 2's shelf
+lags P2's tail and BB undershoots to -110 mV (tt) at 9 to 10 us. Attempts to
+shorten it (the aim: 5 us, margins within 10 mV of their values without the
+lead; not met, open item `recovery-5us`):
+
+1. Low-knee clamps across stage 1's Rf (PMOS diodes, body at source): no
+   gain (BB -71 mV against -67 mV at 9 us). Stage 1 rails because DET
+   itself falls to ~6 mV, not because of Rf.
+2. Stage 1's output held within ~0.16 V (0.115 V) of its idle level by an
+   NMOS follower with an ideal gate bias (a feasibility check, not a
+   design): BB -45 to -61 mV (-7 to -34 mV) over 9 to 13.5 us, P2 +13 (+6)
+   mV at 24 us. The lever that works; it needs a limit that tracks DET's
+   idle level over the corners, and is not built.
+
+Lowering Rb cannot help enough: Rb C_c >= 50 us leaves ~20 % at ff_hot,
+and the residual goes as ln(Rb C_c / t).
+
+**The recovery searched in the model** (`make review-model-recovery`): 20
+pairs a gap, 2 to 16 us in 1 us steps; the shortest gap from which every
+longer gap decodes all 20 weak frames.
+
+| strong signal | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| -10 dBm burst (chips 1010 0110) | 8 us | 6 us | 7 us |
+| -10 dBm frame | 11 us | 13 us | 8 us |
+
+The stated recovery after a frame (the rows' gap, REC_NS) is 14 us.
+
+**Model runs on these parameters** (`python3 -m puffwake.modelreview
+build/review/model_rec --only ...`, the cases of `make review-model`):
+-45 to 0 dBm 0 frames wrong at every corner (20 own frames a level;
+-50 dBm 6 / 0 / 19 of 20, -55 dBm 20 of 20); BER at -45 dBm over 1000 frames
+0 / 0 / 1.7e-3 (6 frames missed at ff_hot) and over 30,000 bits 0 / 0 /
+3.4e-3 (17 of 1875 frames at ff_hot); case 2 0 wakes in 1000 neighbour
+frames; case 3 0 of 2000; DR1 0 of 200 and 0 idle wakes in 10 ms; DR2 0 of
+1000 at +20 and at -20 mV (ff_hot). DR11's comparison with the transistor
+burst was not rerun with this model (the -10 dBm transistor bursts were not
+run again): listed item model-dr11-p62 stands from the former model.
+
+**Perturbation** (`make review-model-perturb`): the rows at tt / ss_cold /
+ff_hot on each bench's written package and with every real parameter moved
+by one part in 10^7: addr_errors 0 / 0 / 0 both times, equal to the bench's;
+rec_errors and BER equal too.
+
 ## Correlator (pw_corr)
 
 - The second review's cases 2 and 3 (a neighbour's address shifted by one
@@ -404,27 +471,99 @@ the weak ones start: a weak frame right after a strong one is harder.
 
 ## Model (model/, benches/model/, puffwake/modelbench.py)
 
-The `model` bench runs four block decks at its corner through signoff's
+The `model` bench runs seven block decks at its corner through signoff's
 header and netlist (pw_core extracted, pw_bias, pw_cmp, pw_xfmr from SPICE),
 fits the model's parameters, writes them as the package `pw_params.sv` in its
-run folder, and runs the model with rtl/pw_corr.sv in Icarus.
+run folder, replays them, and runs the model with rtl/pw_corr.sv in Icarus.
 
 | deck | what it runs | parameters |
 |---|---|---|
-| lin | .op, .ac from a test current into DET, .noise at BB (1 kHz to 100 MHz) | each stage's G, Rg Cg, closed-loop pole pair (f0, Q; fitted to 10 MHz); C_c-Rb's gain and time constant; stage 2's offset; BB's noise |
-| big | DET forced 0.1 V up, 0.1 V and 0.45 V down, 0.3 V up, and P2 likewise, 1 us each through 1 kohm, no carrier | clamps, rails, slew rates; the clip's recovery (TREC, below) |
-| cmp | pw_cmp on pw_bias's VREF, INN ramped in three passes (+-400, +-16, +-1 mV) | trip point and decision delay |
-| rf | the carrier through pw_xfmr: -40 dBm at 0.25 us, -10 dBm at 0.85 us, off at 1.05 us (trap, 40 ps) | transformer gain, the detector's n (from the -40 dBm step and gate swing), DET's floor and recovery slew; the transistors' A at -40 dBm |
+| lin | .op, .ac from a test current into DET, .noise at BB (1 kHz to 100 MHz) | each stage's G, Rg Cg, closed-loop pole pair (f0, Q; fitted to 10 MHz); C_c-Rb's gain HC and time constant; stage 2's own offset (BB - P2); BB's noise |
+| big | DET forced 0.1 V up, 0.1 V and 0.45 V down, 0.3 V up, and P2 likewise, 1 us each through 1 kohm, no carrier | clamps, rails, slew rates |
+| cmp | pw_cmp on pw_bias's VREF, INN ramped in three passes (+-400, +-16, +-1 mV) | trip point, decision delay, input RC |
+| rf | the carrier through pw_xfmr: -40 dBm at 0.25 us, -10 dBm at 0.85 us, off at 1.05 us (trap, 40 ps); a second transient steps -35, -30, -25, -20 dBm, 200 ns each | the detector's n and the transformer's gain GX from -30 and -20 dBm; DET's floor and recovery slew; the stages' hold on the low rail (NREC); the transistors' A at -40 dBm |
+| rec | a -10 dBm burst's on chips (1010 0110) forced at DET through 1 kohm to the rf deck's DET level under the carrier, released in the off chips and after; 16.5 us | each stage's open-loop share BR; the recovery agreement printed |
+| rb | P2 forced to VREF + d, d from -1.1 to +1.1 V in 5 mV (.dc) | Rb's I(V) table, its slope g0 at rest, P2's rest VC0 |
+| cmpn | a transient for the integration window T_int, then CLK high with P and Q held at their mean over the window, .ac and .noise of v(P, Q) | the comparator's input noise a decision (an estimate) |
 
-Noise: the white density at DET that gives BB's `.noise` figure through the
-fitted chain, drawn as seeded Gaussian samples each 2.5 ns step. The rows
-use 12 frames at each of -40, -35, ..., -10 dBm (half of them for other
-addresses) and 100 frames at -45 dBm for the BER, which counts the bit
-decisions of a reader aligned to the transmitted chips, each chip from its
-late samples 1..3 as pw_corr decides, at the best of five delays of 0 to
-250 ns.
+**One ordered step.** Each block (transformer, detector, stage 1, coupler,
+stage 2, comparator) is a module with one task, `update`, that advances it
+by DT = 2.5 ns from its input as that stood after the previous step;
+pw_rx_model calls them in chain order from one process, so no block reads an
+output written in the same step and the simulator's event order decides
+nothing. Every stimulus event of the frame bench falls at 0.3 ns plus whole
+half-nanoseconds, never on a step edge (multiples of 1.25 ns) or a CLK edge;
+the envelope moves on the step's falling edge; the comparator decides on
+CLK rising, which no step's rising edge meets.
+
+**Exact parameters and steady states.** The package is written with each
+real as Python's repr, which reads back to the same double (a test reads a
+written package back and compares it exactly); per-step factors (1 -
+exp(-DT/tau) of the shelves, DET and the comparator's input) are computed
+once by the bench, so the model steps with no transcendental function. Each
+stage steps its pole pair in the deviation from its target, e = y - u:
+[e, y'] <- A [e, y'], so a settled stage stays at its target to the bit
+(B = 1 - A11 implicit).
+
+**The railed stage.** The loop is open while the output is within 1 mV of a
+rail or its target (after the clamps) lies beyond one; INN then sits on the
+feedback, vg + BR (y - vg), and Cg charges from there. BR is 1/G for Rf-Rg
+alone and more where a clamp conducts; it is fitted per stage on the rec
+deck (the stage driven by the transistors' own input, least squares of its
+output over the burst and 12 us of recovery). The low-rail hold starts on
+the release of the target from the rail (the target clipped at LO in the
+step before, not now) and lasts NREC whole steps, fitted on the rf deck's
+release; NREC is fitted with BR = 1/G, then BR, then NREC again.
+
+**The coupler.** P2 - VREF = v obeys C dv/dt = HC C dOUT1/dt - I_rb(v),
+with I_rb the rb deck's table (linear between points, the end segments
+extended) and C = TAUC g0, so that at rest it is the small-signal fit; the
+step is linearly implicit, dv = (HC dOUT1 - DT I/C) / (1 + DT g/C), stable
+where Rb conducts hard (below VREF the NMOS of the pair, above it the PMOS
+and, past ~0.8 V, P2's junction into the PMOS's well).
+
+**The comparator's noise** is an estimate: ngspice has no periodic noise
+analysis, so the pair is held at one point of its integration phase and its
+input-referred density integrated over the window, sigma^2 = integral of
+S_in(f) |sinc(pi f T_int)|^2 df, with the input RC's own noise; it leaves out
+the latch's regeneration and the resets' sampled kT/C, and T_int is this
+bench's definition (CLK at VDD/2 to X and Y reaching 0.2 V; the shorter
+definition gives 14 to 16 % more). 0.71 / 0.59 / 0.81 mV at tt / ss_cold /
+ff_hot, drawn afresh at each decision (seeded).
+
+**Checks the bench makes on itself** (it exits non-zero, no figure):
+
+- *Replay.* The written package drives stage 1, stage 2 and the coupler in
+  Icarus (model/pw_replay_tb.sv) on the rf deck's DET, P2 and OUT1 on the
+  model's grid; each stage's recovery crossing after the -10 dBm release must
+  lie within one step of the fit's (the Python mirror, `stage_run`). It
+  prints P2 - VREF 200 ns after the release, transistors against the
+  model's coupler on the same OUT1.
+- *The rows' counts.* Every level of -40 to -10 dBm in both orders, at least
+  50 own frames a level; the recovery pairs; the BER frames.
+
+`python3 -m puffwake.modelbench perturb RUN` reruns a bench run's rows on its
+written package as written and with every real parameter and table entry
+moved by one part in 10^7 (DT, the step counts and seeds stay), and fails
+unless both print the bench's own addr_errors (`make review-model-perturb`).
+
+**The rows.** After 20 us of settling with noise: each level of -40 to -10
+dBm in 5 dB steps rising, then falling, 25 own frames and 5 other addresses a
+level and order, 2 to 6 us (whole ns) from a frame's last chip to the next
+frame; in the falling order each level is entered from a -10 dBm own frame,
+with the stated recovery (REC_NS in puffwake/modelbench.py, printed as
+rec_gap_us) as the gap where the level falls by more than 10 dB. Then 10
+pairs of a -10 dBm frame and a -40 dBm frame at the stated recovery
+(`rec_errors`, row `model_recovery`), then 188 own frames at -45 dBm for BER
+(3008 bits). A frame is wrong when an own frame wakes the chip other than
+once in its window (its chips and 2 us), or another address wakes it;
+wakes outside every window count too. `ber_m45` counts the correlator's
+decoded bits (bit_o at bit_valid), each put in its bit's slot by time: a
+slot with no bit, or the wrong one, is an error, so a missed frame is 16;
+`fer_m45` is the share of those frames wrong or missed.
 
 Failures met while building it:
+
 
 - **The pole pair went unstable.** Stage 1's fitted pair (f0 38 MHz, Q
   0.29) has w0 dt / Q = 2.1 at 2.5 ns, past explicit Euler's limit: OUT1 rang
@@ -467,6 +606,48 @@ Failures met while building it:
   113 mV at ff_hot, 8 / 3 / 8 frames wrong or missed at tt / ss_cold /
   ff_hot; amp_err_pct unchanged (0.14 / 0.25 / 3.5 %), as a comparator
   fault should leave it.
+
+- **The model's verdict depended on the machine.** A clean clone read
+  model_address 1 at ff_hot (1 of 12 frames at -15 dBm) where another
+  machine read 0. Causes: every block updated on the same step edge and read
+  its neighbour's output, so the order was the simulator's; the low-rail
+  hold started on `yn > y`, which rounding decided while an output sat on
+  its rail (A11 + B1 - 1 was -3e-10 as written and 0 in the fit); the
+  parameters were written to 9 digits, so the written hold replayed 167 ns
+  late at ff_hot. Fix: one ordered step, stimulus off every edge, the
+  deviation form, the hold counted in steps from the target's release,
+  parameters at full precision; the bench replays its package and the
+  perturbation target reruns the rows (above).
+- **The coupler was linear.** Rb is a MOS pair; one RC fitted at rest gave
+  P2 - VREF 200 ns after the rf deck's -10 dBm carrier 37.6 / 40.9 / 32.1 mV
+  against the transistors' 49.9 / 59.3 / 37.7 mV (tt / ss_cold / ff_hot).
+  Fix: C_c charges through the swept I(V): 60.3 / 82.3 / 41.5 mV against
+  50.5 / 60.0 / 37.7 mV (model bench, before CI); the model errs high, and
+  so on the side of a longer recovery.
+- **Stage 1 came back from a strong burst twice as high as the
+  transistors.** On the rec deck at tt, OUT1 5 us into the recovery read
+  +342 mV over rest against +181 mV. The model kept the loop closed until
+  the output was within 1 mV of its rail; the overdamped pole pair (Q 0.2)
+  took ~100 ns to get there, and all that time Cg charged from INN = DET (11
+  of the 16 mV that Cg moved in a 0.5 us chip). On transistors the OTA
+  saturates as soon as the target lies beyond the rail. Fix: the loop is
+  open while the target is beyond a rail too: +183 mV against +181 mV, and
+  within 2 mV through 12 us.
+- **Stage 2 stayed on its high rail about 0.5 us too long** and undershot
+  less after it (driven by the transistors' own P2: 736 against 527 mV at
+  7 us, -24 against -93 mV at 10 us, tt). Tried: the measured clamps bound
+  OUT - INN while the loop is open. Stage 1 then came back at +371 mV (its
+  VCLN1 of -0.238 V is the low rail seen from a forced DET, not a clamp's
+  knee), so it was dropped. Fix: INN's share of the output's excursion, BR,
+  fitted per stage on the rec deck: stage 1 0.0998 / 0.1008 / 0.0999 (1/G
+  is 0.1008: Rf-Rg alone), stage 2 0.183 / 0.123 / 0.068 (tt / ss_cold /
+  ff_hot); stage 2 then leaves the rail within ~0.2 us and follows within
+  ~10 mV from 7 us on (rms over the whole burst and recovery 58 mV,
+  dominated by the rail-to-rail edges).
+- **A frame cost 0.76 s of Icarus time** (184 frames in 140 s at tt): the
+  detector's 60-term series ran at every step, and each step called $exp.
+  Fix: the law only when the envelope moves, per-step factors from the
+  bench, static tasks: about 0.2 s a frame.
 
 ## Correlator flow (flow/, puffwake/flowbench.py)
 
@@ -569,6 +750,11 @@ burst is slower: in the CI run of commit 581ad5c, with six recorded bursts
 sharing the 8 cores (load ~14), its longest run was 1132 s, past half its
 time-out; the first CI run of this issue (commit 9fa0b7a, the three-copy
 det bench, recorded runs beside it) took 2910 s.
+
+The model bench alone at tt (commit of the new model, nothing else on the
+machine but two scratch runs): 7.7 min, the seven decks 5.6 min (rf 3.1 min),
+the frames 2.2 min (634 frames, about 0.2 s each). CI's total with it is
+measured in the CI run named by the datasheet.
 
 ## Sizing notes by block
 
