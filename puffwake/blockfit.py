@@ -240,6 +240,9 @@ def _window_var(f: np.ndarray, s: np.ndarray, t_int: float, f_lo: float | None =
     return v
 
 
+GAIN_FLAT = 0.05
+
+
 def cmp_sigma(f, hg, s_all, s_pair, s_rc, t_int: float) -> CmpNoise:
     """Input-referred noise of one decision: the output densities over the pair's gain
     at low frequency (the drain noise currents over gm), through the window T_int."""
@@ -256,7 +259,9 @@ def cmp_sigma(f, hg, s_all, s_pair, s_rc, t_int: float) -> CmpNoise:
     if low.sum() < 2 or np.any(hg <= 0):
         raise BenchError("comparator noise: no gain below 1 MHz")
     g0 = float(np.median(hg[low]))
-    if np.max(np.abs(hg[low] / g0 - 1)) > 0.02:
+    # sigma goes as 1/g0: 5 % of unflatness is 5 % of sigma, inside the
+    # estimate's own spread (T_int's definition, 14 to 16 %)
+    if np.max(np.abs(hg[low] / g0 - 1)) > GAIN_FLAT:
         raise BenchError("comparator noise: the pair's gain is not flat below 1 MHz")
     rest = np.maximum(s_all - s_pair - s_rc, 0.0)
     v = {k: _window_var(f, s / g0**2, t_int) for k, s in

@@ -304,3 +304,17 @@ def test_cmp_run():
     assert 0.3e-3 < c.sigma < 1.5e-3
     assert c.pair > c.rc > 0
     assert c.sigma ** 2 == pytest.approx(c.pair ** 2 + c.rc ** 2 + c.rest ** 2, rel=1e-4)
+
+
+@pytest.mark.parametrize("tilt, ok", [(0.08, True), (0.12, False)])
+def test_cmp_sigma_gain_flatness_bound(tilt, ok):
+    """A gain falling by `tilt` from 1 kHz to 1 MHz, tilt/2 about its median
+    (a faulty pair's: ~2 %): within GAIN_FLAT the median refers the noise,
+    past it no figure."""
+    g = 2.6e-3 * (1 - tilt * np.clip(np.log10(F / 1e3) / 3, 0, 1))
+    s, t = 1e-20 + 0 * F, 2e-9
+    if ok:
+        assert bf.cmp_sigma(F, g, s, s, 0 * s, t).sigma > 0
+    else:
+        with pytest.raises(BenchError):
+            bf.cmp_sigma(F, g, s, s, 0 * s, t)

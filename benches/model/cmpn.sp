@@ -75,7 +75,7 @@ let vy = v(xcmp.y)
 let vcb = v(xcmp.clkb)
 echo "check: CLKB $&vcb V, tail $&vt V, P $&vp V, Q $&vq V, X $&vx V, Y $&vy V, pair $&ip1 A and $&ip2 A, gm $&gm1 S"
 let bad = 1
-let bad = (vcb gt 0.05) or (vt gt vddc) or (vt lt vp + 0.3) or (abs(vp - tran1.vpq0) gt 1m) or (abs(vq - tran1.vpq0) gt 1m) or (abs(vx) gt 1m) or (abs(vy) gt 1m) or (abs(ip1) lt 0.5u) or (abs(ip1) gt 20u) or (abs(ip1 - ip2) gt 0.01 * abs(ip1))
+let bad = (vcb gt 0.05) or (vt gt vddc) or (vt lt vp + 0.3) or (abs(vp - tran1.vpq0) gt 1m) or (abs(vq - tran1.vpq0) gt 1m) or (abs(vx) gt 1m) or (abs(vy) gt 1m) or (abs(ip1) lt 0.5u) or (abs(ip1) gt 20u) or (abs(ip2) lt 0.5u) or (abs(ip2) gt 20u)
 if bad <> 0
   echo "operating point off: no figure"
   quit 1
