@@ -1,7 +1,8 @@
 # puffwake: set-up, the main run and the tests.
 #   make run    the burst at typical on transistors, showing the decoded bits
-#   make test   pytest, then the whole sign-off: the drawn core, the
-#               crossings and the receiver (signoff run, three configurations)
+#   make test   pytest, the antenna deck on the drawn core, then the whole
+#               sign-off: the drawn core, the crossings and the receiver
+#               (signoff run, three configurations)
 # Both install what they need first (make setup).
 SHELL    := /bin/bash
 PYTHON   ?= python3
@@ -11,16 +12,28 @@ RUNDIR   := build/run
 # the transformer: the extracted core's Z_L at 2.45 GHz (det bench, tt)
 ZL       := 710.02-3295.8j
 
-.PHONY: setup run test pytest signoff xfmr gmid charts layout clean review-dr2 review-m10-phase review-dr4 review-dr5 review-chain cross-bursts plot-s11 plot-offset review-dr7 review-model review-model-recovery review-model-perturb review-recovery flow plot-burst plot-model
+.PHONY: setup setup-run run test pytest antenna signoff xfmr gmid charts layout clean review-dr2 review-m10-phase review-dr4 review-dr5 review-chain cross-bursts plot-s11 plot-offset review-dr7 review-model review-model-recovery review-model-perturb review-recovery flow plot-burst plot-model
+
+# the tools each command needs: make run uses the first set, make test all
+RUN_TOOLS  := ngspice iverilog vvp klayout magic signoff
+TEST_TOOLS := $(RUN_TOOLS) netgen openroad yosys
+define check_tools
+	@for t in $(1); do \
+	  command -v $$t >/dev/null || { echo "setup: $$t is not on PATH (the project needs it)"; exit 1; }; done
+	@$(PYTHON) -c 'import sys; sys.exit(0 if sys.version_info >= (3, 11) else "setup: Python 3.11 or later is needed")'
+	@[ -d "$${PDK_ROOT:-}/ihp-sg13g2" ] || { echo "setup: the IHP SG13G2 kit is not under PDK_ROOT"; exit 1; }
+	@echo "setup: $$(signoff --version)"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+endef
+
+setup-run:
+	$(call check_tools,$(RUN_TOOLS))
 
 setup:
-	@for t in ngspice iverilog vvp signoff openroad yosys klayout magic netgen; do \
-	  command -v $$t >/dev/null || { echo "setup: $$t is not on PATH (the project needs it)"; exit 1; }; done
+	$(call check_tools,$(TEST_TOOLS))
 	@[ -d "$${FLOW_HOME:-}" ] || { echo "setup: FLOW_HOME (OpenROAD-flow-scripts) is not set"; exit 1; }
-	@[ -d "$${PDK_ROOT:-}/ihp-sg13g2" ] || { echo "setup: the IHP SG13G2 kit is not under PDK_ROOT"; exit 1; }
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-run: setup layout
+run: setup-run layout
 	signoff sim $(CONFIG) burst --corner tt --at pin_dbm=-40 --at vos_mv=0 --out $(RUNDIR)
 	@grep -hE "^(check|decoded):" $(RUNDIR)/spec/burst/tt_*/run.log
 
@@ -37,7 +50,7 @@ signoff: setup layout
 	echo "verdicts:"; for c in $(CONFIGS); do echo "  $$c: $$(tail -n 1 build/signoff_$$c.log)"; done; \
 	exit $$rc
 
-test: pytest signoff
+test: pytest antenna signoff
 
 # generators (their outputs are committed with a header naming the command)
 xfmr:
@@ -63,6 +76,11 @@ plot-offset: setup layout
 layout:
 	@if [ -n "$$PYTHON_EXE" ]; then $$PYTHON_EXE layout/pw_core.py; else \
 	  KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pw_core.py; fi
+
+# the kit's KLayout antenna deck on the drawn core: signoff runs no antenna
+# rules, so this is the project's own check (fails on any violation)
+antenna: setup layout
+	$(PYTHON) -m puffwake.antenna build/gds/pw_core.gds --top pw_core --work build/antenna
 
 # recorded runs on the extracted core (run once; their tables are in the
 # design notes); each prints its table, a failed run stays in it

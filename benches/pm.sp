@@ -1,9 +1,14 @@
-pm: stage loop gains (Tian)
+pm: stage loop gains (Tian), the extracted core's node capacitances
 
+* run by puffwake.pmbench in the run folder
+.include header.spice
+.include cells.spice
 * loops inside the core: schematic
-.include spice/pw_det.spice
-.include spice/pw_ota.spice
-.include spice/pw_bbamp.spice
+.include pw_det.spice
+.include pw_ota.spice
+.include pw_bbamp.spice
+* pm_cx: the extracted core's wiring C on the loops' nets (written by the bench)
+.include pm_cx.spice
 
 vdd  vdd  0 {vdd}
 vclk clk  0 0
@@ -24,6 +29,10 @@ vi2  b2  a2  dc 0 ac {av2}
 ii2  vss a2  dc 0 ac {ai2}
 xf2  b2  n2  vdd vss pw_bbamp_fb2
 xk   vref b2 clk kout vdd vss pw_cmp
+* extracted C: DET INN1 OUT1 P2 INN2 BB, the OTAs' X D1 CZ TAIL,
+* then OUT1 and BB on the probes' OTA side
+xcx  det n1 b1 p2 n2 b2 xa1.x xa1.d1 xa1.cz xa1.tail
++    xa2.x xa2.d1 xa2.cz xa2.tail a1 a2 vss pm_cx
 .ends pm_chain
 
 * loop gains: four copies, one injection each
@@ -35,6 +44,13 @@ xl2i det2i vref2i clk vdd 0 pm_chain ai2=1
 xdut det vref clk vdd 0 pm_chain vac=1
 * levels for the shelf fixtures
 xlev detl vrefl clk vdd 0 pm_chain
+
+* closed loop on the extracted core (cross-check)
+xbe  vdd 0 ibde ib1e ib2e ibce vcteb vrefe pw_bias
+xcve vrefe 0 cap_cmim w=58u l=58u
+vace vcte vcteb dc 0 ac 1
+xcore rfpe rfne vcte bbe vrefe ibde ib1e ib2e vdd 0 pw_core
+xke  vrefe bbe clk kout_e vdd 0 pw_cmp
 
 * shelf Rg Cg fixtures, OUT on INN
 et1  t1x 0 detl 0 1
@@ -65,8 +81,11 @@ let wd1 = max(wd1, abs(v(xl2i.b1) - v(det2i)))
 let wd2 = max(abs(v(xl1v.b2) - v(vref1v)), abs(v(xl1i.b2) - v(vref1i)))
 let wd2 = max(wd2, abs(v(xl2v.b2) - v(vref2v)))
 let wd2 = max(wd2, abs(v(xl2i.b2) - v(vref2i)))
+let d1e = v(xcore.out1) - v(xcore.det)
+let d2e = v(bbe) - v(vrefe)
 echo "op: tail1 $&itail1 tail2 $&itail2 (8u), out1 $&iout1 out2 $&iout2 (10u), IB1 $&ib1 IB2 $&ib2 (1u), IBD $&ibd (0.5u)"
 echo "op: DET $&detv V, OUT1-DET $&d1 BB-VREF $&d2, loop copies worst $&wd1 $&wd2 V"
+echo "op: extracted core OUT1-DET $&d1e BB-VREF $&d2e V"
 let ok = 1
 if abs(itail1/8u - 1) > 0.3
   let ok = 0
@@ -105,6 +124,12 @@ if wd1 > 2m
   let ok = 0
 end
 if wd2 > 2m
+  let ok = 0
+end
+if abs(d1e) > 2m
+  let ok = 0
+end
+if abs(d2e) > 2m
   let ok = 0
 end
 * flag kept past the op plot
@@ -153,6 +178,17 @@ if $opok = 1
   meas ac fp2 when y2ph=45 fall=1
   let tau1 = 1/(2*pi*fp1)
   let tau2 = 1/(2*pi*fp2)
+  * the same on the extracted core
+  let h1edb = db(v(xcore.out1) / v(xcore.det))
+  let h2edb = db(v(bbe) / v(xcore.p2))
+  meas ac g1e find h1edb at=500k
+  meas ac g2e find h2edb at=500k
+  let h1er = h1edb - g1e
+  let h2er = h2edb - g2e
+  meas ac bw1e when h1er=-3 fall=last
+  meas ac bw2e when h2er=-3 fall=last
+  meas ac pk1e max h1edb
+  meas ac pk2e max h2edb
   let hc = db(v(xdut.p2) / v(xdut.b1))
   meas ac gc find hc at=500k
   let pm1 = 180 + ph1
@@ -161,19 +197,29 @@ if $opok = 1
   let ugf2m = ugf2/1e6
   let bw1m = bw1/1e6
   let bw2m = bw2/1e6
+  let bw1em = bw1e/1e6
+  let bw2em = bw2e/1e6
   let tau1u = tau1*1e6
   let tau2u = tau2*1e6
   echo "info: loop gain at 10 Hz $&tdc1 $&tdc2 dB; peak of |H| $&pk1 $&pk2 dB; C_c coupling $&gc dB"
-  echo "pm1_deg = $&pm1"
-  echo "pm2_deg = $&pm2"
-  echo "ugf1_mhz = $&ugf1m"
-  echo "ugf2_mhz = $&ugf2m"
-  echo "g1_db = $&g1"
-  echo "g2_db = $&g2"
-  echo "bw1_mhz = $&bw1m"
-  echo "bw2_mhz = $&bw2m"
-  echo "tau1_us = $&tau1u"
-  echo "tau2_us = $&tau2u"
+  echo "pm pm1_deg $&pm1"
+  echo "pm pm2_deg $&pm2"
+  echo "pm ugf1_mhz $&ugf1m"
+  echo "pm ugf2_mhz $&ugf2m"
+  echo "pm g1_db $&g1"
+  echo "pm g2_db $&g2"
+  echo "pm bw1_mhz $&bw1m"
+  echo "pm bw2_mhz $&bw2m"
+  echo "pm pk1_db $&pk1"
+  echo "pm pk2_db $&pk2"
+  echo "pm tau1_us $&tau1u"
+  echo "pm tau2_us $&tau2u"
+  echo "pm g1_core_db $&g1e"
+  echo "pm g2_core_db $&g2e"
+  echo "pm bw1_core_mhz $&bw1em"
+  echo "pm bw2_core_mhz $&bw2em"
+  echo "pm pk1_core_db $&pk1e"
+  echo "pm pk2_core_db $&pk2e"
 else
   echo "pm: operating point off (see the op lines above): no figures printed"
 end

@@ -1,8 +1,9 @@
 puffwake — design review table
 ==============================
 
-Each finding of "puffwake — design review of the plan" (both rounds), of
-the second review of the plan (cases SR1 to SR3), of this work (F1 to F4) and of the review of the built receiver (M1 to M9), its
+Each finding of the design review made before the build (DR1 to DR21, all
+rounds), of its second round (cases SR1 to SR3), of the build itself (F1 to
+F4) and of the reviews of the built receiver (M1 to M24), with its
 failing case, its severity, the fix (or the reason for none), the test or run that covers it,
 and its state. Rows and benches are those of the sign-off configurations
 (``signoff/puffwake.toml``, ``signoff/puffwake_core.toml``,
@@ -16,10 +17,10 @@ budget or margin is lost; the row may still pass), **low** (a measurement or
 process fault).
 
 State: **shown** (the named run shows the fix), **partly** (the rest is
-said), **open** (on ``signoff/pending``), **not built** (the part comes with
-a later issue; on ``signoff/pending``).
+said), **open** (on ``signoff/pending``), **not built** (the part is not
+built yet; on ``signoff/pending``).
 
-.. list-table:: Design review of the plan (both rounds)
+.. list-table:: Design review before the build (both rounds)
    :header-rows: 1
    :widths: 5 14 18 6 20 20 17
 
@@ -50,7 +51,7 @@ a later issue; on ``signoff/pending``).
      - high
      - No filter capacitor at DET: C at DET 174 fF (det, tt, extracted); clamps across each Rf; the OTA at 20 uA for the clip recovery.
      - ``det`` (carrier through pw_xfmr, pw_bias, the real stage 1): ``det_fall_ns`` (row ``det_fall`` <= 60 ns every corner, ``x_det_fall`` at the crossings), ``cdet_ff``; ``burst`` at -10 dBm: ``min_off_run`` (row ``burst_m10_off_run`` >= 3); ``make review-m10-phase``.
-     - partly: DET recovers in 39 / 49 / 31 ns (det, tt / ss_cold / ff_hot, CI) and 34 to 49 ns at the nine crossings (CI); C at DET 174 fF (det, tt); the -10 dBm burst decodes with a shortest off run of 3 samples at the bench's CLK phase (CI), but not at every phase: finding F1
+     - partly: DET recovers in 39 / 49 / 31 ns (det, tt / ss_cold / ff_hot, CI) and 34 to 49 ns at the nine crossings (CI); C at DET 174 fF (det, tt); the -10 dBm burst decodes with a shortest off run of 3 samples at CLK phases 0, 31, 62 and 94 ns with the OTAs' X clamp (burst, tt, one run each; the row at 62 ns in CI): findings F1, M12
    * - DR4
      - A slow ramp measures the shelf; an ideal VREF hides kickback
      - A ramp of 50 mV in 100 us shifts each trip by 9 mV; an ideal VREF hides the StrongARM's kick on the real, high-impedance VREF.
@@ -64,13 +65,13 @@ a later issue; on ``signoff/pending``).
      - medium
      - Aim 3 sigma <= 14 mV and abs(mean) <= 2 mV; equal kickback at both inputs; the SR latch starts from .ic in every sample, its static current read at the first transient point.
      - row ``offset`` (50 samples, tt, CI); ``make review-dr5``: 200 samples at tt, ss_cold and ff_hot.
-     - shown: the 50-sample row -12.22 to +8.33 mV (CI); 200 samples, every sample with a figure: 3 sigma 9.76 / 8.47 / 12.71 mV, mean -0.78 / -0.39 / -1.23 mV at tt / ss_cold / ff_hot (``make review-dr5``)
+     - shown: the 50-sample row -12.22 to +8.33 mV (CI); 200 samples, all 200 with a figure in that run (a later run at tt gave 198: F3): 3 sigma 9.76 / 8.47 / 12.71 mV, mean -0.78 / -0.39 / -1.23 mV at tt / ss_cold / ff_hot (``make review-dr5``)
    * - DR6
      - A failed operating point passes silently
      - ngspice replaces a failed point by a short transient; PM, noise and offset are then taken at a wrong bias.
      - high
      - Every deck checks its own operating point and prints no figure when it is off; long transients start from a settled point.
-     - each deck's check; ``startup`` from 0 V and from a 1 us ramp (row ``startup``, every corner; ``x_startup`` at the crossings).
+     - each deck's check; ``startup`` from 0 V, from a 1 us ramp and from its stuck state (row ``startup``, every corner; ``x_startup`` at the crossings).
      - shown: start_ok = 1 at every corner and the nine crossings (CI); the offset bench's latch defined in every sample (design notes)
    * - DR7
      - Comparator and correlator act on one CLK edge
@@ -142,8 +143,43 @@ a later issue; on ``signoff/pending``).
      - The project's own configuration puffwake_cross with the crossings as corners and rows on short benches; the bursts at the crossings a make target.
      - CI runs puffwake_cross whole (rows ``x_det_a_m40``, ``x_det_fall``, ``x_pm_stage1``, ``x_pm_stage2``, ``x_startup``, ``x_offset``); ``make cross-bursts``.
      - shown: puffwake_cross SIGNOFF PASS (CI) after RZ 40 k (PM1 59.8 -> 66.9 deg at ff_cold_lv) and no CF at DET (det_fall 69.6 -> 48.5 ns at ss_hot_lv); the bursts at the crossings: both bits at all nine, margins >= 56.8 mV (``make cross-bursts``, design notes)
+   * - DR17
+     - The 915 MHz match rests on an external capacitor that no corner moves
+     - With 100 fF of shunt C held ideal, -20 fF gives abs(S11) -6.8 to -7.4 dB at k 0.75 to 0.85 at 915 MHz.
+     - medium
+     - Not built: the 915 MHz band is later work.
+     - none yet
+     - not built
+   * - DR18
+     - A at -40 dBm is 20 to 25 % lower at 915 MHz
+     - Q_XL2 4.98 against 3.57 and the secondary's coil R near the load's series R: the gain to R_p is about 1 dB lower.
+     - medium
+     - Not built: the 915 MHz band is later work.
+     - none yet
+     - not built
+   * - DR19
+     - Faults stop reaching their rows once the comparator and bias are drawn
+     - A patch to a drawn block's SPICE file changes nothing that the rows simulate (DR14 again).
+     - high
+     - Not built: the comparator and the bias are not drawn yet; a fault on a drawn block will patch its schematic and its layout script together.
+     - none yet
+     - not built
+   * - DR20
+     - The comparator's own row and the flow's SDC must agree on DOUT's time
+     - The SDC gives DOUT 20 ns from CLK rising; a comparator row allowing more passes a part with negative real slack.
+     - medium
+     - Not built: the comparator's own configuration and row come with its layout.
+     - none yet
+     - not built
+   * - DR21
+     - The additions overrun the CI budget
+     - The burst's 40 ps step makes a 915 MHz burst cost the same as a 2.45 GHz one; more configurations add their runs and fault reruns.
+     - medium
+     - Not built: measured for this CI (design notes, "Run time"); the step that scales with the carrier comes with the 915 MHz band.
+     - CI's wall and CPU time (design notes, "Run time")
+     - not built
 
-.. list-table:: Second review of the plan, and findings of this work
+.. list-table:: Second round of the review before the build, and findings of the build
    :header-rows: 1
    :widths: 5 14 18 6 20 20 17
 
@@ -179,9 +215,9 @@ a later issue; on ``signoff/pending``).
      - The -10 dBm burst decodes or not with the sampling phase
      - The -10 dBm burst at tt decodes at the bench's CLK phase but not 62 ns later: ``bits_ok`` 0, shortest off run 2 (extracted); first seen with a 0.8 us lead-in on the schematic.
      - high
-     - The stages' recovery from the clip delays DOUT's falling edges by up to 2 samples. The correlator's template no longer compares an off chip's first two samples (<= 1 disagreement of 12), and a path re-centres its grid on rising edges only. Three recorded attempts (design notes, "Correlator").
+     - The stages' recovery from the clip delays DOUT's falling edges by up to 2 samples. The correlator's template no longer compares an off chip's first two samples (<= 1 disagreement of 12), and a path re-centres its grid on rising edges only. Three recorded attempts (design notes, "Correlator"). Then the stages' recovery itself shortened by an X clamp in each OTA (M12).
      - ``corr`` bench: late falls of 60 to 250 ns at four phases after each idle kind; the ``model_address`` row; ``make review-m10-phase`` (transistors, tt, CLK phases 0, 31, 62, 94 ns); ``make review-model``.
-     - shown, but for the off run: the model frames 0 wrong from -40 to 0 dBm at every corner, 30 frames a level (design notes, "Correlator"); the transistor burst decodes both bits at CLK phases 0, 31, 62 and 94 ns (``make review-m10-phase``), though its shortest off run at 62 ns is still 2 samples (listed miss ``m10-phase``); the ``model_address`` row: 0 frames wrong at every corner, and the fault ``cmp_inp_quarter`` caught (CI of fa310a2)
+     - shown, but for the off run: the model frames 0 wrong from -40 to 0 dBm at every corner, 30 frames a level (design notes, "Correlator"); the transistor burst decodes both bits at CLK phases 0, 31, 62 and 94 ns (``make review-m10-phase``), and since the OTAs' X clamp (M12) its shortest off run is 3 samples at each of them; the ``model_address`` row: 0 frames wrong at every corner, and the fault ``cmp_inp_quarter`` caught (CI of fa310a2)
    * - F2
      - Gear at 40 ps damps the 2.45 GHz carrier
      - DET's step at -40 dBm read 2.40 mV at 40 ps (gear, reltol 1e-3) against 3.18 mV at 20 ps and 3.19 mV at 10 ps (det deck, tt): the model's first rf deck read A 274 mV.
@@ -193,7 +229,7 @@ a later issue; on ``signoff/pending``).
      - The offset deck's operating point fails in 2 of 200 mismatch samples
      - Sample 174: the DC point failed, ngspice ran its transient point, P2 and BB were off (BB - VREF 0.559 V) and the deck printed no figure; sample 134 stopped on "timestep too small" (tt, extracted, 200 samples).
      - low
-     - None in this issue: both are runs that print no figure, as DR6 asks, not parts that fail; the CI row's 50 samples do not include them.
+     - None yet: both are runs that print no figure, as DR6 asks, not parts that fail; the CI row's 50 samples do not include them.
      - ``make plot-offset`` (200 samples, tt).
      - open: 198 of 200 with a figure, mean +- 3 sigma -10.40 to +8.90 mV (design notes, "Recorded runs")
    * - F4
@@ -278,3 +314,120 @@ a later issue; on ``signoff/pending``).
      - The loop opens when the target lies beyond a rail, not only when the output is within 1 mV of it; INN's share of the output's excursion while the loop is open (BR) fitted per stage on the rec deck.
      - The model bench: BR printed and the recovery agreement (P2 and BB, 2 to 8 us after the burst, transistors against the model's chain) at every corner (CI).
      - shown: stage 1 within 2 mV through 12 us; BR1 0.0998 / 0.1008 / 0.0999 (1/G 0.1008); BB within ~10 mV from 7 us at tt on the transistors' P2
+
+.. list-table:: Review of the built receiver: the start-up, the benches and the records (M10 to M24)
+   :header-rows: 1
+   :widths: 5 14 18 6 20 20 17
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix (or the reason for none)
+     - test or run
+     - state
+   * - M10
+     - The start-up is not shown from the state that it exists to leave
+     - The startup bench started every node at 0 V with a supply step, which starts the beta multiplier by its own loop gain whatever the start-up does; no fault touched the start-up.
+     - high
+     - A third copy starts from the stuck state (PMOS gates held at VDD, NMOS gates at VSS by switches of 1 kohm, the supply up, released at 0.1 us on a 10 ns edge); ``start_ok`` needs every current of every copy within 30 % within 20 us of release and there to 4 ms; the start times are printed; fault ``bias_startup_off`` (MSK's gate at VSS).
+     - Row ``startup`` at every corner and ``x_startup`` at the crossings (CI); the fault reruns the row.
+     - shown: from the stuck state 0.113 / 0.105 / 0.135 us at tt / ss_cold / ff_hot (startup at each corner); with the fault the core leaves the stuck state by leakage in 4.1 us at tt and 0.40 us at ff_hot, but only after 203 us at ss_cold, so the row fails there and the fault is caught
+   * - M11
+     - VCT settles slowly from the stuck state at ss_cold
+     - Found here: VCT starts at 0.10 V, above its point, where its pseudo-resistor saturates; VCT and DET come within 1 mV after 4.6 ms (0.78 ms from 0 V); DET peaks at 0.48 V.
+     - medium
+     - None yet.
+     - Scratch 20 ms run of the startup deck's circuit at ss_cold.
+     - open: ``vct-stuck`` on ``signoff/pending``
+   * - M12
+     - ``burst_m10_off_run`` is judged only at CLK phase 0 ns, where it passes
+     - At 62 ns the shortest off run was 2 samples (listed miss then); the recovery from the clip less the fall's delay was 158 ns against the 125 ns period.
+     - high
+     - An X clamp in each OTA (an NMOS diode from X to OUT) keeps the second stage out of deep saturation on the low rail: the recovery less the fall's delay is 119 ns. Three attempts recorded (design notes, "An off chip still read 2 samples at CLK phase 62 ns"). The row runs at 62 ns.
+     - Row ``burst_m10_off_run`` at 62 ns (CI); ``make review-m10-phase`` (0, 31, 62, 94 ns).
+     - shown: shortest off run 3 at all four phases (burst, tt, extracted, one run each); the row in CI (datasheet)
+   * - M13
+     - The phase-margin loops are schematic
+     - The extracted core puts 77 fF on OUT1 (57 fF of it C_c's bottom plate), 41 fF on P2, 19 fF on INN2 and 58 fF on BB, none of them in the pm bench.
+     - medium
+     - The pm bench is a command bench that reads pw_core's capacitors from the run's extracted netlist and adds them to the loops' nets (DET, INN1, OUT1, P2, INN2, BB and each OTA's inner nets); it checks the loops' bandwidths against the extracted core in closed loop.
+     - Rows ``pm_stage1``, ``pm_stage2`` at every corner, ``x_pm_stage1``, ``x_pm_stage2`` at the crossings (CI); fault ``ota_miller_tenth``.
+     - shown: PM1 69.3 / 72.5 / 66.5 deg, PM2 84.7 / 96.6 / 73.4 deg at tt / ss_cold / ff_hot with the capacitances (pm at each corner); worst crossing PM1 64.2 deg
+   * - M14
+     - The stages' closed-loop bandwidths are stated nowhere
+     - The specification gives each stage 2 MHz; stage 1 closes at 11 to 12 MHz and stage 2 at 5 to 7 MHz.
+     - low
+     - The pm bench prints each stage's -3 dB bandwidth at gain 10; the datasheet states them at every corner and the design notes give the reason for the figure (the -10 dBm recovery) and its cost.
+     - pm at every corner (CI).
+     - shown: stage 1 12.0 / 11.7 / 11.7 MHz, stage 2 5.96 / 5.32 / 6.55 MHz (pm at each corner)
+   * - M15
+     - The flow's power window had drifted
+     - It spanned about 468 frames, 404 of them neighbour frames, where the notes said 64 own frames.
+     - medium
+     - The window is stated once (64 own frames, 27 us apart, random idle) and marked by the corr bench's ``power_window`` signal; the flow bench gives no figure unless the VCD's window holds exactly that.
+     - Row ``power_logic`` and the goal ``power_total_uw`` (CI); the flow bench's readers' tests.
+     - shown: 64 own frames, 0 others, 64 wakes over 1728 us; 27.78 uW (flow run of the window's commit)
+   * - M16
+     - The corr bench checks that a wake happened, not how many, and reads past its bit register
+     - With more than 32 bits it indexed past bit 31, and a frame with two wakes passed: the planted ``corr_bit_valid_held`` passed the former bench with 0 failures.
+     - medium
+     - Each frame must give exactly 1 wake (own) or 0; the total equals the own frames sent; a frame's bits are exactly 16 and at most 16 are kept (more is a counted failure).
+     - Row ``corr_bench`` (CI); faults ``corr_wake_twice`` and ``corr_bit_valid_held``.
+     - shown: 0 failures; the two new faults fail 2161 and 104 frames (corr, scratch copies)
+   * - M17
+     - "DRC and LVS clean" says more than was run
+     - Antenna rules are not run by the sign-off and density only on request.
+     - medium
+     - The kit's KLayout antenna deck runs on the drawn core in ``make test`` (``make antenna``), with a ``tool:`` row on ``signoff/pending``; every "DRC clean" names the rule sets that ran.
+     - ``make antenna`` (CI); its tests (a long metal on a small gate fails).
+     - shown: 0 antenna violations on pw_core, 31 rules
+   * - M18
+     - "Every sample gives a figure" beside F3's two samples
+     - A later 200-sample run at tt gave 198 figures.
+     - low
+     - Each such sentence names its run and the F3 run beside it.
+     - Reading the design notes and this table.
+     - shown
+   * - M19
+     - The README's set-up omits tools that it needs
+     - openroad, yosys, FLOW_HOME and Python 3.11 were checked but not named; ``make run`` checked the flow's tools it does not use.
+     - low
+     - The README names every tool that the set-up checks, and signoff's version; ``make run`` checks only what it uses.
+     - ``make setup``, ``make setup-run`` (CI runs ``make test``).
+     - shown
+   * - M20
+     - The datasheet's source column is typed in
+     - The view of each figure was a fixed text per bench.
+     - medium
+     - The column is read from each row's runs: the blocks that the run instantiates and their view from its netlist (extracted by Magic or schematic); a ``tool:`` row says that values.csv's own column disagrees.
+     - The datasheet generator's tests; the table of the CI run named there.
+     - shown
+   * - M21
+     - The total power is typed by hand
+     - It stood outside the generated table.
+     - low
+     - The goal ``power_total_uw`` is a line of the generated table, read from the sign-off's report.
+     - The datasheet generator's tests; the CI run named there.
+     - shown
+   * - M22
+     - Files refer to an issue, the plan and documents outside the repository
+     - The interfaces pointed to another document for the ports; rows spoke of "the architecture's" budget.
+     - low
+     - The interfaces carry the ports; rows and notes speak of the level budget; this table names the review before the build.
+     - Reading the repository's text.
+     - shown
+   * - M23
+     - The run-time table predates the model and the flow
+     - It was measured on a commit before both.
+     - low
+     - Measured again on a clean clone at the end: each bench's longest run and CI's wall and CPU time.
+     - The CI run named in the design notes, "Run time".
+     - shown (design notes, "Run time")
+   * - M24
+     - The datasheet's BER and sensitivity lines say less than they should
+     - The BER paragraph gave no missed frames or corners; the sensitivity line did not say what the half-step convention gives.
+     - low
+     - Both added.
+     - The CI run named in the datasheet.
+     - shown

@@ -22,7 +22,7 @@ make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$F/config.mk" WORK_HOME="$W" NUM_CO
 
 # activity: the corr bench's frames, routed netlist
 iverilog -g2012 -o power/gate.vvp "$R/6_final.v" "$P/verilog/sg13g2_stdcell.v" \
-  "$ROOT/tb/pw_corr_tb.sv" "$F/vcd_window.v" 2> power/iverilog.log
+  "$ROOT/tb/pw_corr_tb.sv" "$F/vcd_window.v" -I "$ROOT/tb" 2> power/iverilog.log
 (cd power && vvp -n gate.vvp > gate.log)
 
 # power at typical, 1.2 V

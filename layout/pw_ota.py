@@ -117,6 +117,16 @@ def draw(layout):
         m6.via(i, *ot)
     track(c, "Metal2", m6.s(1) - 0.145, W - 0.3, *ot)
     track(c, "Metal2", nm.s(3) - 0.145, xcol[1], *xt)
+    # MQ: X clamp, 0.5u / 0.5u, beside M6 under the OUT track; strips OUT X,
+    # gate on X (a diode from X to OUT)
+    mq = Row(c, "nmos", 0.5, 0.5, 1, 27.2, 0.6)
+    qy = mq.strap([0], "top", None, mq.s(1) + 0.08)
+    mq.extend(0, ot[1])
+    mq.via(0, *ot)
+    qx = (2.85, 3.15)  # X track to MQ
+    mq.extend(1, qx[1])
+    mq.via(1, *qx)
+    track(c, "Metal2", xcol[0], mq.s(1) + 0.145, *qx)
 
     # ---- input pair in its own n-well (TAIL): dummy A A B B B B A A dummy
     # A = M1 (INN, D1), B = M2 (INP, X); 4 x 7.5u each, L 1u
@@ -218,6 +228,7 @@ def draw(layout):
     via_stack(c, "Metal1", "Metal3", xcol[0], m6y[0], xcol[0] + 0.55, m6y[1])
     via_stack(c, "Metal2", "Metal3", xcol[0], hy[0], xcol[1], hy[1])
     rect(c, "Metal3", xcol[0], xt[0], xcol[1], xt2[1])
+    via_stack(c, "Metal2", "Metal3", xcol[0], qx[0], xcol[1], qx[1])
     # OUT: mirror row -> M6, port
     via_stack(c, "Metal2", "Metal3", ocol[0], pot[0], ocol[1], pot[1])
     via_stack(c, "Metal2", "Metal3", ocol[0], ot[0], ocol[1], ot[1])

@@ -25,7 +25,7 @@ class BenchError(RuntimeError):
 def bench(workdir: Path, tb: Path, names: tuple[str, ...], rtl: Path = RTL) -> dict[str, int]:
     """Compile and run one bench; its figures, each printed once."""
     vvp = workdir / (tb.stem + ".vvp")
-    c = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(rtl), str(tb)],
+    c = subprocess.run(["iverilog", "-g2012", "-I", str(tb.parent), "-o", str(vvp), str(rtl), str(tb)],
                        capture_output=True, text=True, timeout=TIMEOUT_S)
     if c.returncode != 0 or not vvp.is_file():
         raise BenchError(f"iverilog failed on {tb.name}:\n{c.stdout}{c.stderr}")

@@ -213,6 +213,29 @@ def noise_sigma(vn_bb: float, st1: StageFit, hc: float, tauc: float, st2: StageF
 
 # ---------------------------------------------------------------- runs
 
+def signoff_inputs(work: Path) -> None:
+    """signoff's header and netlist into the run folder, as header.spice and cells.spice."""
+    for name, var in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
+        src = Path(os.environ[var])
+        if not src.is_file():
+            raise BenchError(f"{src}: missing")
+        if src.resolve() != (work / name).resolve():
+            shutil.copy(src, work / name)
+
+
+def run_deck(work: Path, deck: str, env: dict, timeout_s: float = SPICE_TIMEOUT_S) -> tuple[str, str]:
+    """ngspice -b on work/DECK.sp; its log in work/DECK.log; (stdout, stderr)."""
+    try:
+        r = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=work, env=env,
+                           capture_output=True, text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"deck {deck}: time-out") from None
+    (work / f"{deck}.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise BenchError(f"deck {deck}: ngspice exit {r.returncode} (see {deck}.log)")
+    return r.stdout, r.stderr
+
+
 def run_decks(work: Path, env: dict) -> dict[str, str]:
     logs = {}
     for d in DECKS:
@@ -223,15 +246,7 @@ def run_decks(work: Path, env: dict) -> dict[str, str]:
             if n != 1:
                 raise BenchError("deck rec: no '.param detlo' line")
         (work / f"{d}.sp").write_text(text)
-        try:
-            r = subprocess.run(["ngspice", "-b", f"{d}.sp"], cwd=work, env=env,
-                               capture_output=True, text=True, timeout=SPICE_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"deck {d}: time-out") from None
-        (work / f"{d}.log").write_text(r.stdout + r.stderr)
-        if r.returncode != 0:
-            raise BenchError(f"deck {d}: ngspice exit {r.returncode} (see {d}.log)")
-        logs[d] = r.stdout
+        logs[d] = run_deck(work, d, env)[0]
     return logs
 
 
@@ -773,10 +788,7 @@ def bench() -> int:
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     temp = float(os.environ["SIGNOFF_TEMP"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    for name, var in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
-        src = Path(os.environ[var])
-        if src.resolve() != (work / name).resolve():
-            shutil.copy(src, work / name)
+    signoff_inputs(work)
     logs = run_decks(work, dict(os.environ))
     p = parameters(work, logs, temp, seed)
     records = {k: p.pop(k) for k in RECORDS if k in p}

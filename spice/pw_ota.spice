@@ -30,4 +30,7 @@ XCC   OUT  CZ   cap_cmim w=11u l=11u
 * nulling resistor, 40 k
 * 8 units under CC, zero ~26 MHz
 XRZ   CZ   X    VSS  rppd w=0.5u l=78u b=0
+* X clamp: diode from X to OUT, off in the loop (X - OUT ~0 V);
+* at the low rail it holds X ~VTn above OUT, so M6 comes out fast
+XMQ   X    X    OUT  VSS  sg13_lv_nmos w=0.5u l=0.5u ng=1
 .ends pw_ota

@@ -5,6 +5,7 @@ module pw_corr_tb;
     localparam real TCLK  = 125.0;             // 8 MHz
     localparam real TCHIP = 500.0;
     localparam logic [15:0] ADDR = 16'h1234;
+`include "pw_corr_window.svh"
 
     logic clk = 1'b0, rst_n = 1'b0, d = 1'b0;
     logic wake, bit_o, bit_valid, sync;
@@ -15,13 +16,16 @@ module pw_corr_tb;
     int unsigned seed = 32'd20261223;
     int failures = 0;
     int wakes = 0;
-    logic [31:0] bits_seen;                    // the primary path's bits, newest in bit 0
-    int nbits = 0;
+    int expected_wakes = 0;                    // own frames sent: one wake each
+    int sent_own = 0, sent_other = 0;          // frames by kind
+    logic [15:0] bits_seen;                    // the primary path's first 16 bits, newest in bit 0
+    int nbits = 0;                             // bits decoded; past 16 not held
+    logic power_window = 1'b0;                 // the flow's power window (tb/pw_corr_window.svh)
 
     always @(posedge wake) wakes++;
     always @(negedge clk) if (bit_valid) begin
-        bits_seen <= {bits_seen[30:0], bit_o};
-        nbits     <= nbits + 1;
+        if (nbits < 16) bits_seen <= {bits_seen[14:0], bit_o};
+        nbits <= nbits + 1;
     end
 
     real fall_ns = 0.0;
@@ -51,6 +55,8 @@ module pw_corr_tb;
     endtask
 
     task automatic frame(input logic [15:0] a, input int viol_at);   // viol_at < 0: none
+        if (a == ADDR && viol_at < 0) sent_own++;
+        else sent_other++;
         chip(1); chip(0); chip(1); chip(0);                          // preamble
         for (int b = 15; b >= 0; b--) begin
             if (b == viol_at) begin chip(1); chip(1); end             // Manchester violation
@@ -60,32 +66,39 @@ module pw_corr_tb;
         chip(0); chip(0);                                            // carrier off: one bit time at 0
     endtask
 
-    // one frame and its checks
-    task automatic run(input string name, input int idle_kind, input int idle_len, input real ph,
-                       input logic [15:0] a, input int viol_at, input logic expect_wake,
-                       input logic check_bits, inout int fails);
+    // idle, one frame, idle; its checks: wakes exactly 1 or 0, bits exactly the address
+    task automatic send(input string name, input int idle_kind, input int idle_len, input int idle_after,
+                        input real ph, input logic [15:0] a, input int viol_at, input logic expect_wake,
+                        input logic check_bits, inout int fails);
         int w0;
-        #(ph);
         w0 = wakes;
         nbits = 0;
         bits_seen = '0;
+        if (expect_wake) expected_wakes++;
         idle(idle_kind, idle_len);
-        fork : f
-            begin
-                frame(a, viol_at);
-                idle(idle_kind, 24);                                 // 3 us for the decision
-            end
-        join
-        if ((wakes != w0) != expect_wake) begin
+        frame(a, viol_at);
+        idle(idle_kind, idle_after);                                 // the decision
+        if (wakes - w0 != int'(expect_wake)) begin
             fails++;
-            $display("FAIL %s: idle %0d, phase %0.1f ns, fall %0.1f ns, frame %h, violation at %0d: wake %0d, expected %0d",
-                     name, idle_kind, ph, fall_ns, a, viol_at, wakes - w0, expect_wake);
-        end else if (check_bits && (nbits < 16 || bits_seen[nbits - 1 -: 16] != a)) begin
+            $display("FAIL %s: idle %0d, phase %0.1f ns, fall %0.1f ns, frame %h, violation at %0d: %0d wakes, expected %0d",
+                     name, idle_kind, ph, fall_ns, a, viol_at, wakes - w0, int'(expect_wake));
+        end else if (check_bits && nbits > 16) begin
             fails++;
-            $display("FAIL %s: idle %0d, phase %0.1f ns: %0d bits, first 16 %h, expected %h",
-                     name, idle_kind, ph, nbits, (nbits >= 16) ? bits_seen[nbits - 1 -: 16] : 16'h0, a);
+            $display("FAIL %s: idle %0d, phase %0.1f ns: %0d bits decoded, more than a frame's 16",
+                     name, idle_kind, ph, nbits);
+        end else if (check_bits && (nbits != 16 || bits_seen != a)) begin
+            fails++;
+            $display("FAIL %s: idle %0d, phase %0.1f ns: %0d bits, %h, expected 16 bits, %h",
+                     name, idle_kind, ph, nbits, bits_seen, a);
         end
-        // realign to the clock
+    endtask
+
+    // at a phase, then realigned to the clock
+    task automatic run(input string name, input int idle_kind, input int idle_len, input real ph,
+                       input logic [15:0] a, input int viol_at, input logic expect_wake,
+                       input logic check_bits, inout int fails);
+        #(ph);
+        send(name, idle_kind, idle_len, 24, ph, a, viol_at, expect_wake, check_bits, fails);   // 3 us after
         @(posedge clk);
     endtask
 
@@ -161,7 +174,29 @@ module pw_corr_tb;
         end
         group_done("idle ending 111100001, own address", n, f);
 
-        // 6. thousands of own frames after random idle
+        // 6. the flow's power window: own frames at one period, from CLK rising
+        f = 0; n = 0;
+        if (PW_IDLE_BEFORE * TCLK + PW_FRAME_NS + PW_IDLE_AFTER * TCLK != PW_PERIOD_NS) begin
+            f++;
+            $display("FAIL power window: %0d + %0d samples and a %0d ns frame are not its %0d ns period",
+                     PW_IDLE_BEFORE, PW_IDLE_AFTER, PW_FRAME_NS, PW_PERIOD_NS);
+        end
+        power_window = 1'b1;
+        for (int r = 0; r < PW_FRAMES; r++) begin
+            realtime t0;
+            t0 = $realtime;
+            send("power window", PW_IDLE_KIND, PW_IDLE_BEFORE, PW_IDLE_AFTER, 0.0, ADDR, -1, 1'b1, 1'b0, f);
+            if ($realtime - t0 != real'(PW_PERIOD_NS)) begin
+                f++;
+                $display("FAIL power window: frame %0d took %0.3f ns, not %0d ns", r, $realtime - t0, PW_PERIOD_NS);
+            end
+            n++;
+        end
+        group_done($sformatf("power window, %0d own frames at %0d us", PW_FRAMES, PW_PERIOD_NS / 1000), n, f);
+        power_window = 1'b0;
+        @(posedge clk);
+
+        // 7. thousands of own frames after random idle
         f = 0; n = 0;
         for (int r = 0; r < 2000; r++) begin
             run("own address after random idle", 2, 17 + (r % 23), phases[r % 4] + real'(r % 5), ADDR, -1, 1'b1, 1'b0, f);
@@ -169,7 +204,7 @@ module pw_corr_tb;
         end
         group_done("own address after random idle (2000)", n, f);
 
-        // 7. other addresses after random idle: no wake
+        // 8. other addresses after random idle: no wake
         f = 0; n = 0;
         for (int r = 0; r < 500; r++) begin
             logic [15:0] a;
@@ -180,7 +215,7 @@ module pw_corr_tb;
         end
         group_done("random other addresses after random idle (500)", n, f);
 
-        // 8. random idle alone: 80,000 samples (10 ms) must not wake
+        // 9. random idle alone: 80,000 samples (10 ms) must not wake
         begin
             int w0;
             f = 0;
@@ -193,6 +228,11 @@ module pw_corr_tb;
             group_done("10 ms of random idle, no wake", 1, f);
         end
 
+        // every wake is an own frame's
+        if (wakes != expected_wakes) begin
+            failures++;
+            $display("FAIL wakes: %0d in all, %0d own frames", wakes, expected_wakes);
+        end
         $display("failures = %0d", failures);
         $finish;
     end

@@ -84,7 +84,6 @@ def test_bad_lyrdb_raises(name):
 def test_power_known_answer():
     assert fb.read_power(CASES / "power_known.rpt") == pytest.approx(98.57297)
     assert fb.read_annotation(CASES / "annotation_known.rpt") == 3175
-    assert fb.read_vcd_window(CASES / "gate_window.log") == (64, 1642.1)
 
 
 @pytest.mark.parametrize("reader,name", [
@@ -94,13 +93,83 @@ def test_power_known_answer():
     (fb.read_annotation, "annotation_partial.rpt"),
     (fb.read_annotation, "missing.rpt"),
     (fb.read_annotation, "annotation_other_source.rpt"),
-    (fb.read_vcd_window, "gate_window_failed.log"),
-    (fb.read_vcd_window, "gate_unparsed.log"),
-    (fb.read_vcd_window, "power_known.rpt"),
 ])
 def test_bad_power_input_raises(reader, name):
     with pytest.raises(fb.ReportError):
         reader(CASES / name)
+
+
+# ------------------------------------------------------------ the power window
+
+def test_window_spec_known_answer():
+    assert fb.read_window_spec(CASES / "window_known.svh") == {
+        "PW_FRAMES": 8, "PW_IDLE_KIND": 0, "PW_IDLE_BEFORE": 16, "PW_IDLE_AFTER": 24,
+        "PW_FRAME_NS": 19000, "PW_PERIOD_NS": 24000}
+
+
+def test_stated_window_adds_up():
+    w = fb.read_window_spec(fb.WINDOW)
+    assert w["PW_FRAMES"] == 64 and w["PW_IDLE_KIND"] == 2
+    assert (w["PW_IDLE_BEFORE"] + w["PW_IDLE_AFTER"]) * 125 + w["PW_FRAME_NS"] == w["PW_PERIOD_NS"]
+
+
+@pytest.mark.parametrize("name", ["window_missing.svh", "window_twice.svh", "window_real.svh",
+                                  "power_known.rpt", "missing.svh"])
+def test_bad_window_spec_raises(name):
+    with pytest.raises(fb.ReportError):
+        fb.read_window_spec(CASES / name)
+
+
+def test_gate_log_known_answer():
+    assert fb.read_vcd_window(CASES / "gate_window.log") == {
+        "open_ps": 16912187500, "close_ps": 18640187500, "own": 64, "other": 0,
+        "wakes": 64, "failures": 0}
+
+
+@pytest.mark.parametrize("name", ["gate_window_failed.log", "gate_unparsed.log",
+                                  "gate_window_old.log", "power_known.rpt", "missing.log"])
+def test_bad_gate_log_raises(name):
+    with pytest.raises(fb.ReportError):
+        fb.read_vcd_window(CASES / name)
+
+
+def test_vcd_span_known_answer():
+    assert fb.read_vcd_span(CASES / "vcd_window.vcd") == (16912187500, 18640187500)
+    assert fb.read_vcd_span(CASES / "vcd_ns.vcd") == (16912187000, 18640187000)
+
+
+@pytest.mark.parametrize("name", ["vcd_marker_early.vcd", "vcd_no_marker.vcd", "vcd_time_back.vcd",
+                                  "vcd_dumpoff.vcd", "vcd_truncated.vcd", "power_known.rpt",
+                                  "missing.vcd"])
+def test_bad_vcd_raises(name):
+    with pytest.raises(fb.ReportError):
+        fb.read_vcd_span(CASES / name)
+
+
+def test_power_log_known_answer():
+    assert fb.read_power_log(CASES / "power_openroad.log") == 1747
+
+
+@pytest.mark.parametrize("name", ["power_openroad_period.log", "power_known.rpt", "missing.log"])
+def test_bad_power_log_raises(name):
+    with pytest.raises(fb.ReportError):
+        fb.read_power_log(CASES / name)
+
+
+def test_stated_window_passes():
+    fb.check_window(fb.read_window_spec(fb.WINDOW), fb.read_vcd_window(CASES / "gate_window.log"),
+                    fb.read_vcd_span(CASES / "vcd_window.vcd"))
+
+
+@pytest.mark.parametrize("log,vcd,spec", [
+    ("gate_window_drifted.log", "vcd_window.vcd", None),   # 404 neighbour frames in it
+    ("gate_window.log", "vcd_ns.vcd", None),               # the VCD's span is not the marker's
+    ("gate_window.log", "vcd_window.vcd", "window_known.svh"),   # 64 frames, 8 stated
+])
+def test_other_window_raises(log, vcd, spec):
+    with pytest.raises(fb.ReportError):
+        fb.check_window(fb.read_window_spec(CASES / spec if spec else fb.WINDOW),
+                        fb.read_vcd_window(CASES / log), fb.read_vcd_span(CASES / vcd))
 
 
 # ------------------------------------------------------------ the whole bench
@@ -118,6 +187,8 @@ def _work(tmp, corners="corners_known.rpt", lyrdb="drc_clean.lyrdb", drc_log="To
     shutil.copy(CASES / lyrdb, tmp / "drc" / "6_final_pw_corr_full.lyrdb")
     (tmp / "drc" / "run.log").write_text(drc_log)
     shutil.copy(CASES / "gate_window.log", tmp / "power" / "gate.log")
+    shutil.copy(CASES / "vcd_window.vcd", tmp / "power" / "pw_corr.vcd")
+    (tmp / "power" / "openroad.log").write_text("Annotated 3175 pin activities.\n")
     shutil.copy(CASES / "annotation_known.rpt", tmp / "power" / "annotation.rpt")
     shutil.copy(CASES / "power_known.rpt", tmp / "power" / "power.rpt")
     return tmp
@@ -151,6 +222,20 @@ def test_bench_fails_on_unfinished_klayout_run(tmp_path, capsys):
 def test_bench_fails_on_unclean_checks(tmp_path, capsys, name, text):
     w = _work(tmp_path)
     (w / "reports" / "ihp-sg13g2" / "pw_corr" / "base" / name).write_text(text)
+    assert fb.main(["--work", str(w), "--read"]) == 2
+    assert capsys.readouterr().out == ""
+
+
+def test_bench_fails_on_a_drifted_window(tmp_path, capsys):
+    w = _work(tmp_path)
+    shutil.copy(CASES / "gate_window_drifted.log", w / "power" / "gate.log")
+    assert fb.main(["--work", str(w), "--read"]) == 2
+    assert capsys.readouterr().out == ""
+
+
+def test_bench_fails_without_the_vcd(tmp_path, capsys):
+    w = _work(tmp_path)
+    (w / "power" / "pw_corr.vcd").unlink()
     assert fb.main(["--work", str(w), "--read"]) == 2
     assert capsys.readouterr().out == ""
 

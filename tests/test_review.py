@@ -91,3 +91,61 @@ def test_recovery_summary():
     assert s == ["recovery ss_cold after a -10 dBm burst: 4000 ns"]
     with pytest.raises(ValueError):
         modelreview.recovery_summary(["rec_frame_tt_3000"], ["garbled\n"])
+
+
+CELLS = """* The cells of bench burst
+* pw_core, extracted by Magic
+.subckt pw_core RFP RFN
+X0 a b c d sg13_lv_pmos w=1u l=1u
+.ends
+* pw_bias
+.subckt pw_bias VDD VSS
+.ends
+* pw_cmp
+.subckt pw_cmp INP INN
+.ends
+"""
+
+
+def _run(folder, deck):
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(CELLS)
+    (folder / "run.sp").write_text(deck)
+
+
+def test_source_read_from_the_run(tmp_path):
+    # the deck uses the extracted core and the bias; pw_cmp is listed but not used,
+    # pw_det is defined by the deck but not instantiated
+    _run(tmp_path / "burst" / "tt", "t\n.include cells.spice\n.subckt pw_det A B\n.ends\n"
+         "XCORE a b pw_core\nXB v 0 pw_bias\n")
+    assert datasheet.source(tmp_path, "burst") == "transistors: pw_core extracted; pw_bias schematic"
+
+
+def test_source_of_a_deck_that_builds_its_own_loops(tmp_path):
+    _run(tmp_path / "pm" / "tt", "t\n.subckt pw_ota A B\n.ends\n.subckt pw_det A\n.ends\n"
+         "xa1 a b pw_ota\nxd a pw_det\nxb v 0 pw_bias\n")
+    assert datasheet.source(tmp_path, "pm") == "transistors: pw_bias, pw_det, pw_ota schematic"
+
+
+def test_source_without_runs_is_an_error(tmp_path):
+    with pytest.raises(ValueError):
+        datasheet.source(tmp_path, "burst")
+
+
+def test_goal_line_from_the_report(tmp_path):
+    rep = tmp_path / "signoff" / "puffwake"
+    rep.mkdir(parents=True)
+    (rep / "report.json").write_text('{"figures": {"power_total_uw": {"value": 86.4}}}')
+    line = datasheet.goal_lines(tmp_path, "puffwake")
+    assert len(line) == 1 and "| power_total_uw |" in line[0] and "| 86.4 |" in line[0]
+    assert line[0].endswith("| yes |")
+    (rep / "report.json").write_text('{"figures": {}}')
+    with pytest.raises(ValueError):
+        datasheet.goal_lines(tmp_path, "puffwake")
+
+
+def test_source_reads_the_deck_s_own_spice_files(tmp_path):
+    # a command bench copies schematic networks into its folder beside cells.spice
+    _run(tmp_path / "pm" / "tt", "t\n.include pw_ota.spice\nxa1 a b pw_ota\nxcore a b pw_core\n")
+    (tmp_path / "pm" / "tt" / "pw_ota.spice").write_text(".subckt pw_ota A B\n.ends\n")
+    assert datasheet.source(tmp_path, "pm") == "transistors: pw_core extracted; pw_ota schematic"

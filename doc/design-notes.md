@@ -69,10 +69,31 @@ signoff/puffwake.toml BENCH --corner tt`).
   leak moved TG by 5 mV at ff_hot; a thick-oxide device sat in weak inversion
   at ss_cold, where the tail's 4 pA gate leak moved TG by 126 mV. Fix: thin
   oxide, l 50 um.
-- **The start-up circuit is not shown to be needed.** With every node at 0 V
-  the core starts by leakage through its loop gain of 4, even with the
-  start-up device removed (a scratch deck holding the zero state, then
-  releasing it). The device stays as the guaranteed path.
+- **The start-up circuit was not shown to be needed.** The startup bench
+  started pw_bias only from 0 V on every node, where the supply step leaves
+  the PMOS gates 1.2 V below their sources and starts the core whatever the
+  start-up does: with MSK's gate at VSS (fault bias_startup_off) copies S
+  and R still start in 11.4 and 12.2 us at ss_cold. No fault touched the
+  start-up. Fix: a third copy, K, starts from the stuck state (no current,
+  PMOS gates at VDD, NMOS gates and SU at VSS, supply up, held by switches
+  that open at 0.1 us), and start_ok needs every current of every copy
+  within 30 % within 20 us of release and there to 4 ms. 20 us puts the
+  currents up long before VCT settles (0.26..0.97 ms from 0 V), so the
+  start-up costs the receiver's power-up nothing. Start times from release
+  (t_start_s_us / t_start_r_us / t_stuck_us, startup at each corner): tt
+  0.12 / 0.67 / 0.11 us, ss_cold 0.11 / 0.82 / 0.11 us, ff_hot 0.14 / 0.62
+  / 0.14 us. With the fault (bias_startup_off applied to a copy, startup at each corner): tt
+  0.50 / 1.20 / 4.1 us and ff_hot 0.17 / 0.61 / 0.40 us, the core leaving
+  the stuck state by its own leakage (MN2 at VGS 0 drops 11 mV on RB at
+  ff_hot, 0.56 mV at tt); at ss_cold (10 uV) K is still stuck at 25 us and
+  enters the window at 203 us (the long run), so row startup fails there.
+  The start-up is what starts a slow, cold part within 20 us. Open: from
+  the stuck state VCT starts where leakage left it, at ss_cold 0.10 V
+  against its 12 mV point; above VCTF the pseudo-resistor RF saturates at
+  I_F, so VCT and DET come within 1 mV only after 4.6 ms (0.78 ms from
+  0 V) and DET peaks at 0.48 V at 100 us (scratch 20 ms run of the startup
+  bench's circuit, ss_cold); K's vct_v and det_v are not printed there. At
+  tt and ff_hot VCT starts below its point and settles as from 0 V.
 
 ## OTA and baseband amplifier (pw_ota, pw_bbamp)
 
@@ -114,6 +135,34 @@ signoff/puffwake.toml BENCH --corner tt`).
      (pm at each corner); analog power 58.8 uW (power, tt); sens_dbm -53.2
      (noise, tt). The same current with twice the Miller capacitor (same
      GBW) gave 168..212 ns: the stages' bandwidth sets the recovery.
+
+- **An off chip still read 2 samples at CLK phase 62 ns (finding F1).**
+  BB crossed VREF 176 / 163 / 151 ns after the three off chips began and
+  fell 17 to 18 ns after an on chip began (burst, tt, -10 dBm, extracted,
+  commit de997e5's CI); an off chip keeps 3 of its 4 samples at every CLK
+  phase only if the recovery less the fall's delay is within one CLK
+  period, 125 ns, and here it was 158 ns. The comparator's 40 ns input RC
+  delays both edges alike, so it moves the phase that fails, not whether
+  one does. Timeline after the carrier stops (a scratch deck with the
+  -10 dBm chips forced at DET through 1 kohm, schematic, tt): DET within
+  1.5 mV in ~60 ns; stage 1 then waits ~5 ns and slews for ~40; stage 2
+  starts ~25 ns after P2 has returned, then slews. While a stage sits on
+  its low rail its X rises from 0.33 to 0.68..0.78 V (both OTAs) and must
+  come back through M4 before M6 lets go. Attempts (recovery of the three
+  off chips, BB crossing VREF):
+  1. IBD 1 uA (the detector's tail 6 uA): DET within 1 mV in 31 ns against
+     60; 146 / 134 / 124 ns on the forced deck against 165 / 152 / 142;
+     in the burst 156 ns for the first off chip, still 2 samples at 62 ns
+     (burst, tt, extracted). Costs 4.2 uW and moves DET's level +24 mV.
+  2. An X clamp in each OTA (MQ: an NMOS diode from X to OUT, 0.5u / 0.5u):
+     X stays within ~0.56 V; 125 / 114 / 106 ns on the forced deck; in the
+     burst 136 / 127 / 118 ns, falls 17 ns: 119 ns, within the period.
+     Shortest off run 3 at CLK phases 0, 31, 62 and 94 ns (burst, tt,
+     extracted, one run each).
+  3. Both: 120 / 110 / 102 ns in the burst, off runs of 3 at all four
+     phases (burst, tt, extracted).
+  Kept: 2, which costs no current; 1 is held in reserve (another 16 ns of
+  margin for 4.2 uW). The row `burst_m10_off_run` now runs at 62 ns.
 
 - **Stage 1's phase margin 59.8 deg at ff_cold_lv** (pm with the loops
   biased by pw_bias and fed from pw_det, crossings; the first cut's pm bench
@@ -178,8 +227,10 @@ at the decision samples (positive: read right); A before the droop.
 | 94 ns | -20 mV | 2 | 96.3 | 41.0 | 283.9 | 3 |
 | 94 ns | +20 mV | 2 | 56.3 | 81.0 | 284.0 | 4 |
 
-**DR5** (`make review-dr5`): vos_mv over 200 mismatch samples, every sample
-with a figure (the 50-sample row in CI: -12.22 to +8.33 mV at tt).
+**DR5** (`make review-dr5`): vos_mv over 200 mismatch samples; in this run
+all 200 gave a figure at each corner (a later 200-sample run at tt, `make
+plot-offset`, gave 198: finding F3). The 50-sample row in CI: -12.22 to
++8.33 mV at tt.
 
 | corner | samples | without figure | mean (mV) | 3 sigma (mV) | mean +- 3 sigma (mV) |
 |---|---|---|---|---|---|
@@ -252,14 +303,23 @@ run of the target; the analog is the same, so the margins are too):
 | 62 ns | 0 | 2 | 417.7 | 656.1 | 2 |
 | 94 ns | 2 | 2 | 417.6 | 649.3 | 3 |
 
-At 62 ns the first off chip of the preamble reads only 2 samples at DOUT:
+At 62 ns the first off chip of the preamble read only 2 samples at DOUT:
 the stages' recovery from the -10 dBm clip (about 130 ns, see "The -10
-dBm burst lost its off chips") eats two of its 4. The former template did
+dBm burst lost its off chips") ate two of its 4. The former template did
 not frame on it; the correlator now ignores an off chip's first two
 samples when framing (design notes, "Correlator") and decodes both bits.
-The off run itself is still 2 samples at this phase, short of DR3's 3
-(the locked row `burst_m10_off_run` runs at the bench's phase, 0 ns, and
-is met); listed miss `m10-phase`.
+With the OTAs' X clamp ("An off chip still read 2 samples at CLK phase 62
+ns") the off run is 3 samples at every phase (`make review-m10-phase`'s
+four runs, tt, extracted, the clamp's layout):
+
+| CLK phase | bits_ok | worst on | worst off | shortest off run |
+|---|---|---|---|---|
+| 0 ns | 2 | 395.9 | 609.8 | 3 |
+| 31 ns | 2 | 395.7 | 604.1 | 3 |
+| 62 ns | 2 | 395.5 | 597.8 | 3 |
+| 94 ns | 2 | 395.3 | 592.8 | 3 |
+
+The row `burst_m10_off_run` now runs at 62 ns.
 
 **Model review runs** (`make review-model`, commit b1a7ff8's model with the
 bench's parameters at each corner). Frames after random idle gaps of 2 to
@@ -364,8 +424,9 @@ rec_errors and BER equal too.
   any run: the wake needs a violation right after the 16-bit match, and three
   paths with matches one or two samples apart merged. The `corr` bench shows
   both with planted versions of the RTL (one path; a wake on the 16th bit),
-  which fail 25 and 82 frames of the bench (its Icarus run on each patched
-  copy, with the F1 fix below).
+  which failed 25 and 82 frames of the bench (its Icarus run on each patched
+  copy, with the F1 fix below), and fail 19 and 83 frames of the bench with
+  exact wake counts (its group 6 shifts the random idle's seed).
 - **Strong frames lost at some CLK phases (F1).** After a -10 dBm on chip
   the stages leave their clip about 130 ns late, so each falling edge at
   DOUT comes up to 2 samples late (on chips read 6 samples, off chips 2).
@@ -436,7 +497,7 @@ rec_errors and BER equal too.
   378 s against 787 s, the same figures. On the extracted core: 746 s wall
   (-40 dBm) and 782 s (-10 dBm), 649 and 685 s of CPU, on a machine
   running 12 simulations on 8 cores (burst, tt). The time-out is 30 min, so
-  half of it is the architecture's 15 min for the burst transient.
+  half of it is the 15 min budgeted for the burst transient.
 - **A shorter lead-in moved the sampling phase and lost the -10 dBm bits.**
   With the burst at 0.8 us (6.4 CLK periods), the -10 dBm burst at tt gave
   `bits_ok` 0 and `min_off_run` 2 at reltol 1e-4 and 1e-3 alike; with the
@@ -444,6 +505,13 @@ rec_errors and BER equal too.
   schematic). The lead-in is now 0.5 us (4 periods, the first cut's phase).
   The phase dependence itself is a finding (review table, F1;
   `make review-m10-phase`).
+- **A coupling C on the wrong side of the probe.** The first cut of the
+  extracted C put every C of OUT1 and BB on the probes' OTA side (a1, a2):
+  PM1 68.79, PM2 81.70 deg at tt, against 69.29 / 84.87 with the couplings
+  to INN1 and INN2 (parallel to Rf, Cf) on the network side (pm, tt, 2ba2609).
+  A feedback path beside the probe is not broken, so T missed part of the
+  loop. Fix: only an output's couplings to its own OTA's nets sit on the OTA
+  side; C to ground reads the same on either side.
 - **The pm bench stood ideal sources in for the IP's blocks.** Each loop
   copy now has its own pw_bias (with the 5 pF at VREF) and pw_det, and the
   closed-loop copy is driven by AC on VCT. PM1 fell from 67.7 / 68.5 / 66.8
@@ -453,13 +521,15 @@ rec_errors and BER equal too.
   every sample, at ss_cold in 22 of 51). `.ic` acts in the transients only,
   not in `op`; the comparator's static current is now read at the first
   point of the first transient (latch set by `.ic`) and again in the reset
-  phase before the second decision. Every sample gives a figure: 6 of 6 at
-  ss_cold and at ff_hot (offset, schematic), 200 of 200 at tt (extracted).
+  phase before the second decision. Then 6 of 6 samples gave a figure at
+  ss_cold and at ff_hot (offset, schematic) and 200 of 200 at each corner
+  in the DR5 run (extracted); the later `make plot-offset` run at tt gave
+  198 of 200 (finding F3: one failed DC point, one 'timestep too small').
 - **A check that the extracted core cannot serve was dropped.** The offset
   deck checked BB - INN2 (no current in stage 2's Rf) at its operating
   point; INN2 is not a labelled net of the drawn core, so the check is gone
   and P2 - VREF and BB - VREF remain. Labelling INN1 and INN2 in the core's
-  top cell would bring it back; not done in this issue.
+  top cell would bring it back; not done yet.
 - **The det bench drove ideal gates with 1 ps edges.** It now feeds the
   carrier from the 50 ohm source through pw_xfmr with 10 ns edges into
   pw_core (its real stage 1 on DET), biased by pw_bias, and prints C at DET
@@ -649,6 +719,18 @@ Failures met while building it:
   Fix: the law only when the envelope moves, per-step factors from the
   bench, static tasks: about 0.2 s a frame.
 
+- **The planted comparator fault gave no figure** (CI of 11837d4: faults
+  4 of 5, `cmp_inp_quarter` "no item went from pass to fail": every model
+  run exited 2). The cmpn deck's bias check asked the pair's two currents to
+  agree within 1 %, which tests the comparator's symmetry, not the deck's
+  bias point: with P and Q held equal, a quarter-width input device draws
+  0.96 against 3.36 uA. Then the noise reader asked the pair's gain to be
+  flat within 2 % below 1 MHz; the faulty pair's moves about 2 % about its
+  median (1.91 to 1.84). Fix: the deck checks each current's range (0.5 to
+  20 uA), and the reader allows 5 % (sigma goes as 1/g0, so 5 % of sigma,
+  inside the estimate's own 14 to 16 % spread); the nominal part reads the
+  same (0.705 mV at tt), the faulty one 0.83 mV.
+
 ## Correlator flow (flow/, puffwake/flowbench.py)
 
 - SDC: CLK 125 ns, uncertainty 0.5 ns (setup) and 0.1 ns (hold), derate
@@ -666,14 +748,49 @@ Failures met while building it:
   CTS_BUF_LIST sg13g2_buf_2 gives 98.6 uW at the same slack.
 - DRC: routing DRC 0 and the kit's KLayout deck (main and extra rules, one
   thread, 106 s) 0 markers.
-- Power: the routed netlist in Icarus with the kit's cell models and the
-  corr bench's stimulus (64 own frames after random idle, 1.64 ms), read by
-  OpenROAD (read_vcd, report_power) at the typical Liberty, 1.2 V: 98.6 uW
-  before the gating (registers 64.2, clock 26.8, logic 7.6), 29.8 uW after
-  (registers 17.9, logic 6.1, clock 5.9; scratch run build/gate_w/run9);
-  27.6 uW with the F1 fix (setup 10.64 ns, hold 0.097 ns, DRC 0; flow,
-  scratch run before CI).
+- Power (power_logic) is the average logic power over a stated traffic,
+  the corr bench's power window: 64 own-address frames, one every 27 us
+  (5 us of idle, the 19 us frame: 2 us preamble, 16 bits, a bit time with
+  the carrier off; 3 us of idle for the wake), so 8 us of idle between
+  frames, 1728 us in all. Idle is seeded random samples, the comparator
+  chattering on noise and offset (the busiest idle; a part that idles at a
+  steady level toggles less). The window is stated once,
+  tb/pw_corr_window.svh: the bench's stimulus sends it and the flow bench
+  checks against it. The routed netlist runs the corr bench in Icarus with
+  the kit's cell models; the bench raises `power_window` over the group,
+  and flow/vcd_window.v dumps the cells' pins and the marker from its rise
+  to its fall, so the VCD's first and last time stamps are the window's
+  edges; OpenROAD (read_vcd, report_power, typical Liberty, 1.2 V) takes
+  the activity over those two stamps (read_vcd divides by last less first;
+  its clock-period check warns if CLK's period in the VCD is 10 % off the
+  SDC's, and gave no warning). The flow bench gives no figure unless
+  the window holds the stated own frames and no other, one wake each, spans
+  64 x 27 us to the ps, the VCD's stamps are the marker's edges, OpenROAD's
+  power log has no warning and the routed
+  netlist failed no bench frame before the window or in it.
+- Figures: 98.6 uW before the gating (registers 64.2, clock 26.8, logic
+  7.6), 29.8 uW after (registers 17.9, logic 6.1, clock 5.9; scratch run
+  build/gate_w/run9), both over 64 own frames after 17 to 39 samples of
+  random idle (1.64 ms). Over the stated window: 27.78 uW (sequential
+  17.53, clock 5.60, combinational 4.65), setup 10.64 ns, hold 0.097 ns,
+  DRC 0 (`signoff sim signoff/puffwake.toml flow --out build/h_corr/flow`,
+  commit aa65ab7).
   Zero-delay simulation: glitches are not counted.
+- **The power window drifted.** The VCD opened at the bench's 134th wake
+  and closed 64 wakes later, counts that held while groups 1 to 5 gave 124
+  wakes. The F1 fix's late falls (150 to 250 ns) added 36 own frames to
+  group 3, so the window opened inside group 3 and took in group 4: 468
+  frames, 404 of them the neighbour's shifted address, about 12 ms, where
+  these notes stated 64 own frames; CI's 27.65 uW (run of fa310a2) is that
+  traffic's figure. Nothing checked the window's contents. Fix: the window
+  is a group of its own, stated in one file and marked by the bench; the
+  flow bench checks frames by kind, wakes and span against the statement.
+- **The VCD test cases were not in the repository.** The project's
+  .gitignore drops `*.vcd` (no waveforms are committed), so the seven
+  small hand-cut VCDs of tests/cases/flow stayed behind in the worktree
+  where they were written, and ten flow-bench tests failed on the merged
+  tree (pytest). Fix: .gitignore keeps `tests/cases/**/*.vcd`, the cases
+  are committed.
 
 ## Correlator power (clock gating)
 
@@ -702,8 +819,13 @@ clock-pin energy in the typical Liberty, 132 flip-flops at 8 MHz.
   clock inverter 29.8; the window in two half-rate halves 30.1 (dropped).
 - Function: corr bench 0 failures, reset_unknown 0; a lockstep bench against
   the former RTL (1.1 M checks, 1508 wakes) 0 mismatches on the RTL and on
-  the routed netlist; the corr faults still fail the bench (75, 17,
-  reset_unknown 1).
+  the routed netlist; the corr faults still failed the bench then (75, 17,
+  reset_unknown 1; the bench with exact wake counts: 83, 19).
+- The power figures above are over different traffic: 98.6 and 29.8 uW over
+  64 own frames after random idle (1.64 ms); CI's 27.65 uW over a drifted
+  window of 468 frames, 404 of them neighbour frames; 27.78 uW over the
+  stated window ("Correlator flow"). With the gating the figure holds for
+  its traffic only; longer idle or a steady idle level was not run.
 
 ## Posts, the operating-point check, DR7
 
@@ -726,35 +848,40 @@ clock-pin energy in the typical Liberty, 132 flip-flops at 8 MHz.
 
 ## Run time
 
-Measured in the CI run on a clean clone of commit 483c753 (`bash .ci/run`,
-8 cores, nothing else on the machine): 1503 s (25.0 min) wall, exit 0. The
-longest run of each bench, from its run folder's first to last write,
-against its time-out (30 min unless set):
+Measured in the CI run of commit 577e6a6 on a clean clone with an empty
+HOME (`time bash .ci/run`, 8 cores, nothing else on the machine): 61.7 min
+wall, **245.4 CPU-min** (user), exit 0, all three configurations SIGNOFF
+PASS (the run of commit c8fbba5, the same circuits and rows: 58.5 min,
+236.6 CPU-min). On a 2-core machine that CPU time alone is about 123 min,
+past the 120 min that CI has there: the fault reruns (1524 s, the
+comparator fault's three model runs most of it) and the seven bursts are
+most of it (open item `burst-time`). Check times: puffwake_core about 20 s
+(DRC 8 s), puffwake_cross 282 s, puffwake 1846 s of spec and 1524 s of
+faults.
 
-| configuration | bench | longest run | time-out | within half? |
-|---|---|---|---|---|
-| puffwake | burst | 787 s | 1800 s | yes (900 s) |
-| puffwake | det | 136 s | 1800 s | yes |
-| puffwake | noise | 58 s | 1800 s | yes |
-| puffwake | offset (one sample) | 52 s | 1800 s | yes |
-| puffwake | corr | 33 s | 1800 s | yes |
-| puffwake | power | 20 s | 1800 s | yes |
-| puffwake | startup, pm, s11 | 6, 4, 2 s | 1800 s | yes |
-| puffwake_cross | det | 124 s | 1800 s | yes |
-| puffwake_cross | offset, startup, pm | 42, 6, 4 s | 1800 s | yes |
-| puffwake_core | s11 | 3 s | 1800 s | yes |
+The longest run of each bench in that run, from its run folder's first to
+last write, against its time-out (30 min unless set):
 
-Check times in that run: puffwake_core 15 s (DRC 7 s), puffwake_cross
-202 s, puffwake 1257 s of spec and 27 s of faults. Under a heavier load the
-burst is slower: in the CI run of commit 581ad5c, with six recorded bursts
-sharing the 8 cores (load ~14), its longest run was 1132 s, past half its
-time-out; the first CI run of this issue (commit 9fa0b7a, the three-copy
-det bench, recorded runs beside it) took 2910 s.
+| configuration | bench | runs | longest run | time-out | within half? |
+|---|---|---|---|---|---|
+| puffwake | burst | 7 | 969 s (tt, -10 dBm) | 1800 s | **no** (900 s) |
+| puffwake | model | 3 | 524 s (ss_cold) | 1200 s | yes |
+| puffwake | flow | 1 | 221 s | 1800 s | yes |
+| puffwake | det | 3 | 155 s (ss_cold) | 1800 s | yes |
+| puffwake | offset | 51 | 64 s (one sample) | 1800 s | yes |
+| puffwake | noise | 1 | 62 s | 1800 s | yes |
+| puffwake | corr | 1 | 34 s | 1800 s | yes |
+| puffwake | power | 1 | 20 s | 1800 s | yes |
+| puffwake | pm, startup, s11 | 3, 3, 9 | 10, 10, 2 s | 1800 s | yes |
+| puffwake_cross | det | 9 | 154 s | 1800 s | yes |
+| puffwake_cross | offset, pm, startup | 9 each | 62, 14, 11 s | 1800 s | yes |
+| puffwake_core | s11 | 9 | 4 s | 1800 s | yes |
 
-The model bench alone at tt (commit of the new model, nothing else on the
-machine but two scratch runs): 7.7 min, the seven decks 5.6 min (rf 3.1 min),
-the frames 2.2 min (634 frames, about 0.2 s each). CI's total with it is
-measured in the CI run named by the datasheet.
+The -10 dBm burst ran 69 s past half its time-out with the other six bursts
+and the model beside it (932 s in the run of c8fbba5); alone it takes about
+13 min (787 s in the CI run of commit 483c753). Its time-out is not raised:
+the burst's step, fixed at 40 ps, is the lever, and the CI budget is the
+next work.
 
 ## Sizing notes by block
 
@@ -849,6 +976,31 @@ MB; VDD, VSS. Input common mode 0.25..0.45 V (DET in stage 1, VREF in stage
   and density (2.5 x 4u, 9.8 uA in 10u), so X balances at VGS(M3) with no
   systematic offset; gm6 ~150 uS puts the output pole far above the closed
   loop's 6 MHz crossover.
+- **Stage bandwidth.** The specification gives each stage 2 MHz; the stages
+  close at 12.0 / 11.7 / 11.7 MHz (stage 1) and 5.96 / 5.32 / 6.55 MHz
+  (stage 2) at tt / ss_cold / ff_hot (pm at each corner, with the extracted
+  core's node C). The figure follows from the OTA current, which the -10
+  dBm recovery set: at half the current (10 uA an OTA) the stages left the
+  clip ~240 ns late and the off chips were lost ("The -10 dBm burst lost its
+  off chips"). Cost in power: the two OTAs draw 38 uA, 45.6 uW of the
+  analog 58.8 uW (power, tt); a pair sized for 2 MHz would need about a
+  fifth of the GBW. Cost in noise: the sensitivity estimate integrates 1
+  MHz after the chain, so the wider stages add nothing to it; the
+  comparator sees BB's noise over the stages' whole band, up to its input
+  RC's 4 MHz pole; the model sizes its noise from BB's `.noise` from 1 kHz
+  to 100 MHz, so its BER carries that cost.
+- **X clamp (MQ).** An NMOS diode, gate and drain on X, source on OUT,
+  0.5u / 0.5u. In the loop X - OUT is about 0 V (X ~0.33 V at OUT's rest),
+  and at the -40 dBm swing of BB (down to ~0.15 V) its VGS is ~0.2 V, below
+  threshold: the -40 dBm burst's worst on / off levels moved by 0.8 mV at
+  most (125.1 / 74.6, 179.8 / 84.8, 83.8 / 65.4 mV at tt / ss_cold / ff_hot
+  against 124.8 / 74.7, 179.3 / 85.6, 83.9 / 65.8 before; burst at each
+  corner, extracted), its step A by -4 / -16 / -1 mV (354 / 385 / 280 mV).
+  When the stage rails
+  low, it holds X about a threshold above OUT (~0.56 V instead of up to
+  0.78 V), so M6 lets go ~20 ns sooner in each stage ("An off chip still
+  read 2 samples at CLK phase 62 ns", above). Drawn beside M6 under the
+  OUT track.
 - **CC, RZ.** CC 11u x 11u cmim (1.52 fF/um2) = 0.183 pF, kept from the
   first cut. RZ ~40 k (> 1/gm6 = 6.7 k): a left-half-plane zero near 26 MHz,
   lead at the stage crossover; rppd 0.5u x 78u, drawn as 8 units of 9.75u
@@ -1096,11 +1248,11 @@ VREF stays under 2 mV.
   OUT1 - DET, P2 - VREF within 2 mV; a lone rppd of Rg's size (XRT, 1 uA)
   within 20 % of 4 k T R at 1 MHz; sq_ratio 8..12; DET before the carrier
   within 2 mV of the point.
-- **pm** (benches/pm.sp). Each loop broken at its OTA's output by Tian's
-  probe (series Vi, shunt Ii: DC stays closed, both directions count), in
-  chains of the product's subcircuits wired as pw_core: stage 1 loaded by
-  C_c, Rb and the whole stage 2; stage 2 by pw_cmp at INN = BB, held in
-  reset (in evaluate, PM2 moved 81.6 -> 81.2 deg, tt). Each chain has its own
+- **pm** (benches/pm.sp, run by puffwake/pmbench.py). Each loop broken at
+  its OTA's output by Tian's probe (series Vi, shunt Ii: DC stays closed,
+  both directions count), in chains of the product's subcircuits wired as
+  pw_core: stage 1 loaded by C_c, Rb and the whole stage 2; stage 2 by
+  pw_cmp at INN = BB, held in reset (in evaluate, PM2 moved 81.6 -> 81.2 deg, tt). Each chain has its own
   pw_bias (5 pF on VREF) and pw_det with idle RF inputs. Four chains carry
   the injections, a fifth with AC on VCT gives the closed-loop gains and
   bandwidths, a sixth the shelf fixtures' levels. Tv = -v(a) / v(b); Ti =
@@ -1108,8 +1260,55 @@ VREF stays under 2 mV.
   2); PM = 180 + phase(T) at |T| = 1. Shelf fixtures: OUT tied to INN takes
   Rf out, the node sees Rg + 1/sCg (and ~0.1 pF), 45 deg at 1 / (2 pi Rg
   Cg). Gains at 500 kHz, -3 dB above. Prints pm1_deg pm2_deg ugf1_mhz
-  ugf2_mhz g1_db g2_db bw1_mhz bw2_mhz tau1_us tau2_us when the point checks
-  out (OTA currents within 30 %, outputs within 2 mV of their references).
+  ugf2_mhz g1_db g2_db bw1_mhz bw2_mhz pk1_db pk2_db tau1_us tau2_us when the
+  point checks out (OTA currents within 30 %, outputs within 2 mV of their
+  references, in the chains and in the extracted core below).
+  **The extracted core's node C.** A loop can't be broken inside the
+  extracted core, so the bench (a command bench on pw_core, pw_cmp, pw_bias)
+  reads pw_core's capacitors from $SIGNOFF_NETLIST (it stops, with no
+  figure, when pw_core is missing, not marked "extracted", holds no
+  capacitor, a line is garbled, or a net has none) and adds them to every
+  chain as the subcircuit pm_cx. Magic's capacitors are wiring only (cap_cmim
+  and the devices carry their own C; the kit's cap_cmim has no bottom-plate
+  C, so C_c's 57 fF from OUT1 to the substrate is not in the schematic).
+  Nets: DET, INN1, OUT1, P2, INN2, BB and each OTA's X, D1, CZ, TAIL. What is
+  counted: every capacitor with one end on such a net; a capacitor between
+  two of them stays between the two chain nodes (INN2-BB 2.5 fF beside Cf,
+  OUT1-P2 3.4 fF beside C_c, INN1-OUT1 1.9 fF); any other far end (VSS, VDD,
+  VREF, IB1/IB2, Rf's segments, Rb's gates) is taken as AC ground. OUT1's and
+  BB's couplings to their own OTA's nets sit on the probe's OTA side (a1,
+  a2), all else on the network side (b1, b2): a feedback C on the OTA side
+  closes a path around the probe. A shunt C reads the same on either side
+  (OUT1's and BB's C to ground moved to a1, a2: PM to the fourth digit, tt).
+  Totals per net (extracted core of `make layout` at 2ba2609): DET 34.4 fF,
+  INN1 17.7, OUT1 77.4 (VSS 57.1, VDD 7.6), P2 41.3, INN2 19.3, BB 58.0;
+  X 11.1, D1 10.4, CZ 4.6, TAIL 20.5 in each OTA; printed as cx_NET_ff. Not
+  counted: the wells' C to the substrate (no Magic device; DET's is outside
+  both loops) and the drain junctions that the schematic OTA draws without
+  as/ad. A copy of the extracted pw_core itself, with its own pw_bias and
+  pw_cmp and AC on VCT, gives g1_core_db, g2_core_db, bw1_core_mhz,
+  bw2_core_mhz, pk1_core_db, pk2_core_db: the closed loop needs no break, so
+  it checks the chains with pm_cx, junctions included. Not a gate: under the
+  fault ota_miller_tenth the chains move and the drawn core does not.
+  Figures (`signoff sim signoff/puffwake.toml pm --corner C`, commit
+  2ba2609; without: the schematic-only deck of ed4325f, the same command):
+
+  | corner | PM1 without / with | PM2 without / with | bw1 MHz without / with / core | bw2 MHz without / with / core | peak of H2 over g2 |
+  |---|---|---|---|---|---|
+  | tt | 71.84 / 69.29 | 84.22 / 84.87 | 11.04 / 12.10 / 12.19 | 6.19 / 5.98 / 5.97 | 0.84 dB |
+  | ss_cold | 74.87 / 72.53 | 95.88 / 96.93 | 10.49 / 11.78 / 11.89 | 5.52 / 5.33 / 5.33 | 0.50 dB |
+  | ff_hot | 69.04 / 66.32 | 73.15 / 73.47 | 11.07 / 11.76 / 11.84 | 6.80 / 6.57 / 6.56 | 1.30 dB |
+
+  In-band gains with the C: g1 19.86 / 19.90 / 19.79 dB, g2 20.01 / 20.02 /
+  19.99 dB (tt / ss_cold / ff_hot). The chains with pm_cx give the drawn
+  core's bandwidths within 1 %. Stage 1's bandwidth grows with the C, as
+  PM1 falls (a less damped closed loop). Both stages are above the
+  specification's 2 MHz at every corner. Crossings (`signoff sim
+  signoff/puffwake_cross.toml pm -j 2`, 2ba2609): PM1 64.21 deg worst
+  (ff_cold_lv; 66.94 schematic-only, CI of fa310a2), PM2 71.39 (ff_hot_lv;
+  71.3); bw1 6.1 to 20.5 MHz, bw2 4.05 to 7.90 MHz (ss_hot_lv lowest).
+  The fault ota_miller_tenth on a scratch copy (2ba2609's bench): PM1
+  -18.1 / -24.2 / -8.7 deg at tt / ss_cold / ff_hot (pm_stage1 fails).
 - **power** (benches/power.sp). pw_rx at idle, the RF input on the 50 ohm
   source at 0 V through pw_xfmr, CLK 8 MHz (1 ns edges) from the bench, DOUT
   on 5 fF. The transient starts from the settled point (CLK low), never
@@ -1133,24 +1332,54 @@ VREF stays under 2 mV.
   in 2 MHz steps (s11_sweep.txt) and the 2.45 GHz figure. Checks (DR6):
   supply within 30 % of 48.5 uA (det 3.5 + bbamp 41.8 + bias 3.2, s11, tt),
   DET 0.25..0.45 V, BB - VREF within 2 mV.
-- **startup** (benches/startup.sp). Two copies of pw_bias from 0 V on every
-  node (uic): S, supply stepped in 1 ns at 0.1 us; R, ramped over 1 us.
-  Loads: pw_det on IBD and VCT, 2u x 2u diode PMOS on IB1, IB2, one on IBC,
-  5 pF on VREF; currents through 0 V sources. The short run (25 us, steps
-  <= 10 ns) gives the currents, VREF and ibias_ua over 23..25 us, and
-  start_ok = 1 when every current is within 30 % in both starts. The long
-  run (4 ms, steps <= 1 us) gives vct_v and det_v over 3.9..4 ms, printed
-  only if each moved < 50 uV from 3.5 ms (VCT's filter settles in
-  ~0.3..1 ms; at 25 us DET still reads ~70 mV low at tt). Steps up to 1 us
-  read VCT and DET within 1 uV of steps up to 10 ns (5 ms scratch run, tt,
-  340 s against 4 s); both runs take ~6 s a corner.
+- **startup** (benches/startup.sp). Three copies of pw_bias, each on its
+  own supply, released at 0.1 us: S, supply stepped in 1 ns from 0 V on
+  every node; R, ramped over 1 us from 0 V; K, the stuck state: supply up,
+  the PMOS gates (VGP, CP) at VDD and the NMOS gates (VGN, CA, CX, VGO, NGR
+  and MSK's SU) at VSS through switches of 1 k on and 1e12 ohm off that open
+  on a 10 ns edge at 0.1 us (ngspice's smooth switch, vh < 0). No uic: the
+  operating point at t = 0 sets S and R at 0 V (their supplies at 0) and K
+  held. Before release K must read its gates within 10 mV of the rails and
+  every current under 10 % of nominal (held_pct 0.17 / 0.003 / 5.2 % at tt /
+  ss_cold / ff_hot, the sinks' leakage at VGS 0; a first bound of 1 % failed
+  at ff_hot on that leakage). Loads: pw_det on IBD and VCT, 2u x 2u diode
+  PMOS on IB1, IB2, one on IBC, 5 pF on VREF; currents through 0 V sources.
+  The short run (25 us, steps <= 10 ns) gives each copy's start time from
+  release, the first point from which all four currents stay within 30 %,
+  read to the step (t_start_s_us, t_start_r_us, t_stuck_us), and the
+  currents, VREF and ibias_ua over 23..25 us. The long run (4 ms, steps
+  <= 1 us) checks that every current stays in the window from 25 us to
+  4 ms, logs the start of a copy not in by 25 us, and gives vct_v and det_v
+  over 3.9..4 ms, printed only if each moved < 50 uV from 3.5 ms (VCT's
+  filter settles in ~0.3..1 ms; at 25 us DET still reads ~70 mV low at tt).
+  start_ok = 1 when K was held and every copy started within 20 us of its
+  release and stayed. Steps up to 1 us read VCT and DET within 1 uV of steps
+  up to 10 ns (5 ms scratch run, tt, 340 s against 4 s). A run at tt takes
+  8.6 s alone (the two-copy deck 8.7 s on the same machine), 12 to 13 s at
+  each corner with two runs side by side. The read-out runs on stand-ins in
+  tests/test_startup.py (known start times, a late start, a start read from
+  the long run, no start, a current leaving the window, a copy not held).
 - **pw_corr_tb** (tb/pw_corr_tb.sv). Frames on a continuous comparator
   stream, sampled by the correlator on CLK falling; one line a case group,
   last "failures = N" (frames wrong or missed, wakes that should not be).
   d changes at chip boundaries at a phase PH against CLK; on -> off edges
   may come late by FALL_NS (DET's recovery, DR3). Idle before a frame is all
   0, all 1 or seeded random; after a frame d reads 0 for one bit time before
-  the idle resumes.
+  the idle resumes. Each frame counts the rises of wake from its idle to 3 us
+  after it: exactly 1 for an own frame, 0 for a violation, another address
+  or idle; at the end every wake must be an own frame's (a wake in the idle
+  between two frames' counts fails). After idle all 0 or all 1 the primary
+  path's bits must be exactly the 16 of the address: the bench holds 16, and
+  a frame that decodes more is a failure, counted, not read. Group 6 is the
+  flow's power window (tb/pw_corr_window.svh): 64 own frames at one 27 us
+  period from CLK rising, `power_window` high over them, each frame's
+  period checked. The former bench took any wake as one, and read its 32-bit
+  bit register at bits_seen[nbits - 1 -: 16]: past 32 bits the read was x,
+  and `x != a` passed the frame. Planted faults (tests/cases/faults/):
+  corr_one_path 19 failures, corr_early_wake 83, corr_wake_twice (wake rises
+  twice a frame) 2161, corr_bit_valid_held (bit_valid on every sample) 104
+  (each patch on a scratch copy, `python3 -m puffwake.corrbench`, commit
+  664dd40); the former bench gave the last two 3 and 0.
 
 #### burst (benches/burst.sp)
 
