@@ -12,7 +12,7 @@ RUNDIR   := build/run
 # the transformer: the extracted core's Z_L at 2.45 GHz (det bench, tt)
 ZL       := 710.02-3295.8j
 
-.PHONY: setup setup-run run test pytest antenna signoff xfmr gmid charts layout clean review-dr2 review-m10-phase review-dr4 review-dr5 review-chain cross-bursts plot-s11 plot-offset review-dr7 review-model review-model-recovery review-model-perturb review-recovery flow plot-burst plot-model
+.PHONY: setup setup-run run test pytest antenna lef signoff xfmr gmid charts layout clean review-dr2 review-m10-phase review-dr4 review-dr5 review-chain cross-bursts plot-s11 plot-offset review-dr7 review-model review-model-recovery review-model-perturb review-recovery flow plot-burst plot-model
 
 # the tools each command needs: make run uses the first set, make test all
 RUN_TOOLS  := ngspice iverilog vvp klayout magic signoff
@@ -40,7 +40,7 @@ run: setup-run layout
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup layout lef
 	@mkdir -p build
 	@echo "signoff/pending (open items):"; sed 's/^/  /' signoff/pending
 	@rc=0; for c in $(CONFIGS); do \
@@ -72,10 +72,18 @@ plot-s11: setup layout
 plot-offset: setup layout
 	$(PYTHON) -m puffwake.plot_offset $(PLOTS)/dr5_tt --run --corner tt --samples 200 -j 3 --out doc/img/offset_hist.png
 
-# the drawn core: build/gds/pw_core.gds and doc/img/pw_core.png (KLayout's Python, the kit's PCells)
+# the drawn blocks and the macro: build/gds/*.gds and doc/img/*.png (KLayout's Python, the kit's PCells)
+LAYOUTS  := pw_core pw_cmp pw_bias pw_rx
 layout:
-	@if [ -n "$$PYTHON_EXE" ]; then $$PYTHON_EXE layout/pw_core.py; else \
-	  KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pw_core.py; fi
+	@for s in $(LAYOUTS); do \
+	  if [ -n "$$PYTHON_EXE" ]; then $$PYTHON_EXE layout/$$s.py || exit 1; else \
+	  KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$s.py || exit 1; fi; done
+
+# the macro's abstract: Magic's LEF of build/gds/pw_rx.gds -> build/lef/pw_rx.lef
+MAGICRC  := $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+lef: layout
+	CELL=pw_rx magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef.log 2>&1 || { tail -20 build/lef.log; exit 1; }
+	@test -s build/lef/pw_rx.lef || { echo "lef: build/lef/pw_rx.lef not written"; exit 1; }
 
 # the kit's KLayout antenna deck on the drawn core: signoff runs no antenna
 # rules, so this is the project's own check (fails on any violation)

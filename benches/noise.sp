@@ -11,16 +11,21 @@ noise: sensitivity in 1 MHz from .noise
 .csparam shares_c = {shares}
 .csparam pin_c = {pin_dbm}
 
-* levels by include, leaf cells by name
-.include spice/pw_core.spice
-.include spice/pw_rx.spice
-
+* leaf cells by name
 VDD  vdd  0 {vdd}
 * 50 ohm source, carrier from ton
 VRF  src  0 dc 0 ac 0 sin(0 {vsrc} {fc} {ton})
 RS   src  rfin 50
 XX   rfin rfp rfn vct pw_xfmr k={k}
-XDUT rfp  rfn vct clk dout vdd 0 pw_rx
+* --- receiver, wired as pw_rx; the sinks through ammeters
+XCORE rfp rfn vct bb vref ibdc ib1c ib2c vdd 0 pw_core
+XBIAS vdd 0 ibd ib1 ib2 ibc vct vref pw_bias
+VMD  ibdc ibd 0
+VM1  ib1c ib1 0
+VM2  ib2c ib2 0
+* VREF decoupling, 5.05 pF
+XCVR vref 0 cap_cmim w=58u l=58u
+XCMP vref bb clk dout vdd 0 pw_cmp
 * comparator held in reset
 VCLK clk  0 0
 COUT dout 0 5f
@@ -69,13 +74,13 @@ let dd0 = 0
 
 * ---- operating point ----
 op
-let ibd = @n.xdut.xbias.xmod.nsg13_lv_nmos[ids]
-let ib1 = @n.xdut.xbias.xmo1.nsg13_lv_nmos[ids]
-let ib2 = @n.xdut.xbias.xmo2.nsg13_lv_nmos[ids]
-let dbb = v(xdut.bb) - v(xdut.vref)
-let dout1 = v(xdut.xcore.out1) - v(xdut.xcore.det)
-let dp2 = v(xdut.xcore.p2) - v(xdut.vref)
-let det0 = v(xdut.xcore.det)
+let ibd = i(vmd)
+let ib1 = i(vm1)
+let ib2 = i(vm2)
+let dbb = v(bb) - v(vref)
+let dout1 = v(xcore.out1) - v(xcore.det)
+let dp2 = v(xcore.p2) - v(vref)
+let det0 = v(xcore.det)
 let tkel = v(tk) + 273.15
 let rrt = v(rt) / 1e-6
 echo "op: sinks ibd $&ibd ib1 $&ib1 ib2 $&ib2 A; det $&det0 V"
@@ -117,7 +122,7 @@ end
 
 * ---- output noise, 1 kHz .. 1 MHz ----
 * trailing 1: spectra by device
-noise v(xdut.bb, xdut.vref) iinj dec 50 1e3 1e6 1
+noise v(bb, vref) iinj dec 50 1e3 1e6 1
 setplot previous
 let tmp = integ(onoise_spectrum^2)
 let onb = tmp[length(tmp)-1]
@@ -129,88 +134,88 @@ foreach d r.xx.r1 r.xx.r2a r.xx.r2b
   let tmp = integ(onoise_$d^2)
   let p_xf = p_xf + tmp[length(tmp)-1]
 end
-* pw_bias, every device
-* core and start-up
-foreach d n.xdut.xbias.xmn1.nsg13_lv_nmos n.xdut.xbias.xmn2.nsg13_lv_nmos n.xdut.xbias.xmsd.nsg13_lv_nmos n.xdut.xbias.xmsk.nsg13_lv_nmos n.xdut.xbias.xmp3.nsg13_lv_pmos n.xdut.xbias.xmp4.nsg13_lv_pmos n.xdut.xbias.xmsu.nsg13_lv_pmos n.xdut.xbias.xrb.nr1
-  let tmp = integ(onoise_$d^2)
-  let p_bias = p_bias + tmp[length(tmp)-1]
-end
-* CTAT share, the sum and the sinks
-foreach d n.xdut.xbias.xmpx.nsg13_lv_pmos n.xdut.xbias.xmc1.nsg13_lv_nmos n.xdut.xbias.xmc2.nsg13_lv_nmos n.xdut.xbias.xrc.nr1 n.xdut.xbias.xmpc.nsg13_lv_pmos n.xdut.xbias.xmpp.nsg13_lv_pmos n.xdut.xbias.xmps.nsg13_lv_pmos n.xdut.xbias.xmno.nsg13_lv_nmos n.xdut.xbias.xmod.nsg13_lv_nmos n.xdut.xbias.xmo1.nsg13_lv_nmos n.xdut.xbias.xmo2.nsg13_lv_nmos n.xdut.xbias.xmoc.nsg13_lv_nmos
-  let tmp = integ(onoise_$d^2)
-  let p_bias = p_bias + tmp[length(tmp)-1]
-end
-* VREF stack, VCT replica, divider, filter
-foreach d n.xdut.xbias.xmp6.nsg13_lv_pmos n.xdut.xbias.xr1.nr1 n.xdut.xbias.xr2a.nr1 n.xdut.xbias.xr2.nr1 r.xdut.xbias.xcref.r1 n.xdut.xbias.xmpr.nsg13_lv_pmos n.xdut.xbias.xmor.nsg13_lv_nmos n.xdut.xbias.xrt.nr1 n.xdut.xbias.xrbt.nr1
-  let tmp = integ(onoise_$d^2)
-  let p_bias = p_bias + tmp[length(tmp)-1]
-end
-foreach d n.xdut.xbias.xmpq.nsg13_lv_pmos n.xdut.xbias.xmnq.nsg13_lv_nmos n.xdut.xbias.xmf1.nsg13_lv_nmos n.xdut.xbias.xmf2.nsg13_lv_nmos n.xdut.xbias.xmf3.nsg13_lv_nmos n.xdut.xbias.xmf4.nsg13_lv_nmos r.xdut.xbias.xcct.r1
-  let tmp = integ(onoise_$d^2)
-  let p_bias = p_bias + tmp[length(tmp)-1]
-end
-foreach d n.xdut.xcmp.xrin.nr1 n.xdut.xcmp.xrip.nr1
-  let tmp = integ(onoise_$d^2)
-  let p_cmp = p_cmp + tmp[length(tmp)-1]
-end
-foreach d n.xdut.xcmp.xm1.nsg13_lv_pmos n.xdut.xcmp.xm2.nsg13_lv_pmos
-  let tmp = integ(onoise_$d^2)
-  let p_cmp = p_cmp + tmp[length(tmp)-1]
-end
-* core devices: schematic, shares = 1
+* devices by name: schematic views only, shares = 1
 if shares_c > 0.5
-  foreach d n.xdut.xcore.xdet.xmp1.nsg13_lv_pmos n.xdut.xcore.xdet.xmp2.nsg13_lv_pmos
+  * pw_bias, every device
+  * core and start-up
+  foreach d n.xbias.xmn1.nsg13_lv_nmos n.xbias.xmn2.nsg13_lv_nmos n.xbias.xmsd.nsg13_lv_nmos n.xbias.xmsk.nsg13_lv_nmos n.xbias.xmp3.nsg13_lv_pmos n.xbias.xmp4.nsg13_lv_pmos n.xbias.xmsu.nsg13_lv_pmos n.xbias.xrb.nr1
+    let tmp = integ(onoise_$d^2)
+    let p_bias = p_bias + tmp[length(tmp)-1]
+  end
+  * CTAT share, the sum and the sinks
+  foreach d n.xbias.xmpx.nsg13_lv_pmos n.xbias.xmc1.nsg13_lv_nmos n.xbias.xmc2.nsg13_lv_nmos n.xbias.xrc.nr1 n.xbias.xmpc.nsg13_lv_pmos n.xbias.xmpp.nsg13_lv_pmos n.xbias.xmps.nsg13_lv_pmos n.xbias.xmno.nsg13_lv_nmos n.xbias.xmod.nsg13_lv_nmos n.xbias.xmo1.nsg13_lv_nmos n.xbias.xmo2.nsg13_lv_nmos n.xbias.xmoc.nsg13_lv_nmos
+    let tmp = integ(onoise_$d^2)
+    let p_bias = p_bias + tmp[length(tmp)-1]
+  end
+  * VREF stack, VCT replica, divider, filter
+  foreach d n.xbias.xmp6.nsg13_lv_pmos n.xbias.xr1.nr1 n.xbias.xr2a.nr1 n.xbias.xr2.nr1 r.xbias.xcref.r1 n.xbias.xmpr.nsg13_lv_pmos n.xbias.xmor.nsg13_lv_nmos n.xbias.xrt.nr1 n.xbias.xrbt.nr1
+    let tmp = integ(onoise_$d^2)
+    let p_bias = p_bias + tmp[length(tmp)-1]
+  end
+  foreach d n.xbias.xmpq.nsg13_lv_pmos n.xbias.xmnq.nsg13_lv_nmos n.xbias.xmf1.nsg13_lv_nmos n.xbias.xmf2.nsg13_lv_nmos n.xbias.xmf3.nsg13_lv_nmos n.xbias.xmf4.nsg13_lv_nmos r.xbias.xcct.r1
+    let tmp = integ(onoise_$d^2)
+    let p_bias = p_bias + tmp[length(tmp)-1]
+  end
+  foreach d n.xcmp.xrin.nr1 n.xcmp.xrip.nr1
+    let tmp = integ(onoise_$d^2)
+    let p_cmp = p_cmp + tmp[length(tmp)-1]
+  end
+  foreach d n.xcmp.xm1.nsg13_lv_pmos n.xcmp.xm2.nsg13_lv_pmos
+    let tmp = integ(onoise_$d^2)
+    let p_cmp = p_cmp + tmp[length(tmp)-1]
+  end
+  foreach d n.xcore.xdet.xmp1.nsg13_lv_pmos n.xcore.xdet.xmp2.nsg13_lv_pmos
     let tmp = integ(onoise_$d^2)
     let p_pair = p_pair + tmp[length(tmp)-1]
   end
-  foreach d n.xdut.xcore.xdet.xmpt.nsg13_lv_pmos n.xdut.xcore.xdet.xmpd.nsg13_lv_pmos n.xdut.xcore.xdet.xrtg.nsg13_lv_pmos r.xdut.xcore.xdet.xctg.r1
+  foreach d n.xcore.xdet.xmpt.nsg13_lv_pmos n.xcore.xdet.xmpd.nsg13_lv_pmos n.xcore.xdet.xrtg.nsg13_lv_pmos r.xcore.xdet.xctg.r1
     let tmp = integ(onoise_$d^2)
     let p_tail = p_tail + tmp[length(tmp)-1]
   end
-  foreach d n.xdut.xcore.xdet.xrp1.nr1 n.xdut.xcore.xdet.xrp2.nr1
+  foreach d n.xcore.xdet.xrp1.nr1 n.xcore.xdet.xrp2.nr1
     let tmp = integ(onoise_$d^2)
     let p_rp = p_rp + tmp[length(tmp)-1]
   end
-  foreach d n.xdut.xcore.xa1.xm1.nsg13_lv_pmos n.xdut.xcore.xa1.xm2.nsg13_lv_pmos n.xdut.xcore.xa1.xm5.nsg13_lv_pmos n.xdut.xcore.xa1.xm7.nsg13_lv_pmos n.xdut.xcore.xa1.xmb.nsg13_lv_pmos
+  foreach d n.xcore.xa1.xm1.nsg13_lv_pmos n.xcore.xa1.xm2.nsg13_lv_pmos n.xcore.xa1.xm5.nsg13_lv_pmos n.xcore.xa1.xm7.nsg13_lv_pmos n.xcore.xa1.xmb.nsg13_lv_pmos
     let tmp = integ(onoise_$d^2)
     let p_ota1 = p_ota1 + tmp[length(tmp)-1]
   end
-  foreach d n.xdut.xcore.xa1.xm3.nsg13_lv_nmos n.xdut.xcore.xa1.xm4.nsg13_lv_nmos n.xdut.xcore.xa1.xm6.nsg13_lv_nmos
+  foreach d n.xcore.xa1.xm3.nsg13_lv_nmos n.xcore.xa1.xm4.nsg13_lv_nmos n.xcore.xa1.xm6.nsg13_lv_nmos
     let tmp = integ(onoise_$d^2)
     let p_ota1 = p_ota1 + tmp[length(tmp)-1]
   end
-  let tmp = integ(onoise_n.xdut.xcore.xa1.xrz.nr1^2)
+  let tmp = integ(onoise_n.xcore.xa1.xrz.nr1^2)
   let p_ota1 = p_ota1 + tmp[length(tmp)-1]
-  let tmp = integ(onoise_n.xdut.xcore.xf1.xrg.nr1^2)
+  let tmp = integ(onoise_n.xcore.xf1.xrg.nr1^2)
   let p_rg1 = tmp[length(tmp)-1]
-  foreach d n.xdut.xcore.xf1.xrf1.nr1 n.xdut.xcore.xf1.xrf2.nr1 n.xdut.xcore.xf1.xrf3.nr1 n.xdut.xcore.xf1.xrf4.nr1 n.xdut.xcore.xf1.xrf5.nr1 n.xdut.xcore.xf1.xrf6.nr1 n.xdut.xcore.xf1.xrf7.nr1 n.xdut.xcore.xf1.xrf8.nr1 n.xdut.xcore.xf1.xrf9.nr1
+  foreach d n.xcore.xf1.xrf1.nr1 n.xcore.xf1.xrf2.nr1 n.xcore.xf1.xrf3.nr1 n.xcore.xf1.xrf4.nr1 n.xcore.xf1.xrf5.nr1 n.xcore.xf1.xrf6.nr1 n.xcore.xf1.xrf7.nr1 n.xcore.xf1.xrf8.nr1 n.xcore.xf1.xrf9.nr1
     let tmp = integ(onoise_$d^2)
     let p_rf1 = p_rf1 + tmp[length(tmp)-1]
   end
-  foreach d n.xdut.xcore.xa2.xm1.nsg13_lv_pmos n.xdut.xcore.xa2.xm2.nsg13_lv_pmos n.xdut.xcore.xa2.xm5.nsg13_lv_pmos n.xdut.xcore.xa2.xm7.nsg13_lv_pmos n.xdut.xcore.xa2.xmb.nsg13_lv_pmos
+  foreach d n.xcore.xa2.xm1.nsg13_lv_pmos n.xcore.xa2.xm2.nsg13_lv_pmos n.xcore.xa2.xm5.nsg13_lv_pmos n.xcore.xa2.xm7.nsg13_lv_pmos n.xcore.xa2.xmb.nsg13_lv_pmos
     let tmp = integ(onoise_$d^2)
     let p_st2 = p_st2 + tmp[length(tmp)-1]
   end
-  foreach d n.xdut.xcore.xa2.xm3.nsg13_lv_nmos n.xdut.xcore.xa2.xm4.nsg13_lv_nmos n.xdut.xcore.xa2.xm6.nsg13_lv_nmos
+  foreach d n.xcore.xa2.xm3.nsg13_lv_nmos n.xcore.xa2.xm4.nsg13_lv_nmos n.xcore.xa2.xm6.nsg13_lv_nmos
     let tmp = integ(onoise_$d^2)
     let p_st2 = p_st2 + tmp[length(tmp)-1]
   end
-  let tmp = integ(onoise_n.xdut.xcore.xf2.xrg.nr1^2)
+  let tmp = integ(onoise_n.xcore.xf2.xrg.nr1^2)
   let p_st2 = p_st2 + tmp[length(tmp)-1]
 end
 
 * ---- whole baseband, 1 kHz .. 10 MHz ----
-noise v(xdut.bb, xdut.vref) iinj dec 50 1e3 1e7
+noise v(bb, vref) iinj dec 50 1e3 1e7
 let vn_bb_full = onoise_total
 
 * output density at 500 kHz
-noise v(xdut.bb, xdut.vref) iinj lin 2 500e3 505e3
+noise v(bb, vref) iinj lin 2 500e3 505e3
 setplot previous
 let en500 = mean(onoise_spectrum)
 
 * ---- gain, DET to BB - VREF ----
 ac dec 50 1e3 1e7
-let h = (v(xdut.bb) - v(xdut.vref)) / v(xdut.xcore.det)
+let h = (v(bb) - v(vref)) / v(xcore.det)
 let hdb = db(h)
 meas ac gdb find hdb at=500e3
 meas ac gmaxdb max hdb
@@ -220,10 +225,10 @@ let g_inband = 10^(gdb/20)
 let en_det = en500 / g_inband
 
 * ---- detector step, pin_dbm and +10 dB ----
-save xdut.xcore.det
+save xcore.det
 tran 20p 100n 0 20p
-meas tran d0 avg v(xdut.xcore.det) from=4n to=16n
-meas tran d1 avg v(xdut.xcore.det) from=60n to=100n
+meas tran d0 avg v(xcore.det) from=4n to=16n
+meas tran d1 avg v(xcore.det) from=60n to=100n
 let step1 = d0 - d1
 let dd0 = d0 - det0
 if abs(dd0) > 2e-3
@@ -236,8 +241,8 @@ set vsrc_hi_s = $&vsrc_hi
 alterparam vsrc = $vsrc_hi_s
 reset
 tran 20p 100n 0 20p
-meas tran e0 avg v(xdut.xcore.det) from=4n to=16n
-meas tran e1 avg v(xdut.xcore.det) from=60n to=100n
+meas tran e0 avg v(xcore.det) from=4n to=16n
+meas tran e1 avg v(xcore.det) from=60n to=100n
 let step2 = e0 - e1
 let sq_ratio = step2 / step1
 echo "det steps: $&step1 V at pin_dbm, $&step2 V 10 dB above, ratio $&sq_ratio"
@@ -291,10 +296,10 @@ if bad = 0
   echo "rppd_noise_ratio = $&rppd_ratio"
   echo "share_source_pct = $&sh_rs"
   echo "share_xfmr_pct = $&sh_xfmr"
-  echo "share_bias_pct = $&sh_bias"
-  echo "share_cmp_pct = $&sh_cmp"
-  echo "share_core_pct = $&sh_core"
   if shares_c > 0.5
+    echo "share_bias_pct = $&sh_bias"
+    echo "share_cmp_pct = $&sh_cmp"
+    echo "share_core_pct = $&sh_core"
     let sh_pair = 100 * p_pair / onb
     let sh_tail = 100 * p_tail / onb
     let sh_rp = 100 * p_rp / onb

@@ -270,8 +270,8 @@ def draw(layout):
     return top
 
 
-def picture(layout, cell, path):
-    """A small PNG of the core: one colour a layer, drawn with LayoutView."""
+def picture(layout, cell, path, extra=()):
+    """A small PNG of a cell: one colour a layer (extra: more (layer, colour, pattern)), drawn with LayoutView."""
     import klayout.lay as lay
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -282,7 +282,7 @@ def picture(layout, cell, path):
     view.cellview(index).cell_name = cell.name
     layers = [("NWell", 0xb0b0b0, 9), ("Activ", 0x30b030, 0), ("GatPoly", 0xd03030, 0),
               ("PolyRes", 0x9040b0, 0), ("Metal1", 0x3090a0, 0), ("Metal2", 0xd04080, 0),
-              ("Metal3", 0x4070d0, 0), ("Metal4", 0x40a040, 0), ("MIM", 0xd0a040, 5)]
+              ("Metal3", 0x4070d0, 0), ("Metal4", 0x40a040, 0), ("MIM", 0xd0a040, 5)] + list(extra)
     for name, colour, pattern in layers:
         lp = lay.LayerPropertiesNode()
         lp.source = "%d/%d@%d" % (*klib.LAYERS[name], index + 1)

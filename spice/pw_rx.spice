@@ -1,4 +1,8 @@
 * pw_rx: analog receiver
+* children, read by LVS and extraction
+.include pw_core.spice
+.include pw_cmp.spice
+.include pw_bias.spice
 .subckt pw_rx RFP RFN VCT CLK DOUT VDD VSS
 xcore RFP RFN VCT BB VREF IBD IB1 IB2 VDD VSS pw_core
 * INP = VREF, INN = BB
