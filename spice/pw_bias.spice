@@ -8,7 +8,7 @@
 * L 2u for the K ratio's match
 XMN1 VGN VGN VSS VSS sg13_lv_nmos w=3u l=2u ng=1
 XMN2 VGP VGN NS  VSS sg13_lv_nmos w=12u l=2u ng=4
-* RB 156 k: core 0.37 uA
+* RB 156 k: core 0.37 uA (drawn 5 x 60u)
 XRB NS VSS VSS rppd w=0.5u l=300u b=0
 * PMOS mirror 1:1, gm/ID ~11
 XMP3 VGN VGP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
@@ -29,7 +29,7 @@ XMPX CX  VGP VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
 XMC1 CX  CA  VSS VSS sg13_lv_nmos w=8u l=2u ng=1
 * MC2: follower, carries VGS1 / RC
 XMC2 CP  CX  CA  VSS sg13_lv_nmos w=2u l=1u ng=1
-* RC 560 k
+* RC 560 k (drawn 18 x 59.835u)
 XRC  CA  VSS VSS rppd w=0.5u l=1077u b=0
 * MPC: diode, MP4's density
 XMPC CP  CP  VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
@@ -51,8 +51,9 @@ XMOC IBC VGO VSS VSS sg13_lv_nmos w=3u l=2u ng=1
 * MP6: 4 x MP4, ~1.6 uA
 XMP6 VREF VGP VDD VDD sg13_lv_pmos w=4u l=2u ng=4
 * R1 7.4 k: VREF = AP + 12 mV
-XR1 VREF AP VSS rppd w=0.5u l=14.2u b=0
-* R2 98 k + 375 k: AP 0.438 V
+* 14.2u drawn as 4 x 56.8u in parallel (R2's unit)
+XR1 VREF AP VSS rppd w=0.5u l=56.8u b=0 m=4
+* R2 98 k + 375 k: AP 0.438 V (drawn 16 x 56.8u)
 XR2A AP R2M VSS rppd w=0.5u l=188u b=0
 XR2 R2M VSS VSS rppd w=0.5u l=721u b=0
 * VREF filter, 2 pF: tau ~0.8 us
@@ -64,6 +65,7 @@ XMPR VCTI VCTI AP AP sg13_lv_pmos w=16u l=0.2u ng=4
 * MOR: 0.5 uA sink, MN1 copy
 XMOR VCTI VGN VSS VSS sg13_lv_nmos w=3u l=2u ng=1
 * divider r = 0.27: RT 584 k, RBT 216 k
+* drawn 19 x 59.105u and 7 x 59.285u
 XRT VCTI VCTF VSS rppd w=0.5u l=1123u b=0
 XRBT VCTF VSS VSS rppd w=0.5u l=415u b=0
 * VCT filter: pseudo-resistor RF, CCT
