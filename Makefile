@@ -85,10 +85,11 @@ lef: layout
 	CELL=pw_rx magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef.log 2>&1 || { tail -20 build/lef.log; exit 1; }
 	@test -s build/lef/pw_rx.lef || { echo "lef: build/lef/pw_rx.lef not written"; exit 1; }
 
-# the kit's KLayout antenna deck on the drawn core: signoff runs no antenna
-# rules, so this is the project's own check (fails on any violation)
+# the kit's KLayout antenna deck on each drawn block and the macro: signoff
+# runs no antenna rules, so this is the project's own check (fails on any violation)
 antenna: setup layout
-	$(PYTHON) -m puffwake.antenna build/gds/pw_core.gds --top pw_core --work build/antenna
+	@for c in $(LAYOUTS); do \
+	  $(PYTHON) -m puffwake.antenna build/gds/$$c.gds --top $$c --work build/antenna/$$c || exit 1; done
 
 # recorded runs on the extracted core (run once; their tables are in the
 # design notes); each prints its table, a failed run stays in it
