@@ -236,10 +236,52 @@ def run_deck(work: Path, deck: str, env: dict, timeout_s: float = SPICE_TIMEOUT_
     return r.stdout, r.stderr
 
 
+def cmp_devices(netlist: str) -> dict[str, list[str]]:
+    """pw_cmp's input pair (PMOS on GP, on GN) and input RC (rppd) by instance name, in either view."""
+    m = re.search(r"^\.subckt\s+pw_cmp\b.*?^\.ends", netlist, flags=re.M | re.S | re.I)
+    if not m:
+        raise BenchError("cells.spice: no pw_cmp")
+    found = {"gp": [], "gn": [], "rc": []}
+    for line in m.group(0).splitlines():
+        tok = line.split()
+        if not tok or not tok[0].lower().startswith("x"):
+            continue
+        low = [t.lower() for t in tok]
+        if len(low) > 5 and low[5] == "sg13_lv_pmos" and low[2] in ("gp", "gn"):
+            found[low[2]].append(low[0])
+        elif len(low) > 4 and low[4] == "rppd":
+            found["rc"].append(low[0])
+    if not (found["gp"] and len(found["gp"]) == len(found["gn"]) and found["rc"]):
+        raise BenchError(f"pw_cmp: pair or input RC not found ({found})")
+    return found
+
+
+def cmpn_deck(text: str, netlist: str) -> str:
+    """The cmpn deck with the pair's and the RC's device names of this netlist."""
+    d = cmp_devices(netlist)
+
+    def total(names, fmt):
+        return " + ".join(fmt.format(n) for n in names)
+    fill = {
+        "{IP1}": total(d["gp"], "abs(@n.xcmp.{}.nsg13_lv_pmos[ids])"),
+        "{IP2}": total(d["gn"], "abs(@n.xcmp.{}.nsg13_lv_pmos[ids])"),
+        "{GM1}": total(d["gp"], "@n.xcmp.{}.nsg13_lv_pmos[gm]"),
+        "{S_PAIR}": total(d["gp"] + d["gn"], '"onoise_n.xcmp.{}.nsg13_lv_pmos"^2'),
+        "{S_RC}": total(d["rc"], '"onoise_n.xcmp.{}.nr1"^2'),
+    }
+    for key, value in fill.items():
+        if text.count(key) != 1:
+            raise BenchError(f"deck cmpn: {key} not found once")
+        text = text.replace(key, value)
+    return text
+
+
 def run_decks(work: Path, env: dict) -> dict[str, str]:
     logs = {}
     for d in DECKS:
         text = (ROOT / "benches" / "model" / f"{d}.sp").read_text()
+        if d == "cmpn":                 # the pair and the RC by name, schematic or extracted
+            text = cmpn_deck(text, (work / "cells.spice").read_text())
         if d == "rec":                  # DET under the carrier, from the rf deck
             lo = read_values(logs["rf"], "rf", ["det10_v"])["det10_v"]
             text, n = re.subn(r"^\.param detlo = \S+$", f".param detlo = {lo!r}", text, flags=re.M)

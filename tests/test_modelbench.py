@@ -404,3 +404,36 @@ def test_sv_stages_equal_their_mirror(tmp_path):
     sv = mb.read_replay(tmp_path / "replay_out.txt", len(r.grid))
     assert np.array_equal(sv[:, 0], mb.stage_run(r.u1, p, 1, p["NREC1"]))
     assert np.array_equal(sv[:, 1], mb.stage_run(r.u2, p, 2, p["NREC2"]))
+
+
+# ---------------------------------------------------------------- the cmpn deck's device names
+
+CASES = Path(__file__).parent / "cases" / "model"
+ROOT = Path(__file__).parent.parent
+
+
+def test_cmp_devices_schematic():
+    d = mb.cmp_devices((ROOT / "spice" / "pw_cmp.spice").read_text())
+    assert d == {"gp": ["xm1"], "gn": ["xm2"], "rc": ["xrip", "xrin"]}
+
+
+def test_cmp_devices_extracted():
+    d = mb.cmp_devices((CASES / "cmp_extracted.spice").read_text())
+    assert d == {"gp": ["x2", "x10"], "gn": ["x1", "x9"], "rc": ["x0", "x18", "x19"]}
+
+
+def test_cmpn_deck_filled():
+    text = mb.cmpn_deck((ROOT / "benches" / "model" / "cmpn.sp").read_text(),
+                        (CASES / "cmp_extracted.spice").read_text())
+    assert "{" not in text.split(".control", 1)[1].replace("{vdd}", "")
+    assert "let ip1 = abs(@n.xcmp.x2.nsg13_lv_pmos[ids]) + abs(@n.xcmp.x10.nsg13_lv_pmos[ids])" in text
+    assert 'let s_rc = "onoise_n.xcmp.x0.nr1"^2 + "onoise_n.xcmp.x18.nr1"^2 + "onoise_n.xcmp.x19.nr1"^2' in text
+
+
+@pytest.mark.parametrize("netlist", [
+    ".subckt pw_core A B\n.ends\n",                                         # no comparator
+    ".subckt pw_cmp INP INN\nX1 p gp tail VDD sg13_lv_pmos\n.ends\n",       # no GN device, no RC
+])
+def test_cmp_devices_missing(netlist):
+    with pytest.raises(mb.BenchError):
+        mb.cmp_devices(netlist)

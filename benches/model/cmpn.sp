@@ -64,9 +64,10 @@ alterparam gx = 1
 alterparam vpq = $vpqs
 reset
 op
-let ip1 = @n.xcmp.xm1.nsg13_lv_pmos[ids]
-let ip2 = @n.xcmp.xm2.nsg13_lv_pmos[ids]
-let gm1 = @n.xcmp.xm1.nsg13_lv_pmos[gm]
+* the pair's devices by name, from the netlist (the model bench writes them)
+let ip1 = {IP1}
+let ip2 = {IP2}
+let gm1 = {GM1}
 let vt = v(xcmp.tail)
 let vp = v(xcmp.p)
 let vq = v(xcmp.q)
@@ -89,8 +90,8 @@ setplot noise1
 let nf = length(frequency)
 let hgm = mag(ac1.hg)
 let s_all = onoise_spectrum^2
-let s_pair = "onoise_n.xcmp.xm1.nsg13_lv_pmos"^2 + "onoise_n.xcmp.xm2.nsg13_lv_pmos"^2
-let s_rc = "onoise_n.xcmp.xrin.nr1"^2 + "onoise_n.xcmp.xrip.nr1"^2
+let s_pair = {S_PAIR}
+let s_rc = {S_RC}
 let bad = 1
 let bad = (length(hgm) ne nf) or (vecmin(s_all - s_pair - s_rc) lt -1e-6 * vecmax(s_all))
 if bad <> 0
