@@ -76,12 +76,12 @@ SKSU xbk.su  0 hk 0 swhold
 .control
 set noaskquit
 * window: 30 % of nominal; start within t_lim of release, read to the step
-* (<= 10 ns); 20 us: the currents up long before VCT (0.26..0.97 ms)
+* (<= 25 ns); 20 us: the currents up long before VCT (0.26..0.97 ms)
 let t_rel = 0.1u
 let t_lim = 20u
 
 * ---- long run: VCT and DET settled; currents stay in the window ----
-tran 2n 4m 0 1u
+tran 2n 4m 0 10u
 foreach c s r k
   meas tran vcte_$c AVG v(vct$c) from=3.9m to=4m
   meas tran dete_$c AVG v(det$c) from=3.9m to=4m
@@ -102,7 +102,7 @@ end
 set lp = $curplot
 
 * ---- short run: the currents, 25 us ----
-tran 2n 25u 0 10n
+tran 2n 25u 0 25n
 set t1_s = 23u
 set t2_s = 25u
 let ok = 1
@@ -176,7 +176,7 @@ foreach c s r k
     if lnone
       echo "copy $c: not in the window at 4 ms either (long run)"
     else
-      echo "copy $c: in the window from $&lin us on (long run, steps <= 1 us)"
+      echo "copy $c: in the window from $&lin us on (long run, steps <= 10 us)"
     end
     let has_$c = 0
     let ok = 0
