@@ -1,13 +1,14 @@
 # puffwake: set-up, the main run and the tests.
 #   make run    the burst at typical on transistors, showing the decoded bits
-#   make test   pytest, the antenna deck on the drawn core, then the whole
-#               sign-off: the drawn core, the crossings and the receiver
-#               (signoff run, three configurations)
+#   make test   pytest, the antenna deck on each drawn block and the macro,
+#               then the whole sign-off: the drawn core, comparator and bias,
+#               the macro pw_rx, the crossings and the receiver (signoff run,
+#               six configurations)
 # Both install what they need first (make setup).
 SHELL    := /bin/bash
 PYTHON   ?= python3
 CONFIG   := signoff/puffwake.toml
-CONFIGS  := puffwake_core puffwake_cross puffwake
+CONFIGS  := puffwake_core puffwake_cmp puffwake_bias puffwake_rx puffwake_cross puffwake
 RUNDIR   := build/run
 # the transformer: the extracted core's Z_L at 2.45 GHz (det bench, tt)
 ZL       := 710.02-3295.8j
