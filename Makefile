@@ -83,7 +83,7 @@ layout:
 # the macro's abstract: Magic's LEF of build/gds/pw_rx.gds -> build/lef/pw_rx.lef
 MAGICRC  := $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 lef: layout
-	CELL=pw_rx magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef.log 2>&1 || { tail -20 build/lef.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pw_rx_lef.tcl > build/lef.log 2>&1 || { tail -20 build/lef.log; exit 1; }
 	@test -s build/lef/pw_rx.lef || { echo "lef: build/lef/pw_rx.lef not written"; exit 1; }
 
 # the kit's KLayout antenna deck on each drawn block and the macro: signoff
