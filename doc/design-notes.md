@@ -206,6 +206,53 @@ signoff/puffwake.toml BENCH --corner tt`).
   710.0 - 3295.8j ohm (det, tt): L1 1.807 nH, L2 256.4 nH (was 1.826 nH,
   259.9 nH on the schematic's 725.5 - 3329.8j).
 
+## Drawn bias (layout/pw_bias.py)
+
+- **Floorplan, bottom up.** The rppd unit arrays at a 1.5 um column pitch,
+  one dummy on VSS at each end of each array; the two 2 pF MIMs (36.5 um
+  square, 1,332 um2 each) over the arrays, their VSS bottom plates shielding
+  them; MPQ (0.15u x 60u) and MSU (0.15u x 30u) in an NWell column beside
+  them. The NMOS row in a ptap ring: MN1:MN2 as D B B A B B D (one unit per
+  PCell, so A is on its own diffusion); MSD, MOR, MSK, MC1, MC2; the sinks
+  as 3u/2u units D MOD MO1 MO2 MNO MO2 MO1 MOC D; MNQ x3 and MF1..MF4. The
+  PMOS row in an ntap ring: D MP6 MP6 MP3 MP4 MP6 MP6 D (1u/2u units), then
+  MPX MPC MPP MPS (single fingers: 0.5, 0.5, 0.33, 0.46 um are no multiple
+  of the 1 um unit); MPR as 4 x 4u/0.2u in a well of its own on AP.
+- **Routing.** S/D pins leave downwards and gates upwards on Metal2 to
+  Metal3 tracks; two sub-channels between rows, one for each row's pins; a
+  net in more than one sub-channel, or a port, has a Metal4 spine. The ports
+  are on Metal4 at the top edge. Dummies are shorted: VSS for NMOS and
+  resistor dummies, VDD for PMOS dummies. The inner nets that the start-up
+  bench holds or reads (vgp, vgn, ns, su, cp, ca, cx, vgo, ngr, ap, vcti,
+  vctf) are labelled on Metal3, so the extracted netlist keeps their names.
+- **Resistor units keep each value.** RB 5 x 60u = 300u; RC 18 x 59.835u =
+  1077.03u; R2A + R2 16 x 56.8u = 908.8u (909u, -0.02 %); RT 19 x 59.105u
+  = 1123.0u; RBT 7 x 59.285u = 415.0u (0.18 um longer units than RT's, so
+  that both totals and the ratio r stay exact). R1 (14.2u) is 4 of R2's
+  56.8u units in parallel, written `m=4` in the schematic: netgen merges
+  parallel rppd as W 2u, L 56.8u and would not match a single 14.2u.
+- **Size and wiring.** 129.3 x 105.1 um = 13,588 um2 against 15,000 um2
+  (`make layout`); the rppd arrays are about 60 % of it. Extracted wiring
+  806.8 fF (pex, puffwake_bias, a helper's run of signoff run
+  signoff/puffwake_bias.toml at commit 9ea8d16).
+- **Start on the extracted bias** (row bias_startup, the same run), from 0 V
+  / 1 us ramp / stuck state: tt 0.16 / 0.74 / 0.17 us, ss_cold 0.18 / 0.92
+  / 0.18 us, ff_hot 0.007 / 0.60 / 0.19 us; on the schematic at tt 0.12 /
+  0.67 / 0.12 us.
+- **Start-up bench time.** On the extracted bias the bench took 125 s of
+  CPU a corner (tt), most of it the 4 ms run's forced 1 us steps and the
+  25 us run's 10 ns steps. Those caps are now 10 us and 25 ns: 38 s a
+  corner, and the same start times within the step (tt 0.160 / 0.741 us,
+  ss_cold 0.181 / 0.921 us, ff_hot 0.006 / 0.599 us; stuck copy 0.180 us at
+  tt; `signoff sim signoff/puffwake_bias.toml startup` at the three corners).
+- **Faults.** bias_startup_off (the start-up switch's gate on VSS, in the
+  schematic and the layout script together): the stuck copy starts at 8.2
+  us at tt and 0.60 us at ff_hot, and at ss_cold enters the window only at
+  430 us (203 us on the schematic), so row bias_startup fails there.
+  bias_k_ratio_slip (layout only, one MN2 unit's drain on VGN): LVS refuses
+  it (18 NMOS against 17).
+- **Antenna.** The kit's antenna deck finds 0 violations on pw_bias.
+
 ## Recorded runs
 
 Run once on the extracted core (`make layout` at commit 9fa0b7a) with the
