@@ -15,19 +15,22 @@ XMCN  CLKB CLK  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 XMCP  CLKB CLK  VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * --- tail switch ----------------------------------------------------------------
-* L 1u: ~7 uA, pair near gm/ID 9
-XMT   TAIL CLKB VDD  VDD  sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* L 1u: ~9 uA, pair near gm/ID 9
+* W 0.4u (was 0.3u): the drawn wiring doubles P, Q, X, Y; 20 ns at ss_cold
+XMT   TAIL CLKB VDD  VDD  sg13_lv_pmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * --- input pair -----------------------------------------------------------------
 * WL 2 um2: 2.2 mV sigma
 * L 1u: less kick, less DIBL
-XM1   P    GP   TAIL VDD  sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
-XM2   Q    GN   TAIL VDD  sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+* ng 4: drawn common-centroid, 4 x 0.5u each; junctions as drawn
+XM1   P    GP   TAIL VDD  sg13_lv_pmos w=2u l=1u ng=4 as=0.38p ad=0.38p ps=1.52u pd=1.52u
+XM2   Q    GN   TAIL VDD  sg13_lv_pmos w=2u l=1u ng=4 as=0.38p ad=0.38p ps=1.52u pd=1.52u
 
 * --- cross-coupled PMOS: P -> X, Q -> Y -----------------------------------------
 * W 1u L 0.5u: ~1.1 mV at input
-XM3   X    Y    P    VDD  sg13_lv_pmos w=1u l=0.5u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
-XM4   Y    X    Q    VDD  sg13_lv_pmos w=1u l=0.5u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
+* own diffusions as drawn
+XM3   X    Y    P    VDD  sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4   Y    X    Q    VDD  sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * --- cross-coupled NMOS: regeneration ---------------------------------------------
 * L 0.5u: ~1 mV at input
