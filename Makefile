@@ -76,6 +76,7 @@ plot-offset: setup layout
 layout:
 	@if [ -n "$$PYTHON_EXE" ]; then $$PYTHON_EXE layout/pw_core.py; else \
 	  KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pw_core.py; fi
+	@if [ -n "$$PYTHON_EXE" ]; then $$PYTHON_EXE layout/pw_cmp.py; else KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pw_cmp.py; fi
 
 # the kit's KLayout antenna deck on the drawn core: signoff runs no antenna
 # rules, so this is the project's own check (fails on any violation)
