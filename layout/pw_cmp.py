@@ -327,6 +327,13 @@ def draw(layout):
     # ---- GP, GN on Metal4: resistor end, the cap's top plate, the pair's strap
     yr = snap(yt + 1.5)           # Metal4 run above the PMOS ring
     pt = (ht[0], ht[1] + 0.1)      # upper head pads, 0.4 tall
+    # antenna diodes: GP, GN reach TopMetal1 with no diffusion of their own
+    for hx, side in ((heads["GP"], L), (heads["GN"], R)):
+        dx = hx + 0.95 if side < 0 else hx - 0.95 - 0.78
+        dy = ht[1] - 0.78
+        pcell(layout, c, "dantenna", {"w": "0.78u", "l": "0.78u"}, dx, dy)
+        rect(c, "Metal1", dx + 0.09, dy + 0.09, dx + 0.69, dy + 0.69)   # M1.c1
+        rect(c, "Metal1", min(hx, dx + 0.39), ht[0], max(hx, dx + 0.39), ht[1])
     for net, hx, gx, gy in (("GP", heads["GP"], AX - XG, gp), ("GN", heads["GN"], AX + XG, gn)):
         via_stack(c, "Metal1", "Metal4", hx - 0.23, pt[0], hx + 0.23, pt[1])
         via_stack(c, "Metal1", "Metal4", gx - 0.2, gy[0] - 0.055, gx + 0.2, gy[1] + 0.055)
