@@ -12,8 +12,8 @@ cmp: the extracted comparator resolves +-1 mV within t_dout_ns of CLK rising
 * pw_rx's 5 pF (Comparator, input RC)
 .param rs = 10k
 * CLK: 8 MHz, 1 ns edges (the SDC's clock transition), through a small
-* buffer's output resistance; rises at 20 ns, then (two pulses left out
-* while INN settles, 6 tau of its 50 ns) at 395 ns
+* buffer's output resistance; rises at 20 ns, then (one pulse left out
+* while INN settles, 4.5 tau of its 50 ns: 2 % of the step left) at 270 ns
 .param rclk = 500
 * OUT: the correlator's d input and its wire
 .param cout = 5f
@@ -23,10 +23,10 @@ cmp: the extracted comparator resolves +-1 mV within t_dout_ns of CLK rising
 VDD  vdd  0 {vdd}
 VR   vr   0 {vcm}
 * INN: -dv (copy p) or +dv (copy n) about vcm for the first decision, the
-* other sign from 90 ns
-VNP  vnp  0 PWL(0 {vcm + dv} 90n {vcm + dv} 91n {vcm - dv})
-VNN  vnn  0 PWL(0 {vcm - dv} 90n {vcm - dv} 91n {vcm + dv})
-VCK  ck   0 PWL(0 0 20n 0 21n {vdd} 82.5n {vdd} 83.5n 0 395n 0 396n {vdd} 457.5n {vdd} 458.5n 0)
+* other sign from 45 ns, once the first decision has latched
+VNP  vnp  0 PWL(0 {vcm + dv} 45n {vcm + dv} 46n {vcm - dv})
+VNN  vnn  0 PWL(0 {vcm - dv} 45n {vcm - dv} 46n {vcm + dv})
+VCK  ck   0 PWL(0 0 20n 0 21n {vdd} 82.5n {vdd} 83.5n 0 270n 0 271n {vdd} 332.5n {vdd} 333.5n 0)
 
 * copy p: OUT 0 then 1
 RPP  vr   inpp {rs}
@@ -52,7 +52,8 @@ CON  outn 0 {cout}
 .save v(clkp) v(clkn) v(outp) v(outn) v(xp.gp) v(xp.gn) v(xn.gp) v(xn.gn)
 .control
 set noaskquit
-tran 20p 520n 0 20p
+* 50 ps steps: the times below to 0.05 ns
+tran 20p 395n 0 50p
 let hv = vddc / 2
 * CLK at each copy's pin crossing VDD/2, both decisions
 meas tran tp1 when v(clkp)=$&hv rise=1
