@@ -11,6 +11,13 @@ for _p in ("python", "python/pycell4klayout-api/source/python"):
 import klayout.db as db  # noqa: E402
 
 if "SG13_dev" not in db.Library.library_names():
+    # the kit's library writes and removes fixed names in the temp folder:
+    # a folder of our own, or two builds at once (faults) race on them
+    import atexit
+    import shutil
+    import tempfile
+    tempfile.tempdir = tempfile.mkdtemp(prefix="klib-")
+    atexit.register(shutil.rmtree, tempfile.tempdir, True)
     import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # layer: (GDS layer, drawing datatype), from sg13g2.lyp
