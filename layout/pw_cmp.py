@@ -26,7 +26,6 @@ H = CY + CAP + 0.7
 AX = W / 2          # the pair's axis: left half mirrors right half
 E = 0.46            # ring and its pSD beyond the inner box
 
-SW = 0.29           # M2 stub and M3 track width
 TP = 0.7            # track pitch
 GS = 1.0            # gate stub beside its landing strip: little coupling to the drain
 YN = 1.3            # NMOS row: Activ's lower edge
@@ -46,7 +45,6 @@ def label(cell, name, metal, x, y):
     cell.shapes(klib.layer(cell.layout(), metal, klib.TEXT)).insert(t)
 
 
-STUB = {"N": ("Metal2", "Via2"), "P": ("Metal4", "Via3")}
 MIRROR = {"P": "Q", "Q": "P", "X": "Y", "Y": "X", "QL": "QB", "QB": "QL", "NA": "NB", "NB": "NA"}
 
 
