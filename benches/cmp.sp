@@ -4,12 +4,12 @@ cmp: the extracted comparator resolves +-1 mV within t_dout_ns of CLK rising
 * first with the other sign (its latch must hold), then, after INN has
 * stepped and settled while CLK stays low, with the judged sign, so OUT
 * must change within the window
-* vcm: VREF's level, 0.45 V (Interfaces, VREF: pw_bias sets it 12 mV
-* above AP); INP stays at it, INN steps between vcm + dv and vcm - dv
-.param vcm = 0.45
+* the levels from the IP's own bias (its schematic: not drawn in this
+* configuration): INP on VREF with pw_rx's 5 pF, as in pw_rx; INN at
+* VREF + dv or VREF - dv
+.include spice/pw_bias.spice
 .param dv = 1m
-* rs: stage 2's output at INN, the same on the VREF side, which also keeps
-* pw_rx's 5 pF (Comparator, input RC)
+* rs: stage 2's output at INN (Comparator, input RC)
 .param rs = 10k
 * CLK: 8 MHz, 1 ns edges (the SDC's clock transition), through a small
 * buffer's output resistance; rises at 20 ns, then (one pulse left out
@@ -21,22 +21,27 @@ cmp: the extracted comparator resolves +-1 mV within t_dout_ns of CLK rising
 .option method=gear reltol=1e-4
 
 VDD  vdd  0 {vdd}
-VR   vr   0 {vcm}
-* INN: -dv (copy p) or +dv (copy n) about vcm for the first decision, the
+* INN: +dv (copy p) or -dv (copy n) from VREF for the first decision, the
 * other sign from 45 ns, once the first decision has latched
-VNP  vnp  0 PWL(0 {vcm + dv} 45n {vcm + dv} 46n {vcm - dv})
-VNN  vnn  0 PWL(0 {vcm - dv} 45n {vcm - dv} 46n {vcm + dv})
+VNP  vnp  inpp PWL(0 {dv} 45n {dv} 46n {-dv})
+VNN  vnn  inpn PWL(0 {-dv} 45n {-dv} 46n {dv})
 VCK  ck   0 PWL(0 0 20n 0 21n {vdd} 82.5n {vdd} 83.5n 0 270n 0 271n {vdd} 332.5n {vdd} 333.5n 0)
 
-* copy p: OUT 0 then 1
-RPP  vr   inpp {rs}
+* copy p: OUT 0 then 1; its bias, sinks to VDD, IBC and VCT open
+XBP  vdd 0 bdp b1p b2p bcp bvp inpp pw_bias
+VLDP vdd bdp 0
+VL1P vdd b1p 0
+VL2P vdd b2p 0
 XCRP inpp 0 cap_cmim w=58u l=58u
 RPN  vnp  innp {rs}
 RCP  ck   clkp {rclk}
 XP   inpp innp clkp outp vdd 0 pw_cmp
 COP  outp 0 {cout}
 * copy n: OUT 1 then 0
-RNP  vr   inpn {rs}
+XBN  vdd 0 bdn b1n b2n bcn bvn inpn pw_bias
+VLDN vdd bdn 0
+VL1N vdd b1n 0
+VL2N vdd b2n 0
 XCRN inpn 0 cap_cmim w=58u l=58u
 RNN  vnn  innn {rs}
 RCN  ck   clkn {rclk}

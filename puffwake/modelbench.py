@@ -251,7 +251,7 @@ def cmp_devices(netlist: str) -> dict[str, list[str]]:
             found[low[2]].append(low[0])
         elif len(low) > 4 and low[4] == "rppd":
             found["rc"].append(low[0])
-    if not (found["gp"] and len(found["gp"]) == len(found["gn"]) and found["rc"]):
+    if not (found["gp"] and found["gn"] and found["rc"]):
         raise BenchError(f"pw_cmp: pair or input RC not found ({found})")
     return found
 
