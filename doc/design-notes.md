@@ -206,6 +206,71 @@ signoff/puffwake.toml BENCH --corner tt`).
   710.0 - 3295.8j ohm (det, tt): L1 1.807 nH, L2 256.4 nH (was 1.826 nH,
   259.9 nH on the schematic's 725.5 - 3329.8j).
 
+## Drawn comparator (layout/pw_cmp.py)
+
+- **Floorplan.** 55.52 x 29.52 um = 1,639 um2 against 2,000 um2 (`make
+  layout`). The two 1 pF MIMs (25.8 um square, top plate GP/GN, Metal5
+  bottom plate VSS) cover everything; the plates are joined over the rows so
+  the pair's middle strips see VSS above like the outer ones.
+- **Input RC.** 3 x rppd 0.5 x 26.33 um in series at each side (78.99 um).
+  INP/INN end below; GP/GN end above, with a 0.78 um dantenna each: the
+  TopMetal1 plates reach the gates with no diffusion in the cell, and
+  without the diodes the kit's antenna deck found 16 Ant.b violations. The
+  diodes are in the schematic too.
+- **Rows.** NMOS row below, PMOS row in an ntap ring above, a channel
+  between them: one Metal3 track a net; NMOS stubs come up on Metal2, PMOS
+  stubs down on Metal2, or on Metal4 where they would meet an NMOS stub.
+- **Pair.** One 10-finger PCell, dummy A A B B B B A A dummy, 0.5 x 1 um
+  fingers (ng 4 in the schematic), dummies on TAIL. The GP strap runs above
+  and the GN strap below, both over all eight fingers; all 11 pair stubs on
+  Metal4, so P and Q strips have the same neighbours.
+- **Symmetry.** The latch's nets are stacked symmetrically about P-Q (OUT,
+  CLK, CLKB, NA, QL, X, P, Q, Y, QB, NB, gap, TAIL), mirrored nets get
+  mirrored track spans, Metal4 jumpers are mirrored. 0.1 to 0.2 fF of P/Q
+  imbalance is about 1 mV at the input (an input ratio of gm/ID x dV = 0.9
+  %/mV equals dC/C on a ~15 fF node): found by averaging mirrored coupling
+  capacitances in the extracted netlist; averaging P/Q alone cleared the
+  offset. Extracted wiring (fF): P 8.6, Q 8.4, X 15.7, Y 16.2, TAIL 9.3, GP
+  18.4, GN 20.1, CLKB 13.4, QL 12.0, QB 14.1; 144.3 fF in all (pex,
+  puffwake_cmp, a helper's run at commit b3ad1f4).
+- **The tail grew, 0.3u to 0.4u (L 1u).** The wiring roughly doubles P, Q, X
+  and Y: the ss_cold decision went from 8.5 ns (schematic) to 21.1 ns, past
+  the 20 ns. Attempts (helper's runs of the cmp bench, ideal 0.45 V common
+  mode): 0.4u 18.1 to 18.3 ns at ss_cold, 10.1 at tt, 7.8 to 7.9 at ff_hot;
+  0.45u passed tt and ss_cold but a sign failed at ff_hot (offset); 0.6u
+  failed tt (offset). The tail current (~9 uA) is scaled from the width,
+  not measured.
+- **Row cmp_resolve (benches/cmp.sp).** Two copies of the extracted cell,
+  each with its own pw_bias (from its file) for VREF and pw_rx's 5 pF on
+  INP; INN = VREF +- 1 mV through 10 k (stage 2's output). Each copy
+  decides twice: first with the other sign (its latch must hold), then,
+  after INN has stepped and settled for 4.5 tau (one CLK pulse left out),
+  with the judged sign. t_res is the last instant within 120 ns of CLK
+  rising (at the pin, VDD/2) at which OUT is wrong; slack_ns = t_dout_ns -
+  the worst of the four decisions, row min 0. CLK 8 MHz with 1 ns edges
+  through 500 ohm; OUT loaded with 5 fF. On the IP's VREF (`signoff sim
+  signoff/puffwake_cmp.toml cmp`, the three corners): t_res 10.16 / 15.86 /
+  8.47 ns, slack 9.84 / 4.14 / 11.53 ns at tt / ss_cold / ff_hot; the pair
+  sees +1.07 to +1.09 and -0.85 to -0.89 mV at the judged edge (the kick).
+  With the ideal 0.45 V common mode of the first cut the slack at ss_cold
+  was 1.69 ns.
+- **One number for DR20.** t_dout_ns = 20 is kept only in
+  flow/dout_delay.sp: the deck `.include`s it, and flow/pw_corr.sdc reads it
+  with a Tcl regexp (beside SDC_FILE, then PW_SDC, then its own folder) and
+  stops if it is missing. The flow on that SDC (a helper's run of
+  `python3 -m puffwake.flowbench`): setup slack 10.64 ns, hold 0.097 ns,
+  DRC 0, 27.78 uW, as before.
+- **Faults.** cmp_inp_quarter (one of M1's four fingers on GP, three with
+  their gate on TAIL, schematic and layout): LVS matches, cmp_resolve fails
+  at every corner (slack about -100 ns); in puffwake it aims at
+  model_address. cmp_latch_swap (layout only, the NMOS latch pair's gates
+  swapped): LVS refuses it.
+- **klib's PCell temp file.** The kit's PCell library writes and removes a
+  fixed temp file; two `make layout` at once (a run's fault builds in
+  parallel) crashed one with FileNotFoundError. klib gives it a private
+  temp folder.
+- **Antenna.** 0 violations on the final GDS.
+
 ## Drawn bias (layout/pw_bias.py)
 
 - **Floorplan, bottom up.** The rppd unit arrays at a 1.5 um column pitch,
