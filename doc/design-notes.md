@@ -206,6 +206,40 @@ signoff/puffwake.toml BENCH --corner tt`).
   710.0 - 3295.8j ohm (det, tt): L1 1.807 nH, L2 256.4 nH (was 1.826 nH,
   259.9 nH on the schematic's 725.5 - 3329.8j).
 
+## The macro pw_rx (layout/pw_rx.py)
+
+- **Floorplan.** The core at the origin; the bias left of it, turned 270
+  degrees so that its ports (its top edge) face the core; the comparator
+  above the core, INP on its left beside VREF's port, INN on its right
+  beside BB's; the 5.05 pF VREF MIM above the bias. The blocks are joined by
+  straight wires on named metals: Metal4 along, Metal3 across, one track a
+  net at a 2 um pitch in the gap between the bias and the core (7 tracks),
+  under the core (5) and over it (4); no router. VDD and VSS are two 3 um
+  Metal5 rings, VSS inner; each block's supply reaches its ring by its own
+  track; the MIM's bottom plate joins the VSS ring on Metal5.
+- **Pins.** RFP and RFN (Metal2) straight down from the core's ports to the
+  bottom edge, side by side 5.7 um apart, with VCT (Metal3) beside them;
+  CLK and DOUT (Metal3) at the top edge; VDD and VSS are the rings' left
+  sides (Metal5).
+- **First cut: bias under the core.** With the bias below the core and the
+  RF inputs running 145 um past it to the edge, |S11| on the extracted
+  macro was -8.4 to -9.9 dB (the Metal2 lines add some 10 fF a side to the
+  detector's 18.6 fF input). With the bias beside the core the RF inputs
+  are 25 um long and |S11| is -17.2 to -23.4 dB (rx_s11, k 0.75 to 0.85,
+  the three corners; the blocks' first cuts). The transformer stays solved
+  for the core's own Z_L.
+- **Row rx_s11 (benches/rx_s11.sp).** |S11| at 2.45 GHz through pw_xfmr on
+  the extracted macro. The DC solution at ff_hot leaves the comparator's SR
+  latch at its metastable point (QL = QB, a crowbar of ~60 uA), which no
+  nodeset moved (the operating point falls back to gmin stepping); the
+  bench therefore checks the supply current and VCT after one CLK pulse, in
+  a 200 ns transient, and takes the match from the DC point (the latch sits
+  behind the whole baseband chain, apart from RFP and RFN).
+- **Abstract.** Magic's `lef write -hide` on the GDS (`make lef`,
+  layout/pw_rx_lef.tcl), with each pin's direction and use set first: pins
+  on their own metal, obstructions over the rest; the sign-off's lef check
+  passes (puffwake_rx).
+
 ## Drawn comparator (layout/pw_cmp.py)
 
 - **Floorplan.** 55.52 x 29.52 um = 1,639 um2 against 2,000 um2 (`make
