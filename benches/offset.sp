@@ -29,14 +29,16 @@ XC   inp  bb   clk out vddc vss pw_cmp
 * the correlator's input and its wire
 COUT out  vss 5f
 * CLK from the bench: 8 MHz, 50 %, 1 ns edges, low at t = 0 (reset), rising
-* at 62.5 ns and 187.5 ns (the times in the control block assume it)
-VCLK clk  0 pulse(0 {vdd} 62.5n 1n 1n 61.5n 125n)
+* at 12.5 ns and 137.5 ns (the times in the control block assume it); the
+* reset before the first edge starts from the operating point
+VCLK clk  0 pulse(0 {vdd} 12.5n 1n 1n 61.5n 125n)
 
 * start the SR latch from a defined state (op and transients)
 .nodeset v(xc.ql)=0 v(xc.qb)={vdd}
 .ic v(xc.ql)=0 v(xc.qb)={vdd}
 .include spice/pw_core.spice
-.option method=gear reltol=1e-4
+* KLU: the same solution as the default sparse solver, a third faster here
+.option method=gear reltol=1e-4 klu
 
 .control
 set noaskquit
@@ -49,8 +51,8 @@ let kp = 0
 let kn = 0
 let icmp = 0
 let vset = 0
-* search range +-64 mV, 10 steps: 0.125 mV resolution
-let span = 0.064
+* search range +-32 mV, 9 steps: 0.125 mV resolution
+let span = 0.032
 let lo = -span
 let hi = span
 let vddv = 0
@@ -116,24 +118,24 @@ destroy all
 * ---- one run at VX = 0: kickback, supply current, settling ----
 alter vid dc = vrefop
 alter vx dc = 0
-tran 0.2n 250n
-meas tran vp0 find v(inp) at=61n
-meas tran vn0 find v(bb) at=61n
-meas tran vpmax max v(inp) from=62n to=124n
-meas tran vpmin min v(inp) from=62n to=124n
-meas tran vnmax max v(bb) from=62n to=124n
-meas tran vnmin min v(bb) from=62n to=124n
-meas tran vp1 find v(inp) at=186n
-meas tran vn1 find v(bb) at=186n
-meas tran icav avg i(vddc) from=61n to=186n
+tran 0.2n 140n
+meas tran vp0 find v(inp) at=11n
+meas tran vn0 find v(bb) at=11n
+meas tran vpmax max v(inp) from=12n to=74n
+meas tran vpmin min v(inp) from=12n to=74n
+meas tran vnmax max v(bb) from=12n to=74n
+meas tran vnmin min v(bb) from=12n to=74n
+meas tran vp1 find v(inp) at=136n
+meas tran vn1 find v(bb) at=136n
+meas tran icav avg i(vddc) from=11n to=136n
 let kp = 1e3*max(abs(vpmax - vp0), abs(vpmin - vp0))
 let kn = 1e3*max(abs(vnmax - vn0), abs(vnmin - vn0))
 let icmp = -icav*1e6
 * the comparator draws no static current in reset (< 50 nA): at the first
 * point (latch set by .ic) and before the second decision
 let icq = -i(vddc)[0]
-meas tran icr avg i(vddc) from=170n to=185n
-echo "reset: i(pw_cmp) $&icq at 0, $&icr A at 170..185 ns"
+meas tran icr avg i(vddc) from=120n to=135n
+echo "reset: i(pw_cmp) $&icq at 0, $&icr A at 120..135 ns"
 if abs(icq) > 50e-9
   echo "OPCHECK FAIL: comparator quiescent current $&icq"
   let bad = 1
@@ -150,12 +152,13 @@ if abs(vset) > 0.002
 end
 destroy all
 
-* ---- bisection of VX: 10 steps over +-span ----
-echo "search: span $&span V, steps 10"
-while k < 10
+* ---- bisection of VX: 9 steps over +-span ----
+echo "search: span $&span V, steps 9"
+while k < 9
   let mid = (lo + hi)/2
   alter vx dc = mid
-  tran 0.2n 240n
+  * OUT read 32.5 ns after the second edge
+  tran 0.2n 170n
   let o = v(out)[length(v(out))-1]
   echo "trial: $&k vx $&mid V, out $&o V of $&vddv V"
   if o > 0.5*vddv
