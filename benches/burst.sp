@@ -6,6 +6,8 @@ burst: the receiver recovers a 4 us burst
 .param corr_dly_ns = 0
 .param k = 0.8
 .param fc = 2.45e9
+* the time step: a tenth of the carrier's period (40.8 ps at 2.45 GHz)
+.param tstep = '0.1/fc'
 * open-circuit peak of the 50 ohm source for the available power
 .param pdbm = {pin_dbm}
 .param vpk = '2*sqrt(2*50*pwr(10, (pdbm - 30)/10))'
@@ -40,11 +42,13 @@ burst: the receiver recovers a 4 us burst
 .csparam tw_s = 'tw'
 .csparam tstop_s = 'tstop'
 .csparam tarm_s = 'tarm'
+.csparam tstep_s = 'tstep'
 .csparam lon_s = 'lon'
 .csparam ldbm_s = 'ldbm'
 .csparam gap_s = 'gapu*1u'
-* reltol 1e-3: margins within 4 mV of 1e-4 at -40 dBm, at half the time
-.option method=gear reltol=1e-3
+* reltol 1e-3: margins within 4 mV of 1e-4 at -40 dBm, at half the time;
+* KLU: the sparse solver's solution, faster
+.option method=gear reltol=1e-3 klu
 
 VDD vdd 0 {vdd}
 
@@ -121,7 +125,8 @@ let inom = 48.5e-6
 * d_cosim's simulation runs once, so there is one analysis: the transient,
 * whose first point is the operating point that the check reads.
 let tstp = tstop_s
-tran 40p $&tstp 0 40p
+let tst = tstep_s
+tran $&tst $&tstp 0 $&tst
 let tcl = 125e-9
 let tbn = tb_s * 1e9
 let tcn = tc_s * 1e9
