@@ -10,7 +10,8 @@ det: detector in the core
 .param te = 10n
 
 .include spice/pw_core.spice
-.option method=gear reltol=1e-4
+* KLU: the sparse solver's solution, faster (no .noise here)
+.option method=gear reltol=1e-4 klu
 
 * --- 50 ohm source, pw_xfmr, pw_core, pw_bias ------------------------------
 VDD vdd 0 {vdd}

@@ -7,7 +7,8 @@ model big: the stages forced out of their linear range
 .param det0 = 0.35
 * forcing conductance (1 kohm source)
 .param gf = 1m
-.option method=gear reltol=1e-3
+* KLU: the sparse solver's solution, faster
+.option method=gear reltol=1e-3 klu
 
 VDD vdd 0 {vdd}
 RSRC 0 rfin 50

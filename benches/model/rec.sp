@@ -7,7 +7,8 @@ model rec: the baseband's recovery after a -10 dBm burst, DET forced
 .param detlo = 0.005
 * forcing conductance (1 kohm: DET falls in ~1 ns, as under the carrier)
 .param gf = 1m
-.option method=gear reltol=1e-4
+* KLU: the sparse solver's solution, faster
+.option method=gear reltol=1e-4 klu
 
 VDD vdd 0 {vdd}
 RSRC 0 rfin 50

@@ -21,7 +21,8 @@ model rf: the receiver's carrier steps, for the model's detector
 .param s1 = 1
 .param s2 = 0
 * trap: gear at 40 ps damps the carrier (DET's step -25 %)
-.option method=trap reltol=1e-3
+* KLU: the sparse solver's solution, faster
+.option method=trap reltol=1e-3 klu
 
 VDD vdd 0 {vdd}
 * envelope: -40 dBm from t1, -10 dBm from t2, off at t3
