@@ -14,7 +14,7 @@ XRX rfp rfn vct clk dout vdd 0 pw_rx
 VCLK clk 0 PWL(0 0 50n 0 50.1n {vdd} 112.5n {vdd} 112.6n 0)
 * correlator input and wire
 COUT dout 0 5f
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set noaskquit

@@ -1,7 +1,7 @@
 startup: pw_bias from 0 V, a supply ramp and its stuck state
 
 .include spice/pw_det.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * No uic: the operating point at t = 0 holds S and R at 0 V (supplies at 0)
 * and K in its stuck state (supply up, gates held). Each copy is released at
