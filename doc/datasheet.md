@@ -21,9 +21,9 @@ specification binds it from -40 to -10 dBm at the 50 ohm input, within
 | pw_det | balanced sg13_lv PMOS pair in weak inversion, body at DET, 3 uA tail, R_p 16 k | spice/pw_det.spice |
 | pw_bbamp, pw_ota | two AC-coupled two-stage Miller shelf stages, x10 each, unity DC gain through Cg | spice/pw_bbamp.spice, spice/pw_ota.spice |
 | pw_core | pw_det + both stages, drawn: 429.6 x 272.2 um (0.117 mm2); DRC clean against the kit's KLayout decks (front and back end with the recommended rules, and the maximal set; density not run), LVS match, no violation of the kit's antenna deck | layout/pw_core.py |
-| pw_cmp | StrongARM with SR latch, decides on CLK rising | spice/pw_cmp.spice |
-| pw_bias | constant-gm bias with start-up; VCT, VREF, IBD, IB1, IB2 | spice/pw_bias.spice |
-| pw_rx | pw_core + pw_cmp + pw_bias, the analog IP | spice/pw_rx.spice |
+| pw_cmp | StrongARM with SR latch, decides on CLK rising; drawn: 55.5 x 29.5 um (1,639 um2); DRC, LVS, the kit's antenna deck; row cmp_resolve (+-1 mV within DOUT's 20 ns) | spice/pw_cmp.spice, layout/pw_cmp.py |
+| pw_bias | constant-gm bias with start-up; VCT, VREF, IBD, IB1, IB2; drawn: 129.3 x 105.1 um (13,588 um2); DRC, LVS, the kit's antenna deck; row bias_startup (start from the stuck state) | spice/pw_bias.spice, layout/pw_bias.py |
+| pw_rx | pw_core + pw_cmp + pw_bias + the 5 pF VREF MIM, the analog IP as one macro with its LEF ("The macro pw_rx" below) | spice/pw_rx.spice, layout/pw_rx.py |
 | pw_corr | correlator: preamble framing, three candidate paths, Manchester, address match | rtl/pw_corr.sv |
 
 ## Pins
