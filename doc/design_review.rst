@@ -7,7 +7,8 @@ F4) and of the reviews of the built receiver (M1 to M24), with its
 failing case, its severity, the fix (or the reason for none), the test or run that covers it,
 and its state. Rows and benches are those of the sign-off configurations
 (``signoff/puffwake.toml``, ``signoff/puffwake_core.toml``,
-``signoff/puffwake_cross.toml``); "CI" is the whole sign-off inside
+``signoff/puffwake_cmp.toml``, ``signoff/puffwake_bias.toml``,
+``signoff/puffwake_rx.toml``, ``signoff/puffwake_cross.toml``); "CI" is the whole sign-off inside
 ``bash .ci/run`` on a clean clone; "BENCH, CORNER" is ``signoff sim
 signoff/puffwake.toml BENCH --corner CORNER``. Figures are on the extracted
 core unless the row says schematic.
@@ -161,16 +162,16 @@ built yet; on ``signoff/pending``).
      - Faults stop reaching their rows once the comparator and bias are drawn
      - A patch to a drawn block's SPICE file changes nothing that the rows simulate (DR14 again).
      - high
-     - Not built: the comparator and the bias are not drawn yet; a fault on a drawn block will patch its schematic and its layout script together.
-     - none yet
-     - not built
+     - Fixed: every fault on a drawn block patches its schematic and its layout script together with build = "make layout" (ota_miller_tenth, cmp_inp_quarter, bias_startup_off), so LVS matches and the extracted netlist carries the slip; cmp_inp_quarter aims at the comparator's row in puffwake_cmp and, in puffwake, at model_address; bias_startup_off at the bias's row; the layout-only faults cmp_latch_swap, bias_k_ratio_slip and ota_diode_open at LVS.
+     - CI: each [[fault]] of the six configurations caught
+     - fixed
    * - DR20
      - The comparator's own row and the flow's SDC must agree on DOUT's time
      - The SDC gives DOUT 20 ns from CLK rising; a comparator row allowing more passes a part with negative real slack.
      - medium
-     - Not built: the comparator's own configuration and row come with its layout.
-     - none yet
-     - not built
+     - Fixed: t_dout_ns = 20 lives only in flow/dout_delay.sp, which the comparator's deck includes and the SDC reads; row cmp_resolve (puffwake_cmp) needs slack_ns = t_dout_ns - t_res >= 0 at every corner on the extracted comparator, +-1 mV about the IP's VREF.
+     - row cmp_resolve (puffwake_cmp); flow_setup on the same SDC
+     - fixed
    * - DR21
      - The additions overrun the CI budget
      - The burst's 40 ps step makes a 915 MHz burst cost the same as a 2.45 GHz one; more configurations add their runs and fault reruns.
