@@ -13,7 +13,7 @@ RUNDIR   := build/run
 # the transformer: the extracted core's Z_L at 2.45 GHz (det bench, tt)
 ZL       := 710.02-3295.8j
 
-.PHONY: setup setup-run run test pytest antenna lef signoff xfmr gmid charts layout clean review-dr2 review-m10-phase review-dr4 review-dr5 review-chain cross-bursts plot-s11 plot-offset review-dr7 review-model review-model-recovery review-model-perturb review-recovery flow plot-burst plot-model
+.PHONY: setup setup-run run test pytest antenna lef cdl signoff xfmr gmid charts layout clean review-dr2 review-m10-phase review-dr4 review-dr5 review-chain cross-bursts plot-s11 plot-offset review-dr7 review-model review-model-recovery review-model-perturb review-recovery flow plot-burst plot-model
 
 # the tools each command needs: make run uses the first set, make test all
 RUN_TOOLS  := ngspice iverilog vvp klayout magic signoff
@@ -51,7 +51,7 @@ signoff: setup layout lef
 	echo "verdicts:"; for c in $(CONFIGS); do echo "  $$c: $$(tail -n 1 build/signoff_$$c.log)"; done; \
 	exit $$rc
 
-test: pytest antenna signoff
+test: pytest antenna cdl signoff
 
 # generators (their outputs are committed with a header naming the command)
 xfmr:
@@ -85,6 +85,10 @@ MAGICRC  := $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 lef: layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pw_rx_lef.tcl > build/lef.log 2>&1 || { tail -20 build/lef.log; exit 1; }
 	@test -s build/lef/pw_rx.lef || { echo "lef: build/lef/pw_rx.lef not written"; exit 1; }
+
+# the macro's CDL netlist from its SPICE view -> build/cdl/pw_rx.cdl
+cdl:
+	$(PYTHON) -m puffwake.cdl spice/pw_rx.spice --top pw_rx --out build/cdl/pw_rx.cdl
 
 # the kit's KLayout antenna deck on each drawn block and the macro: signoff
 # runs no antenna rules, so this is the project's own check (fails on any violation)
