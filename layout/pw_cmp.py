@@ -325,11 +325,15 @@ def draw(layout):
     # ---- GP, GN on Metal4: resistor end, the cap's top plate, the pair's strap
     yr = snap(yt + 1.5)           # Metal4 run above the PMOS ring
     pt = (ht[0], ht[1] + 0.1)      # upper head pads, 0.4 tall
-    # antenna diodes: GP, GN reach TopMetal1 with no diffusion of their own
+    # antenna: GP, GN reach TopMetal1 with no diffusion of their own; an n+
+    # tie (0.78 um square, no diode marker: no device, its junction in the
+    # extracted C) gives each its discharge path
     for hx, side in ((heads["GP"], L), (heads["GN"], R)):
         dx = hx + 0.95 if side < 0 else hx - 0.95 - 0.78
         dy = ht[1] - 0.78
-        pcell(layout, c, "dantenna", {"w": "0.78u", "l": "0.78u"}, dx, dy)
+        rect(c, "Activ", dx, dy, dx + 0.78, dy + 0.78)
+        for cx0, cy0 in ((0.14, 0.14), (0.48, 0.14), (0.14, 0.48), (0.48, 0.48)):
+            rect(c, "Cont", dx + cx0, dy + cy0, dx + cx0 + 0.16, dy + cy0 + 0.16)
         rect(c, "Metal1", dx + 0.09, dy + 0.09, dx + 0.69, dy + 0.69)   # M1.c1
         rect(c, "Metal1", min(hx, dx + 0.39), ht[0], max(hx, dx + 0.39), ht[1])
     for net, hx, gx, gy in (("GP", heads["GP"], AX - XG, gp), ("GN", heads["GN"], AX + XG, gn)):

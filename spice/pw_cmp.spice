@@ -8,9 +8,8 @@ XRIP  INP  GP   VSS  rppd w=0.5u l=79u b=0
 XRIN  INN  GN   VSS  rppd w=0.5u l=79u b=0
 XCIP  GP   VSS  cap_cmim w=25.8u l=25.8u
 XCIN  GN   VSS  cap_cmim w=25.8u l=25.8u
-* antenna diodes: GP, GN reach TopMetal1 with no diffusion in the cell
-XDAP  VSS  GP   dantenna l=0.78u w=0.78u
-XDAN  VSS  GN   dantenna l=0.78u w=0.78u
+* antenna: GP, GN reach TopMetal1; an n+ tie on each in the layout (no
+* device; its junction is in the extracted C)
 
 * --- clock inverter, minimum devices -------------------------------------------
 * as/ad/ps/pd: kit's end diffusion
