@@ -247,10 +247,16 @@ signoff/puffwake.toml BENCH --corner tt`).
   bottom plate VSS) cover everything; the plates are joined over the rows so
   the pair's middle strips see VSS above like the outer ones.
 - **Input RC.** 3 x rppd 0.5 x 26.33 um in series at each side (78.99 um).
-  INP/INN end below; GP/GN end above, with a 0.78 um dantenna each: the
-  TopMetal1 plates reach the gates with no diffusion in the cell, and
-  without the diodes the kit's antenna deck found 16 Ant.b violations. The
-  diodes are in the schematic too.
+  INP/INN end below; GP/GN end above. The TopMetal1 plates reach the gates
+  with no diffusion in the cell: the kit's antenna deck found 16 Ant.b
+  violations. The first fix, a 0.78 um dantenna on each (in the schematic
+  too), made every transient deck with the comparator several times slower
+  (the model's big deck: 110 s for 108 us with the comparator without the
+  diodes, unfinished after 8 min with them, the rest of the netlist the
+  same; its 15 min deck time-out tripped in the model bench). Each now has
+  an n+ tie instead: the same 0.78 um Activ square with its contacts and no
+  diode marker, which the antenna deck counts as a discharge path and the
+  extraction keeps as junction C, no device. 0 antenna violations.
 - **Rows.** NMOS row below, PMOS row in an ntap ring above, a channel
   between them: one Metal3 track a net; NMOS stubs come up on Metal2, PMOS
   stubs down on Metal2, or on Metal4 where they would meet an NMOS stub.
