@@ -96,7 +96,9 @@ XCMP vref inn clk dout vdd 0 pw_cmp
 .ic v(xcmp.ql)=0 v(xcmp.qb)={vdd}
 
 * --- clock and the co-simulated correlator
-VCLK clk 0 PULSE(0 {vdd} 'clkd*1n' 100p 100p 62.4n 125n)
+* CLK through a small buffer's output resistance (500 ohm, as the comparator row)
+VCLK clk0 0 PULSE(0 {vdd} 'clkd*1n' 100p 100p 62.4n 125n)
+RCLK clk0 clk 500
 * the correlator's clock: CLK delayed by {corr_dly_ns} (DR7)
 .param cdly = {corr_dly_ns}
 VCLKC clkc 0 PULSE(0 {vdd} '(clkd + cdly)*1n' 100p 100p 62.4n 125n)

@@ -31,7 +31,9 @@ COUT out  vss 5f
 * CLK from the bench: 8 MHz, 50 %, 1 ns edges, low at t = 0 (reset), rising
 * at 12.5 ns and 137.5 ns (the times in the control block assume it); the
 * reset before the first edge starts from the operating point
-VCLK clk  0 pulse(0 {vdd} 12.5n 1n 1n 61.5n 125n)
+* CLK through a small buffer's output resistance (500 ohm, as the comparator row)
+VCLK clk0 0 pulse(0 {vdd} 12.5n 1n 1n 61.5n 125n)
+RCLK clk0 clk 500
 
 * start the SR latch from a defined state (op and transients)
 .nodeset v(xc.ql)=0 v(xc.qb)={vdd}

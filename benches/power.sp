@@ -23,7 +23,9 @@ VM2  ib2c ib2 0
 XCVR vref 0 cap_cmim w=58u l=58u
 XCMP vref bb clk dout vddc 0 pw_cmp
 * CLK 8 MHz, low at t = 0
-VCLK clk  0 pulse(0 {vdd} {0.5/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
+* CLK through a small buffer's output resistance (500 ohm, as the comparator row)
+VCLK clk0 0 pulse(0 {vdd} {0.5/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
+RCLK clk0 clk 500
 * correlator input and wire
 COUT dout 0 5f
 

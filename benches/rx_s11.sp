@@ -11,7 +11,9 @@ RPORT src rfin 50
 XT rfin rfp rfn vct pw_xfmr k={k}
 XRX rfp rfn vct clk dout vdd 0 pw_rx
 * CLK: one clock pulse, then low (the comparator in reset)
-VCLK clk 0 PWL(0 0 50n 0 50.1n {vdd} 112.5n {vdd} 112.6n 0)
+* CLK through a small buffer's output resistance (500 ohm, as the comparator row)
+VCLK clk0 0 PWL(0 0 50n 0 50.1n {vdd} 112.5n {vdd} 112.6n 0)
+RCLK clk0 clk 500
 * correlator input and wire
 COUT dout 0 5f
 .option method=gear reltol=1e-4 klu

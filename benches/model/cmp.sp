@@ -22,7 +22,9 @@ XCMP vref inn clk dout vdd 0 pw_cmp
 .csparam vddc = {vdd}
 .nodeset v(xcmp.ql)=0 v(xcmp.qb)={vdd}
 .ic v(xcmp.ql)=0 v(xcmp.qb)={vdd}
-VCLK clk 0 PULSE(0 {vdd} 0 100p 100p 62.4n 125n)
+* CLK through a small buffer's output resistance (500 ohm, as the comparator row)
+VCLK clk0 0 PULSE(0 {vdd} 0 100p 100p 62.4n 125n)
+RCLK clk0 clk 500
 
 .save v(dout) v(rr) v(inn) v(xcmp.gn)
 .control

@@ -25,7 +25,9 @@ GRS xin inn xin inn 1m
 XCMP vref inn clk dout vdd 0 pw_cmp
 .nodeset v(xcmp.ql)=0 v(xcmp.qb)={vdd}
 .ic v(xcmp.ql)=0 v(xcmp.qb)={vdd}
-VCLK clk 0 PULSE({c0} {vdd} 2n 100p 100p 62.4n 125n)
+* CLK through a small buffer's output resistance (500 ohm, as the comparator row)
+VCLK clk0 0 PULSE({c0} {vdd} 2n 100p 100p 62.4n 125n)
+RCLK clk0 clk 500
 * bench loads (noiseless): P, Q to vpq; X, Y to 0 V
 VPQ vpq 0 {vpq}
 GLP xcmp.p vpq xcmp.p vpq {gl}

@@ -42,7 +42,9 @@ XCVR vref 0 cap_cmim w=58u l=58u
 XCMP vref bb clk dout vdd 0 pw_cmp
 .nodeset v(xcmp.ql)=0 v(xcmp.qb)={vdd}
 .ic v(xcmp.ql)=0 v(xcmp.qb)={vdd}
-VCLK clk 0 PULSE(0 {vdd} 0 100p 100p 62.4n 125n)
+* CLK through a small buffer's output resistance (500 ohm, as the comparator row)
+VCLK clk0 0 PULSE(0 {vdd} 0 100p 100p 62.4n 125n)
+RCLK clk0 clk 500
 
 .save v(bb) v(vref) v(xcore.det) v(xcore.out1) v(xcore.p2) v(vd)
 
