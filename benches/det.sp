@@ -11,7 +11,7 @@ det: detector in the core
 
 .include spice/pw_core.spice
 * KLU: the sparse solver's solution, faster (no .noise here)
-.option method=gear reltol=1e-4 klu
+.option method=trap reltol=1e-4 klu
 
 * --- 50 ohm source, pw_xfmr, pw_core, pw_bias ------------------------------
 VDD vdd 0 {vdd}

@@ -159,8 +159,8 @@ echo "search: span $&span V, steps 9"
 while k < 9
   let mid = (lo + hi)/2
   alter vx dc = mid
-  * OUT read 32.5 ns after the second edge
-  tran 0.2n 170n
+  * OUT read 32.5 ns after the second edge; steps up to 0.5 ns (design notes, Benches)
+  tran 0.2n 170n 0 0.5n
   let o = v(out)[length(v(out))-1]
   echo "trial: $&k vx $&mid V, out $&o V of $&vddv V"
   if o > 0.5*vddv

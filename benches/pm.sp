@@ -60,7 +60,8 @@ et2  t2x 0 vrefl 0 1
 vt2  t2 t2x dc 0 ac 1
 xft2 t2 t2 vdd 0 pw_bbamp_fb2
 
-.option reltol=1e-4
+* KLU: the op with seven extracted bias copies (design notes, Benches)
+.option reltol=1e-4 klu
 
 .control
 op

@@ -162,7 +162,7 @@ built yet; on ``signoff/pending``).
      - Faults stop reaching their rows once the comparator and bias are drawn
      - A patch to a drawn block's SPICE file changes nothing that the rows simulate (DR14 again).
      - high
-     - Fixed: every fault on a drawn block patches its schematic and its layout script together with build = "make layout" (ota_miller_tenth, cmp_inp_quarter, bias_startup_off), so LVS matches and the extracted netlist carries the slip; cmp_inp_quarter aims at the comparator's row in puffwake_cmp and, in puffwake, at model_address; bias_startup_off at the bias's row; the layout-only faults cmp_latch_swap, bias_k_ratio_slip and ota_diode_open at LVS.
+     - Fixed: every fault on a drawn block patches its schematic and its layout script together with build = "make layout" (ota_miller_tenth, cmp_inp_quarter, bias_startup_off), so LVS matches and the extracted netlist carries the slip; cmp_inp_quarter aims at the comparator's row in puffwake_cmp and, in puffwake, at model_address_tt (model_address at tt: a fault reruns its row one corner after another); bias_startup_off at the bias's row; the layout-only faults cmp_latch_swap, bias_k_ratio_slip and ota_diode_open at LVS.
      - CI: each [[fault]] of the six configurations caught
      - fixed
    * - DR20

@@ -6,7 +6,7 @@ model cmp: the comparator's trip point and decision delay
 * 8.5 us), then -5 and +5 for the decision delay
 .param rc = 0
 .param span = 0.4
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 VDD vdd 0 {vdd}
 XBIAS vdd 0 ibd ib1 ib2 ibc vct vref pw_bias
 * the bias's loads, as in pw_rx

@@ -111,7 +111,8 @@ What the set-up checks, and stops on when it is missing:
 | `make test` also | Netgen (`netgen`, LVS); OpenROAD (`openroad`) and Yosys (`yosys`, with read_slang) for the correlator's flow; OpenROAD-flow-scripts in $FLOW_HOME |
 
 `make test` draws the blocks and the macro (`make layout`, build/gds/),
-writes the macro's LEF (`make lef`, build/lef/pw_rx.lef), runs the kit's
+writes the macro's LEF (`make lef`, build/lef/pw_rx.lef) and its CDL
+netlist (`make cdl`, build/cdl/pw_rx.cdl), runs the kit's
 antenna deck on each (`make antenna`; signoff runs no antenna rules) and
 runs `signoff run` on the six configurations; the last line of each
 is its verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
@@ -138,7 +139,7 @@ after a -10 dBm burst, transistors, three corners). Datasheet plots: `make plot-
 | `rtl/pw_corr.sv` | the correlator |
 | `tb/` | the correlator's SystemVerilog bench, its reset test, its d_cosim wrapper and `pw_corr_window.svh` (the flow's power window, stated once) |
 | `flow/` | the correlator through ORFS on ihp-sg13g2: config.mk, the SDC, run.sh and hooks; `dout_delay.sp`, DOUT's delay from CLK rising, read by the SDC and the comparator's row |
-| `puffwake/` | Python: `xfmr` (the transformer solver), `gmid` (gm/ID tables), `corrbench`, `flowbench`, `modelbench`, `pmbench` (the command benches), `blockfit` (the model's Rb, detector-law and comparator-noise readers), `burstpost`, `offsetpost` (the decks' figures), `runs`, `modelreview` (recorded runs), `plot_*`, `datasheet`, `antenna` (the kit's antenna deck on a drawn block) |
+| `puffwake/` | Python: `xfmr` (the transformer solver), `gmid` (gm/ID tables), `corrbench`, `flowbench`, `modelbench`, `pmbench` (the command benches), `blockfit` (the model's Rb, detector-law and comparator-noise readers), `burstpost`, `offsetpost` (the decks' figures), `runs`, `modelreview` (recorded runs), `plot_*`, `datasheet`, `antenna` (the kit's antenna deck on a drawn block), `cdl` (the macro's CDL netlist from its SPICE view) |
 | `data/gmid/` | gm/ID tables (generated, with their command in the header) |
 | `signoff/` | six configurations (`puffwake`: the receiver; `puffwake_core`, `puffwake_cmp`, `puffwake_bias`: the drawn blocks, each with its row; `puffwake_rx`: the macro; `puffwake_cross`: the crossings), the locked limits, and `pending` |
 | `tests/` | pytest; `tests/fixtures/` (inputs taken from the reference paper), `tests/cases/` (cases written here) |

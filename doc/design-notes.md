@@ -303,7 +303,10 @@ signoff/puffwake.toml BENCH --corner tt`).
 - **Faults.** cmp_inp_quarter (one of M1's four fingers on GP, three with
   their gate on TAIL, schematic and layout): LVS matches, cmp_resolve fails
   at every corner (slack about -100 ns); in puffwake it aims at
-  model_address. cmp_latch_swap (layout only, the NMOS latch pair's gates
+  model_address_tt, model_address at tt alone (50 frames wrong there on the
+  patched copy against 0 without it: model, tt, commit b063a1c), since a
+  fault reruns its row one corner after another (about 10 min a corner).
+  cmp_latch_swap (layout only, the NMOS latch pair's gates
   swapped): LVS refuses it.
 - **klib's PCell temp file.** The kit's PCell library writes and removes a
   fixed temp file; two `make layout` at once (a run's fault builds in
@@ -669,6 +672,37 @@ rec_errors and BER equal too.
   closed-loop copy is driven by AC on VCT. PM1 fell from 67.7 / 68.5 / 66.8
   to 64.8 / 66.4 / 63.6 deg at tt / ss_cold / ff_hot (pm, schematic
   networks) before RZ went to 40 k.
+- **A railed operating point in the pm bench on the extracted bias.** With
+  pw_bias extracted in every loop copy (seven copies), the default solver's
+  op failed gmin and source stepping at fs_cold_lv and ss_bcs and landed on
+  stage 2 at its rail (BB - VREF 0.45 and 0.25 V; no figures; CI of commit
+  b063a1c, puffwake_cross). Fix: KLU; then BB - VREF 58 and 116 uV, PM1
+  69.5 and 65.0 deg there, and at tt the same figures to the digit (pm1
+  69.2962, pm2 84.6043 deg; the deck rerun in copies of that run's folders).
+- **The model's comparator deck took 240 s a corner**, the largest of its
+  seven decks (the model took 745 s at tt: model, tt, commit b063a1c). With
+  KLU it gives the same trip (-0.40625 mV) and decision delays (9.003 /
+  9.493 ns) in 103 s; at reltol 1e-3 it moved the trip by 0.125 mV, so
+  reltol stays 1e-4. The noise deck (cmpn) keeps the default solver: under
+  KLU its noise analysis gave no per-device noise vectors.
+- **The det deck took 2 min a corner** at gear and 20 ps, twelve runs in
+  CI (puffwake and puffwake_cross: 24.5 min of runs, CI of commit b063a1c).
+  Trap at the same 20 ps reads DET's step at -40 dBm as 3.2215 mV against
+  gear's 3.1791 (trap at 40 ps 3.2463; every other figure within 0.3 %) in
+  80 s against 122 s (det, tt; the deck rerun in copies of that run's
+  folder). The deck now uses trap at 20 ps.
+- **An offset sample took 34 s**, past the 30 s asked of it: nine
+  bisection transients of 170 ns at 0.2 ns steps, 3.3 s each. The trials now
+  take steps of up to 0.5 ns (the model's comparator deck uses the same):
+  19 s a sample; of samples 1 to 12 at tt, 10 give the same trip and 2 one
+  step (0.125 mV) higher (the deck rerun in copies of the folders of offset, tt, CI of
+  commit b063a1c).
+- **The clock without a source resistance.** The burst, offset, power, macro
+  and model decks drove CLK from an ideal source. Under KLU the model's rf
+  deck then stopped on 'timestep too small' at a CLK edge (312.5 ns, in its
+  -35 dBm run; model, tt, commit af9445b). Fix: CLK through 500 ohm, a small
+  buffer's output resistance, as in the comparator's row; the rf deck then
+  ran through (model, tt: model_address 0 frames).
 - **The offset bench's latch sat between its states at .op** (at ff_hot in
   every sample, at ss_cold in 22 of 51). `.ic` acts in the transients only,
   not in `op`; the comparator's static current is now read at the first
