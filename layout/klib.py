@@ -212,3 +212,51 @@ def write_alone(draw, name, root):
     print(f"{path}: {b.width():.2f} x {b.height():.2f} um, from ({b.left:g}, {b.bottom:g})")
     for port_name, (metal, box) in sorted(ports_of(cell).items()):
         print(f"  {port_name:4s} {metal} {box}")
+    return cell
+
+
+def picture(layout, cell, path, extra=()):
+    """A small PNG of a cell: one colour a layer (extra: more (layer, colour, pattern)), drawn with LayoutView."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    index = view.create_layout(False)
+    view.cellview(index).layout().assign(layout)
+    view.cellview(index).cell_name = cell.name
+    layers = [("NWell", 0xb0b0b0, 9), ("Activ", 0x30b030, 0), ("GatPoly", 0xd03030, 0),
+              ("PolyRes", 0x9040b0, 0), ("Metal1", 0x3090a0, 0), ("Metal2", 0xd04080, 0),
+              ("Metal3", 0x4070d0, 0), ("Metal4", 0x40a040, 0), ("MIM", 0xd0a040, 5)] + list(extra)
+    for name, colour, pattern in layers:
+        lp = lay.LayerPropertiesNode()
+        lp.source = "%d/%d@%d" % (*LAYERS[name], index + 1)
+        lp.fill_color = lp.frame_color = colour
+        lp.dither_pattern = pattern
+        view.insert_layer(view.end_layers(), lp)
+    view.max_hier()
+    view.zoom_fit()
+    b = cell.dbbox()
+    view.save_image(path, 800, int(800 * b.height() / b.width()))
+
+
+def finish(layout, cell, name, root, budget=None, extra=()):
+    """A drawn block's end: build/gds/NAME.gds, its size, area and ports, the
+    area budget (stops past it), and doc/img/NAME.png."""
+    gds = write(layout, cell, os.path.join(root, "build/gds", name + ".gds"), f"layout/{name}.py")
+    b = cell.dbbox()
+    area = b.width() * b.height()
+    within = f" (budget {budget:.0f} um2)" if budget else ""
+    print(f"{name}: {b.width():.2f} x {b.height():.2f} um = {area:.0f} um2{within} -> "
+          f"{os.path.relpath(gds, root)}")
+    for port_name, (metal, box) in sorted(ports_of(cell).items()):
+        print(f"  {port_name:4s} {metal} {box}")
+    if budget and area > budget:
+        sys.exit(f"{name}: {area:.0f} um2 over the {budget:.0f} um2 budget")
+    png = os.path.join(root, "doc/img", name + ".png")
+    try:
+        os.makedirs(os.path.dirname(png), exist_ok=True)
+        picture(layout, cell, png, extra)
+        print(f"picture -> {os.path.relpath(png, root)} ({os.path.getsize(png) // 1024} kB)")
+    except ImportError as e:
+        print(f"no picture: {e}")

@@ -19,8 +19,6 @@ sys.path.insert(0, HERE)
 import klib  # noqa: E402
 from klib import guard_ring, pcell, port, rect, snap  # noqa: E402
 
-GDS = os.path.join(ROOT, "build/gds/pw_bias.gds")
-PNG = os.path.join(ROOT, "doc/img/pw_bias.png")
 BUDGET = 15000.0
 GAP = 0.6        # Activ to Activ in a row
 TP = 0.8         # track pitch
@@ -491,27 +489,6 @@ def draw(layout):
     return c
 
 
-def picture(layout, cell, path):
-    """A small PNG of the bias, drawn as the core's."""
-    import pw_core
-    pw_core.picture(layout, cell, path)
-
-
 if __name__ == "__main__":
     ly = klib.new_layout()
-    cell = draw(ly)
-    klib.write(ly, cell, GDS, "layout/pw_bias.py")
-    b = cell.dbbox()
-    area = b.width() * b.height()
-    print(f"pw_bias: {b.width():.1f} x {b.height():.1f} um = {area:.0f} um2 "
-          f"(budget {BUDGET:.0f} um2) -> {os.path.relpath(GDS, ROOT)}")
-    for port_name, (metal, box) in sorted(klib.ports_of(cell).items()):
-        print(f"  {port_name:4s} {metal} {box}")
-    if area > BUDGET:
-        sys.exit(f"pw_bias: {area:.0f} um2 over the budget")
-    try:
-        os.makedirs(os.path.dirname(PNG), exist_ok=True)
-        picture(ly, cell, PNG)
-        print(f"picture -> {os.path.relpath(PNG, ROOT)} ({os.path.getsize(PNG) // 1024} kB)")
-    except ImportError as e:
-        print(f"no picture: {e}")
+    klib.finish(ly, draw(ly), "pw_bias", ROOT, budget=BUDGET)

@@ -12,8 +12,6 @@ sys.path.insert(0, HERE)
 import klib  # noqa: E402
 from klib import db, pcell, port, rect, snap, via_stack  # noqa: E402
 
-GDS = os.path.join(ROOT, "build/gds/pw_cmp.gds")
-PNG = os.path.join(ROOT, "doc/img/pw_cmp.png")
 AREA_MAX = 2000.0   # um2 (architecture, comparator and bias drawn)
 XG = 7.6            # GP's and GN's exits from the axis, beyond the pair
 
@@ -382,46 +380,6 @@ def draw(layout):
     return c
 
 
-def picture(layout, cell, path):
-    """A small PNG: one colour a layer, drawn with LayoutView."""
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    index = view.create_layout(False)
-    view.cellview(index).layout().assign(layout)
-    view.cellview(index).cell_name = cell.name
-    layers = [("NWell", 0xb0b0b0, 9), ("Activ", 0x30b030, 0), ("GatPoly", 0xd03030, 0),
-              ("PolyRes", 0x9040b0, 0), ("Metal1", 0x3090a0, 0), ("Metal2", 0xd04080, 0),
-              ("Metal3", 0x4070d0, 0), ("Metal4", 0x40a040, 0), ("MIM", 0xd0a040, 5)]
-    for name, colour, pattern in layers:
-        lp = lay.LayerPropertiesNode()
-        lp.source = "%d/%d@%d" % (*klib.LAYERS[name], index + 1)
-        lp.fill_color = lp.frame_color = colour
-        lp.dither_pattern = pattern
-        view.insert_layer(view.end_layers(), lp)
-    view.max_hier()
-    view.zoom_fit()
-    b = cell.dbbox()
-    view.save_image(path, 800, int(800 * b.height() / b.width()))
-
-
 if __name__ == "__main__":
     ly = klib.new_layout()
-    top = draw(ly)
-    klib.write(ly, top, GDS, "layout/pw_cmp.py")
-    b = top.dbbox()
-    area = b.width() * b.height()
-    print(f"pw_cmp: {b.width():.2f} x {b.height():.2f} um = {area:.0f} um2 "
-          f"(budget {AREA_MAX:.0f} um2) -> {os.path.relpath(GDS, ROOT)}")
-    for name, (metal, box) in sorted(klib.ports_of(top).items()):
-        print(f"  {name:4s} {metal} {box}")
-    if area > AREA_MAX:
-        sys.exit(f"pw_cmp: {area:.0f} um2 over the {AREA_MAX:.0f} um2 budget")
-    try:
-        os.makedirs(os.path.dirname(PNG), exist_ok=True)
-        picture(ly, top, PNG)
-        print(f"picture -> {os.path.relpath(PNG, ROOT)} ({os.path.getsize(PNG) // 1024} kB)")
-    except ImportError as e:
-        print(f"no picture: {e}")
+    klib.finish(ly, draw(ly), "pw_cmp", ROOT, budget=AREA_MAX)

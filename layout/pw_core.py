@@ -14,8 +14,6 @@ import pw_ota  # noqa: E402
 from klib import db, port, rect  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build/gds/pw_core.gds")
-PNG = os.path.join(ROOT, "doc/img/pw_core.png")
 CH = 12.0      # channel width
 GAP = 7.0      # between the column's blocks
 W = 0.3        # signal wire
@@ -270,41 +268,6 @@ def draw(layout):
     return top
 
 
-def picture(layout, cell, path, extra=()):
-    """A small PNG of a cell: one colour a layer (extra: more (layer, colour, pattern)), drawn with LayoutView."""
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    index = view.create_layout(False)
-    view.cellview(index).layout().assign(layout)
-    view.cellview(index).cell_name = cell.name
-    layers = [("NWell", 0xb0b0b0, 9), ("Activ", 0x30b030, 0), ("GatPoly", 0xd03030, 0),
-              ("PolyRes", 0x9040b0, 0), ("Metal1", 0x3090a0, 0), ("Metal2", 0xd04080, 0),
-              ("Metal3", 0x4070d0, 0), ("Metal4", 0x40a040, 0), ("MIM", 0xd0a040, 5)] + list(extra)
-    for name, colour, pattern in layers:
-        lp = lay.LayerPropertiesNode()
-        lp.source = "%d/%d@%d" % (*klib.LAYERS[name], index + 1)
-        lp.fill_color = lp.frame_color = colour
-        lp.dither_pattern = pattern
-        view.insert_layer(view.end_layers(), lp)
-    view.max_hier()
-    view.zoom_fit()
-    b = cell.dbbox()
-    view.save_image(path, 800, int(800 * b.height() / b.width()))
-
-
 if __name__ == "__main__":
     ly = klib.new_layout()
-    core = draw(ly)
-    klib.write(ly, core, GDS, "layout/pw_core.py")
-    b = core.dbbox()
-    print(f"pw_core: {b.width():.1f} x {b.height():.1f} um = {b.width() * b.height():.0f} um2 "
-          f"(budget 150000 um2) -> {os.path.relpath(GDS, ROOT)}")
-    try:
-        os.makedirs(os.path.dirname(PNG), exist_ok=True)
-        picture(ly, core, PNG)
-        print(f"picture -> {os.path.relpath(PNG, ROOT)} ({os.path.getsize(PNG) // 1024} kB)")
-    except ImportError as e:
-        print(f"no picture: {e}")
+    klib.finish(ly, draw(ly), "pw_core", ROOT, budget=150000.0)

@@ -16,8 +16,6 @@ from klib import db, pcell, port, rect, via_stack  # noqa: E402
 from pw_core import label, pins, place  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
-GDS = os.path.join(ROOT, "build/gds/pw_rx.gds")
-PNG = os.path.join(ROOT, "doc/img/pw_rx.png")
 W = 0.3          # signal wire
 WS = 1.0         # supply wire
 PITCH = 2.0      # channel track pitch
@@ -225,12 +223,4 @@ def draw(layout):
 
 if __name__ == "__main__":
     ly = klib.new_layout()
-    rx = draw(ly)
-    klib.write(ly, rx, GDS, "layout/pw_rx.py")
-    b = rx.dbbox()
-    print(f"pw_rx: {b.width():.2f} x {b.height():.2f} um = {b.width() * b.height():.0f} um2 -> "
-          f"{os.path.relpath(GDS, ROOT)}")
-    for name, (metal, box) in sorted(klib.ports_of(rx).items()):
-        print(f"  {name:4s} {metal} {box}")
-    pw_core.picture(ly, rx, PNG, extra=[("Metal5", 0x806020, 5)])
-    print(f"picture -> {os.path.relpath(PNG, ROOT)} ({os.path.getsize(PNG) // 1024} kB)")
+    klib.finish(ly, draw(ly), "pw_rx", ROOT, extra=[("Metal5", 0x806020, 5)])
