@@ -25,24 +25,8 @@ CVR = 58.0       # VREF MIM side: 5.05 pF
 SIDE = 4.0       # block to its side wire
 
 
-class Wires:
-    """Metal3 verticals, Metal4 horizontals, single-cut via stacks."""
-
-    def __init__(self, cell):
-        self.cell = cell
-
-    def v(self, x, y1, y2, w=W, metal="Metal3"):
-        rect(self.cell, metal, x - w / 2, min(y1, y2) - w / 2, x + w / 2, max(y1, y2) + w / 2)
-
-    def h(self, y, x1, x2, w=W, metal="Metal4"):
-        rect(self.cell, metal, min(x1, x2) - w / 2, y - w / 2, max(x1, x2) + w / 2, y + w / 2)
-
-    def via(self, x, y, lo="Metal3", hi="Metal4", s=0.4):
-        i, j = sorted((klib.METALS.index(lo), klib.METALS.index(hi)))
-        for k in range(i, j + 1):
-            rect(self.cell, klib.METALS[k], x - s / 2, y - s / 2, x + s / 2, y + s / 2)
-        for k in range(i + 1, j + 1):
-            rect(self.cell, klib.CUTS[klib.METALS[k]][0], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+class Wires(pw_core.Router):
+    """The core's Metal3 verticals, Metal4 horizontals and single-cut via stacks."""
 
     def vias(self, x, y, w, lo, hi):
         """A row of cuts across a supply wire w wide."""
