@@ -176,9 +176,9 @@ built yet; on ``signoff/pending``).
      - The additions overrun the CI budget
      - The burst's 40 ps step makes a 915 MHz burst cost the same as a 2.45 GHz one; more configurations add their runs and fault reruns.
      - medium
-     - Not built: measured for this CI (design notes, "Run time"); the step that scales with the carrier comes with the 915 MHz band.
-     - CI's wall and CPU time (design notes, "Run time")
-     - not built
+     - In part: the burst's step is a tenth of the carrier's period (tstep = 0.1/fc, 40.8 ps at 2.45 GHz); KLU in the burst, det, pm and model decks; the det deck on trap; the offset's trials at up to 0.5 ns (19 s a sample); the comparator fault reruns the model at tt alone (row model_address_tt). The CI run of commit c0374a4 took 41.7 min wall and 185.5 CPU-min on 8 cores (about 93 min on 2 cores, within 120), over the 40 min and 180 CPU-min; every bench's longest run within half its time-out. The next lever, the correlator after the burst's transient in place of d_cosim (its bridges cut the carrier's steps to about 15 ps), is not built.
+     - CI's wall and CPU time and each bench's longest run (design notes, "Run time")
+     - partly: open item ``ci-budget`` on ``signoff/pending``
 
 .. list-table:: Second round of the review before the build, and findings of the build
    :header-rows: 1
@@ -307,7 +307,7 @@ built yet; on ``signoff/pending``).
      - low
      - The law only where the envelope moves; per-step factors from the bench; static tasks.
      - The model bench's time a corner (design notes, "Run time").
-     - shown: about 0.2 s a frame; the model bench 7.7 min a corner alone at tt (decks 5.6 min, frames 2.2 min; design notes)
+     - shown: about 0.2 s a frame; the model bench 7.7 min a corner alone at tt (decks 5.6 min, frames 2.2 min; design notes); with pw_bias and pw_cmp extracted 9.6 min (decks 7.5 min, frames 2.0 min; the comparator fault's run at tt in the CI run of commit c0374a4)
    * - M9
      - The stages' railed state was wrong at large signals
      - Found here on the rec deck (a -10 dBm burst forced at DET, tt): stage 1 came back +342 mV over rest against the transistors' +181 mV; stage 2 stayed on its high rail ~0.5 us too long and undershot less.

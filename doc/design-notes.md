@@ -1034,40 +1034,65 @@ clock-pin energy in the typical Liberty, 132 flip-flops at 8 MHz.
 
 ## Run time
 
-Measured in the CI run of commit 577e6a6 on a clean clone with an empty
-HOME (`time bash .ci/run`, 8 cores, nothing else on the machine): 61.7 min
-wall, **245.4 CPU-min** (user), exit 0, all three configurations SIGNOFF
-PASS (the run of commit c8fbba5, the same circuits and rows: 58.5 min,
-236.6 CPU-min). On a 2-core machine that CPU time alone is about 123 min,
-past the 120 min that CI has there: the fault reruns (1524 s, the
-comparator fault's three model runs most of it) and the seven bursts are
-most of it (open item `burst-time`). Check times: puffwake_core about 20 s
-(DRC 8 s), puffwake_cross 282 s, puffwake 1846 s of spec and 1524 s of
-faults.
+Measured in the CI run of commit c0374a4 on a clean clone with an empty
+HOME (`time bash .ci/run`, 8 cores, nothing else on the machine): **41.7
+min wall, 185.5 CPU-min** (user; sys 2.0 min), exit 0, the six
+configurations SIGNOFF PASS. Both are over the budget of 40 min wall and
+180 CPU-min (open item `ci-budget`); on a 2-core machine the CPU time
+alone is about 93 min, within its 120 min. The run of commit b063a1c (the
+same circuits before the cuts below; stopped in its faults) had put 212
+CPU-min into its runs alone.
 
-The longest run of each bench in that run, from its run folder's first to
-last write, against its time-out (30 min unless set):
+Where it goes: pytest, the antenna deck and the CDL about 1 min;
+puffwake_core, puffwake_cmp, puffwake_bias and puffwake_rx 2.1 min
+together (DRC 5 to 8 s, LVS and extraction 1 to 3 s each); puffwake_cross
+2.8 min; puffwake 36.8 min, its spec 1628 s and its faults 582 s. The spec
+runs eight jobs at a time in the order of its rows, so the two DR1 bursts
+and the DR3 burst (project rows, after the specification's) start only
+when the first four bursts end: two burst lengths, about 27 min. The
+faults run one corner after another; the comparator fault's model run at
+tt (574 s) is their length.
 
-| configuration | bench | runs | longest run | time-out | within half? |
-|---|---|---|---|---|---|
-| puffwake | burst | 7 | 969 s (tt, -10 dBm) | 1800 s | **no** (900 s) |
-| puffwake | model | 3 | 524 s (ss_cold) | 1200 s | yes |
-| puffwake | flow | 1 | 221 s | 1800 s | yes |
-| puffwake | det | 3 | 155 s (ss_cold) | 1800 s | yes |
-| puffwake | offset | 51 | 64 s (one sample) | 1800 s | yes |
-| puffwake | noise | 1 | 62 s | 1800 s | yes |
-| puffwake | corr | 1 | 34 s | 1800 s | yes |
-| puffwake | power | 1 | 20 s | 1800 s | yes |
-| puffwake | pm, startup, s11 | 3, 3, 9 | 10, 10, 2 s | 1800 s | yes |
-| puffwake_cross | det | 9 | 154 s | 1800 s | yes |
-| puffwake_cross | offset, pm, startup | 9 each | 62, 14, 11 s | 1800 s | yes |
-| puffwake_core | s11 | 9 | 4 s | 1800 s | yes |
+Run time by bench in that run, the sum of its runs (their first to last
+write, which on this single-threaded work is about their CPU time) and
+the longest run, against its time-out (30 min unless set):
 
-The -10 dBm burst ran 69 s past half its time-out with the other six bursts
-and the model beside it (932 s in the run of c8fbba5); alone it takes about
-13 min (787 s in the CI run of commit 483c753). Its time-out is not raised:
-the burst's step, fixed at 40 ps, is the lever, and the CI budget is the
-next work.
+| configuration | bench | runs | sum | longest run | time-out | within half? |
+|---|---|---|---|---|---|---|
+| puffwake | burst | 7 | 92.7 min | 844 s (tt, -10 dBm, CLK 62 ns) | 1800 s | yes (900 s) |
+| puffwake | model | 3 | 27.8 min | 561 s (ss_cold) | 1200 s | yes |
+| puffwake | offset | 51 | 18.5 min | 28 s (one sample) | 1800 s | yes |
+| puffwake | det | 3 | 4.2 min | 88 s (ss_cold) | 1800 s | yes |
+| puffwake | noise | 1 | 3.4 min | 205 s | 1800 s | yes |
+| puffwake | flow | 1 | 2.9 min | 171 s | 1800 s | yes |
+| puffwake | power | 1 | 1.3 min | 80 s | 1800 s | yes |
+| puffwake | corr, pm, s11, startup | 1, 3, 9, 3 | 1.6 min | 32 s (corr) | 1800 s | yes |
+| puffwake, faults | model (cmp_inp_quarter, tt) | 1 | 9.6 min | 574 s | 1200 s | yes |
+| puffwake, faults | corr (five faults), pm (ota_miller_tenth) | 5, 3 | 3.6 min | 37 s | 1800 s | yes |
+| puffwake_cross | det | 9 | 12.4 min | 85 s (ff_cold_lv) | 1800 s | yes |
+| puffwake_cross | offset, pm, startup | 9 each | 4.9 min | 22 s | 1800 s | yes |
+| puffwake_cmp | cmp | 3 | 0.6 min | 14 s | 1800 s | yes |
+| puffwake_rx | rx_s11 | 9 | 0.6 min | 6 s | 1800 s | yes |
+| puffwake_core, puffwake_bias | s11, startup | 9, 3 | 0.6 min | 7 s | 1800 s | yes |
+
+The cuts since the run of commit b063a1c (each in "Benches"): the
+model's comparator deck on KLU (240 to 103 s a corner), the offset's
+trials at up to 0.5 ns (34 to 19 s a sample), the det deck on trap (122 to
+80 s a corner), and the comparator fault on model_address at tt alone
+(three model runs to one).
+
+What is left: the burst is half of the CPU time. Its step is a tenth of
+the carrier's period (tstep = 0.1/fc, 40.8 ps at 2.45 GHz), so a 915 MHz
+burst will cost about 0.37 of it. Its correlator in d_cosim costs more than
+its logic: with the XSPICE bridges in the deck, the steps while the
+carrier is on fall to about 15 ps in place of 40.8 ps (0.6 us of the tt
+-40 dBm burst: 18,957 points against 15,139 without the correlator, 58 s
+against 40 s; with the ADC bridge alone 18,952 points, and with CLK in
+place of DOUT at its input 18,957; the deck rerun in copies of that run's
+folder).
+Running the correlator after the transient on DOUT's samples at CLK's
+rising edges (the same samples that d_cosim reads) would remove them: the
+next lever, not yet built.
 
 ## Sizing notes by block
 
