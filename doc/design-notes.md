@@ -272,10 +272,10 @@ signoff/puffwake.toml BENCH --corner tt`).
   capacitances in the extracted netlist; averaging P/Q alone cleared the
   offset. Extracted wiring (fF): P 8.6, Q 8.4, X 15.7, Y 16.2, TAIL 9.3, GP
   18.4, GN 20.1, CLKB 13.4, QL 12.0, QB 14.1; 144.3 fF in all (pex,
-  puffwake_cmp, a helper's run at commit b3ad1f4).
+  puffwake_cmp, a run at commit b3ad1f4).
 - **The tail grew, 0.3u to 0.4u (L 1u).** The wiring roughly doubles P, Q, X
   and Y: the ss_cold decision went from 8.5 ns (schematic) to 21.1 ns, past
-  the 20 ns. Attempts (helper's runs of the cmp bench, ideal 0.45 V common
+  the 20 ns. Attempts (runs of the cmp bench, ideal 0.45 V common
   mode): 0.4u 18.1 to 18.3 ns at ss_cold, 10.1 at tt, 7.8 to 7.9 at ff_hot;
   0.45u passed tt and ss_cold but a sign failed at ff_hot (offset); 0.6u
   failed tt (offset). The tail current (~9 uA) is scaled from the width,
@@ -297,7 +297,7 @@ signoff/puffwake.toml BENCH --corner tt`).
 - **One number for DR20.** t_dout_ns = 20 is kept only in
   flow/dout_delay.sp: the deck `.include`s it, and flow/pw_corr.sdc reads it
   with a Tcl regexp (beside SDC_FILE, then PW_SDC, then its own folder) and
-  stops if it is missing. The flow on that SDC (a helper's run of
+  stops if it is missing. The flow on that SDC (a run of
   `python3 -m puffwake.flowbench`): setup slack 10.64 ns, hold 0.097 ns,
   DRC 0, 27.78 uW, as before.
 - **Faults.** cmp_inp_quarter (one of M1's four fingers on GP, three with
@@ -341,7 +341,7 @@ signoff/puffwake.toml BENCH --corner tt`).
   parallel rppd as W 2u, L 56.8u and would not match a single 14.2u.
 - **Size and wiring.** 129.3 x 105.1 um = 13,588 um2 against 15,000 um2
   (`make layout`); the rppd arrays are about 60 % of it. Extracted wiring
-  806.8 fF (pex, puffwake_bias, a helper's run of signoff run
+  806.8 fF (pex, puffwake_bias, a run of signoff run
   signoff/puffwake_bias.toml at commit 9ea8d16).
 - **Start on the extracted bias** (row bias_startup, the same run), from 0 V
   / 1 us ramp / stuck state: tt 0.16 / 0.74 / 0.17 us, ss_cold 0.18 / 0.92
