@@ -1043,6 +1043,14 @@ alone is about 93 min, within its 120 min. The run of commit b063a1c (the
 same circuits before the cuts below; stopped in its faults) had put 212
 CPU-min into its runs alone.
 
+The CI run of commit 5b3d374 ran the same circuits and decks; between the
+two, only the layout scripts' shared end and the documents changed. It
+took 46.8 min wall and 214.4 CPU-min, exit 0, the six configurations
+SIGNOFF PASS. Its bursts took 112.1 min of runs against 92.7, and its
+model runs 34.0 min against 27.8. The machine's own speed therefore moves
+these figures by about 15 %, more than the margin that the cuts below
+leave.
+
 Where it goes: pytest, the antenna deck and the CDL about 1 min;
 puffwake_core, puffwake_cmp, puffwake_bias and puffwake_rx 2.1 min
 together (DRC 5 to 8 s, LVS and extraction 1 to 3 s each); puffwake_cross
