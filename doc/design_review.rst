@@ -176,9 +176,9 @@ built yet; on ``signoff/pending``).
      - The additions overrun the CI budget
      - The burst's 40 ps step makes a 915 MHz burst cost the same as a 2.45 GHz one; more configurations add their runs and fault reruns.
      - medium
-     - In part: the burst's step is a tenth of the carrier's period (tstep = 0.1/fc, 40.8 ps at 2.45 GHz); KLU in the burst, det, pm and model decks; the det deck on trap; the offset's trials at up to 0.5 ns (19 s a sample); the comparator fault reruns the model at tt alone (row model_address_tt). The CI run of commit c0374a4 took 41.7 min wall and 185.5 CPU-min on 8 cores (about 93 min on 2 cores, within 120), and that of commit 5b3d374, the same decks, 46.8 min and 214.4 CPU-min: over the 40 min and 180 CPU-min; every bench's longest run within half its time-out. The next lever, the correlator after the burst's transient in place of d_cosim (its bridges cut the carrier's steps to about 15 ps), is not built.
+     - In part: the burst's step is a tenth of the carrier's period (tstep = 0.1/fc, 40.8 ps at 2.45 GHz); KLU in the burst, det, pm and model decks; the det deck on trap; the offset's trials at up to 0.5 ns (19 s a sample); the comparator fault reruns the model at tt alone (row model_address_tt). The CI run of commit c0374a4 took 41.7 min wall and 185.5 CPU-min on 8 cores (about 93 min on 2 cores, within 120), and that of commit 5b3d374, the same decks, 46.8 min and 214.4 CPU-min: over the 40 min and 180 CPU-min. Every bench's longest run was within half its time-out in the first, but not the bursts in the second (909 to 1024 s of 1800). The next lever, the correlator after the burst's transient in place of d_cosim (its bridges cut the carrier's steps to about 15 ps), is not built.
      - CI's wall and CPU time and each bench's longest run (design notes, "Run time")
-     - partly: open item ``ci-budget`` on ``signoff/pending``
+     - partly: open items ``ci-budget`` and ``burst-time`` on ``signoff/pending``
 
 .. list-table:: Second round of the review before the build, and findings of the build
    :header-rows: 1

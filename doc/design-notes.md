@@ -1049,7 +1049,9 @@ took 46.8 min wall and 214.4 CPU-min, exit 0, the six configurations
 SIGNOFF PASS. Its bursts took 112.1 min of runs against 92.7, and its
 model runs 34.0 min against 27.8. The machine's own speed therefore moves
 these figures by about 15 %, more than the margin that the cuts below
-leave.
+leave. In that run every burst took more than half its 30 min time-out:
+909 to 1024 s, the longest at tt, -10 dBm, CLK 62 ns (open item
+`burst-time`).
 
 Where it goes: pytest, the antenna deck and the CDL about 1 min;
 puffwake_core, puffwake_cmp, puffwake_bias and puffwake_rx 2.1 min
