@@ -1056,12 +1056,13 @@ leave. In that run every burst took more than half its 30 min time-out:
 Where it goes: pytest, the antenna deck and the CDL about 1 min;
 puffwake_core, puffwake_cmp, puffwake_bias and puffwake_rx 2.1 min
 together (DRC 5 to 8 s, LVS and extraction 1 to 3 s each); puffwake_cross
-2.8 min; puffwake 36.8 min, its spec 1628 s and its faults 582 s. The spec
-runs eight jobs at a time in the order of its rows, so the two DR1 bursts
-and the DR3 burst (project rows, after the specification's) start only
-when the first four bursts end: two burst lengths, about 27 min. The
-faults run one corner after another; the comparator fault's model run at
-tt (574 s) is their length.
+2.8 min; puffwake 36.8 min, its spec 1628 s and its faults 582 s. In
+that run the spec ran eight jobs at a time, started in the order of its
+rows (its runs' start times show it), so the two DR1 bursts and the DR3
+burst (project rows, after the specification's) started only when the
+first four bursts ended: two burst lengths, about 27 min. A fault reruns
+its row with one job (its command line has -j 1); the comparator fault's
+model run at tt (574 s) is the faults' length.
 
 Run time by bench in that run, the sum of its runs (their first to last
 write, which on this single-threaded work is about their CPU time) and
@@ -1093,16 +1094,16 @@ trials at up to 0.5 ns (34 to 19 s a sample), the det deck on trap (122 to
 
 What is left: the burst is half of the CPU time. Its step is a tenth of
 the carrier's period (tstep = 0.1/fc, 40.8 ps at 2.45 GHz), so a 915 MHz
-burst will cost about 0.37 of it. Its correlator in d_cosim costs more than
-its logic: with the XSPICE bridges in the deck, the steps while the
+burst will cost about 0.37 of it. The correlator's place in the deck
+costs time: with the XSPICE bridges in the deck, the steps while the
 carrier is on fall to about 15 ps in place of 40.8 ps (0.6 us of the tt
 -40 dBm burst: 18,957 points against 15,139 without the correlator, 58 s
 against 40 s; with the ADC bridge alone 18,952 points, and with CLK in
 place of DOUT at its input 18,957; the deck rerun in copies of that run's
 folder).
 Running the correlator after the transient on DOUT's samples at CLK's
-rising edges (the same samples that d_cosim reads) would remove them: the
-next lever, not yet built.
+rising edges (the same samples that d_cosim reads) should remove them
+(not measured): the next lever, not yet built.
 
 ## Sizing notes by block
 
